@@ -1,0 +1,44 @@
+# dansvf: controller build, benches and sign-off
+CORNER ?= tt
+TEMP ?= 27
+F ?= 300e6
+Q ?= 10
+BENCHES = range qrange noise p1db dr psr idd system
+
+# Corner names of signoff/dansvf.limits.toml for each process and temperature
+corner_tt_27 = tt
+corner_ss_105 = ss_hot
+corner_ss_-40 = ss_cold
+corner_ff_-40 = ff_cold
+SIGNOFF_CORNER = $(corner_$(CORNER)_$(TEMP))
+
+.PHONY: all sim test tune layout drc lvs pex flow tester clean
+
+all: build/ctrl/svf_ctrl_cosim.vvp
+
+# The system bench settles 8 cycles a tone (detector 140 ns at ss_hot) and 4 a code (DAC 80 ns).
+build/ctrl/svf_ctrl_cosim.vvp: rtl/svf_ctrl.sv benches/lib/svf_ctrl_cosim.sv Makefile
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s svf_ctrl_cosim -Psvf_ctrl_cosim.TONE_SETTLE=8 -Psvf_ctrl_cosim.CODE_SETTLE=4 \
+	  -o $@ benches/lib/svf_ctrl_cosim.sv rtl/svf_ctrl.sv
+
+sim: all
+	@test -n "$(SIGNOFF_CORNER)" || { echo "no corner for CORNER=$(CORNER) TEMP=$(TEMP): tt 27, ss 105, ss -40, ff -40"; exit 1; }
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at $(SIGNOFF_CORNER)"; \
+	  signoff sim signoff/dansvf.toml $$bench --corner $(SIGNOFF_CORNER) || exit 1; \
+	done
+
+test: all
+	python3 -m unittest discover -s tests -p 'test_*.py'
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+tune layout drc lvs pex flow tester:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,94 @@
+* AC search of bank, vtap and qcode to the target held by vftarget and vqtarget.
+* Leaves bankc, vtapc, qc, f0m (Hz), qm and pkdb (in-band gain, dB) in the const plot,
+* with the codes applied. A vqtarget of 0 keeps qc as set before and searches frequency only.
+* Control lines, included inside a deck's .control block. State lives in the const plot
+* because every ac run opens a plot of its own.
+setplot const
+let vsup = @vvdd[dc]
+let ft = @vftarget[dc]
+let qt = @vqtarget[dc]
+let bankc = 0
+let vtapc = 16
+if qt > 0
+  let qc = 0
+end
+let stage = 1
+let k = 4
+let f0m = 0
+let qm = 0
+let pkdb = 0
+let volt = 0
+let thr = 0
+
+* STAGES
+* 1 bank, 2 vtap, 3 qcode, 4 vtap again at the final qcode, 5 measure the result
+while stage <= 5
+  if stage = 1
+    let const.bankc = bankc + 2^k
+  end
+  if stage = 2 or stage = 4
+    if k = 4
+      let const.vtapc = 0
+    end
+    let const.vtapc = vtapc + 2^k
+  end
+  if stage = 3
+    let const.qc = qc + 2^k
+  end
+
+  * apply codes
+  foreach i 0 1 2 3 4
+    let const.volt = vsup*(floor(bankc/2^$i) - 2*floor(bankc/2^($i+1)))
+    alter vb$i dc = $&volt
+    let const.volt = vsup*(floor(vtapc/2^$i) - 2*floor(vtapc/2^($i+1)))
+    alter vt$i dc = $&volt
+  end
+  foreach i 0 1 2 3 4 5
+    let const.volt = vsup*(floor(qc/2^$i) - 2*floor(qc/2^($i+1)))
+    alter vq$i dc = $&volt
+  end
+
+  * centre and Q from the -3 dB points
+  ac dec 200 40e6 2.5e9
+  meas ac m_pk max vdb(outd)
+  let const.thr = m_pk - 3
+  let m_fl = 0
+  let m_fh = 0
+  meas ac m_fl when vdb(outd)=$&thr rise=1
+  meas ac m_fh when vdb(outd)=$&thr fall=last
+  let const.pkdb = m_pk
+  if m_fl > 0 and m_fh > m_fl
+    let const.f0m = sqrt(m_fl*m_fh)
+    let const.qm = f0m/(m_fh - m_fl)
+  else
+    let const.f0m = 0
+    let const.qm = 0
+  end
+
+  * keep or drop the trial bit
+  if stage = 1 and f0m < ft
+    let const.bankc = bankc - 2^k
+  end
+  if (stage = 2 or stage = 4) and f0m < ft
+    let const.vtapc = vtapc - 2^k
+  end
+  if stage = 3 and qm > qt
+    let const.qc = qc - 2^k
+  end
+
+  let const.k = k - 1
+  if stage = 5
+    let const.stage = 6
+  end
+  if k < 0
+    let const.stage = stage + 1
+    let const.k = 4
+    if stage = 3
+      let const.k = 5
+      if qt <= 0
+        let const.stage = 5
+      end
+    end
+  end
+end
+setplot const

@@ -1,0 +1,49 @@
+* dansvf top level: the filter core, its tuning macro and the detector chain
+.subckt dansvf inp inn outp outn ibias b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 q0 q1 q2 q3 q4 q5
++ att_en det_en samp1 samp2 share cmp_clk cmp_out vdd vss
+
+* BIAS
+xbias ibias vcm nbias det_en vdd vss svf_bias
+
+* FILTER CORE
+* node A (ap, an) is the bandpass node, node B (bp, bn) the lowpass node
+xgin inp inn ap an vcm vdd vss svf_gin
+xint1 ap an bp bn vcm vdd vss svf_int
+xint2 bp bn an ap vcm vdd vss svf_int
+xqpad ap an ap an q0 q1 q2 q3 q4 q5 vcm vdd vss svf_qpad
+
+* TUNING
+xbanka ap an b0 b1 b2 b3 b4 vdd vss svf_bank
+xbankb bp bn b0 b1 b2 b3 b4 vdd vss svf_bank
+xvara ap an vtune vss svf_var
+xvarb bp bn vtune vss svf_var
+xvdac t0 t1 t2 t3 t4 vtune vdd vss svf_vdac
+
+* OUTPUT
+xout ap an outp outn nbias vdd vss svf_out
+
+* DETECTOR
+xatt outp outn attp attn att_en vdd vss det_att
+xsq attp attn vdet nbias det_en vdd vss det_sq
+xstore vdet samp1 samp2 share vstore vdd vss det_store
+xcmp vdet vstore cmp_clk cmp_out det_en vdd vss det_cmp
+
+* ESTIMATED WIRE LOADS
+* One line a block until that block is drawn. Core nets run about 150 um at 0.1 fF/um.
+cwgin inp inn 5f
+cwint1a ap vss 15f
+cwint1b an vss 15f
+cwint2a bp vss 15f
+cwint2b bn vss 15f
+cwqpad ap an 5f
+cwbanka ap an 10f
+cwbankb bp bn 10f
+cwvar vtune vss 20f
+cwvdac vtune vss 10f
+cwout outp outn 10f
+cwatt attp attn 5f
+cwsq vdet vss 10f
+cwstore vstore vss 5f
+cwcmp cmp_out vss 5f
+cwbias vcm vss 20f
+.ends dansvf

@@ -1,0 +1,291 @@
+// Tuning controller of the dansvf filter: magnitude-detection search of bank, vtap and qcode.
+`timescale 1ns/1ps
+
+module svf_ctrl #(
+  parameter int TONE_SETTLE = 10,        // cycles from a tone change to a sample or compare
+  parameter int CODE_SETTLE = 8,         // cycles after any bank or vtap change
+  parameter logic [5:0] Q_START = 6'd0,  // first Q code, Q 1.7 or less
+  parameter int MAX_RESTEPS = 4,         // bank steps one vtap search may take
+  // First Q code of tone levels 1 to 15, level 1 in the lowest six bits. Each level is 3 dB
+  // lower, so that node A stays near 100 mV at the centre tone along the pad's Q law.
+  parameter logic [89:0] LEVEL_EDGES = {6'd63, 6'd63, 6'd63, 6'd63, 6'd63, 6'd63, 6'd63, 6'd63,
+                                        6'd42, 6'd26, 6'd16, 6'd10, 6'd6, 6'd3, 6'd1}
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  output logic [4:0] bank,
+  output logic [4:0] vtap,
+  output logic [5:0] qcode,
+  output logic [1:0] tone,
+  output logic [3:0] tone_lvl,
+  output logic       att_en,
+  output logic       det_en,
+  output logic       samp1,
+  output logic       samp2,
+  output logic       share,
+  output logic       cmp_clk,
+  input  logic       cmp_out,
+  output logic       done,
+  output logic       oor,
+  output logic       busy,
+  input  logic       tm_en,
+  input  logic       sclk,
+  input  logic       sdi,
+  output logic       sdo
+);
+
+  localparam logic [1:0] TONE_OFF = 2'd0, TONE_LOW = 2'd1, TONE_MID = 2'd2, TONE_HIGH = 2'd3;
+  localparam int COUNT_BITS = 8;
+
+  // RESET SYNCHRONISER
+  logic [1:0] reset_sync;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  wire reset_n = reset_sync[1];
+
+  // COMPARATOR INPUT
+  logic [1:0] cmp_sync;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) cmp_sync <= 2'b00;
+    else          cmp_sync <= {cmp_sync[0], cmp_out};
+
+  // Test mode is not built yet: its inputs are ignored and sdo stays low.
+  assign sdo = 1'b0;
+
+  // TONE LEVEL
+  always_comb begin
+    tone_lvl = 4'd0;
+    for (int k = 0; k < 15; k++)
+      if (qcode >= LEVEL_EDGES[6*k +: 6]) tone_lvl = 4'(k + 1);
+  end
+
+  // DECISION SEQUENCER
+  // A frequency decision stores the lower edge and compares the upper edge (both attenuated).
+  // A Q decision stores both edges unattenuated on the two halves, shares them and compares
+  // the attenuated centre with their mean.
+  typedef enum logic [2:0] {D_IDLE, D_CODE, D_LOW, D_HIGH, D_MID, D_STROBE, D_READ} dstate_t;
+  dstate_t                dstate;
+  logic [COUNT_BITS-1:0]  dcount;
+  logic                   dec_req, dec_is_q, dec_done, dec_result, codes_moved;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      dstate <= D_IDLE; dcount <= '0; dec_done <= 1'b0; dec_result <= 1'b0;
+      tone <= TONE_OFF; att_en <= 1'b0; samp1 <= 1'b0; samp2 <= 1'b0;
+      share <= 1'b0; cmp_clk <= 1'b0;
+    end else begin
+      dec_done <= 1'b0;
+      case (dstate)
+        D_IDLE:
+          if (dec_req) begin
+            if (codes_moved) begin
+              dstate <= D_CODE; dcount <= COUNT_BITS'(CODE_SETTLE - 1);
+            end else begin
+              dstate <= D_LOW; dcount <= COUNT_BITS'(TONE_SETTLE - 1);
+              tone <= TONE_LOW; att_en <= !dec_is_q; samp1 <= 1'b1; share <= 1'b0;
+            end
+          end
+        D_CODE:
+          if (dcount == 0) begin
+            dstate <= D_LOW; dcount <= COUNT_BITS'(TONE_SETTLE - 1);
+            tone <= TONE_LOW; att_en <= !dec_is_q; samp1 <= 1'b1; share <= 1'b0;
+          end else dcount <= dcount - 1'b1;
+        D_LOW:
+          if (dcount == 0) begin
+            samp1 <= 1'b0; tone <= TONE_HIGH; dstate <= D_HIGH;
+            dcount <= COUNT_BITS'(TONE_SETTLE - 1);
+            samp2 <= dec_is_q;
+          end else dcount <= dcount - 1'b1;
+        D_HIGH:
+          if (dcount == 0) begin
+            if (dec_is_q) begin
+              samp2 <= 1'b0; share <= 1'b1; tone <= TONE_MID; att_en <= 1'b1;
+              dstate <= D_MID; dcount <= COUNT_BITS'(TONE_SETTLE - 1);
+            end else begin
+              cmp_clk <= 1'b1; dstate <= D_STROBE; dcount <= COUNT_BITS'(1);
+            end
+          end else dcount <= dcount - 1'b1;
+        D_MID:
+          if (dcount == 0) begin
+            cmp_clk <= 1'b1; dstate <= D_STROBE; dcount <= COUNT_BITS'(1);
+          end else dcount <= dcount - 1'b1;
+        D_STROBE:
+          if (dcount == 0) begin
+            cmp_clk <= 1'b0; dstate <= D_READ; dcount <= COUNT_BITS'(2);
+          end else dcount <= dcount - 1'b1;
+        // The SR latch holds the decision while the StrongARM resets; the two-flop
+        // synchroniser needs two more cycles to pass it on.
+        D_READ:
+          if (dcount == 0) begin
+            dec_result <= cmp_sync[1]; dec_done <= 1'b1; share <= 1'b0; dstate <= D_IDLE;
+          end else dcount <= dcount - 1'b1;
+        default: dstate <= D_IDLE;
+      endcase
+      if (!busy) begin
+        tone <= TONE_OFF; att_en <= 1'b0; samp1 <= 1'b0; samp2 <= 1'b0;
+        share <= 1'b0; cmp_clk <= 1'b0;
+      end
+    end
+  end
+
+  // RUN SEQUENCER
+  typedef enum logic [3:0] {
+    S_IDLE, S_BANK_TRY, S_BANK_WAIT, S_VTAP_START, S_VTAP_TRY, S_VTAP_WAIT,
+    S_VTAP_EDGE, S_AFTER_VTAP, S_COARSE_Q, S_FINE_Q, S_LAST_Q, S_LAST_BELOW, S_END
+  } state_t;
+  typedef enum logic [1:0] {P_COARSE, P_FINE_F, P_FINE_Q, P_FINAL} phase_t;
+
+  state_t       state;
+  phase_t       phase;
+  logic [2:0]   bit_index;
+  logic [2:0]   resteps;
+  logic         waiting;
+  logic         run_oor;
+
+  assign busy = (state != S_IDLE) && (state != S_END);
+  assign det_en = busy;
+
+  // A decision is requested once and its result taken when dec_done pulses.
+  task automatic ask(input logic is_q);
+    dec_req <= 1'b1; dec_is_q <= is_q; waiting <= 1'b1;
+  endtask
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state <= S_IDLE; phase <= P_COARSE; bit_index <= 3'd4; resteps <= '0;
+      bank <= 5'd0; vtap <= 5'd16; qcode <= Q_START; dec_req <= 1'b0; dec_is_q <= 1'b0;
+      waiting <= 1'b0; codes_moved <= 1'b0; done <= 1'b0; run_oor <= 1'b0;
+    end else begin
+      if (dec_req && dstate == D_IDLE) begin
+        dec_req <= 1'b0;
+        codes_moved <= 1'b0;
+      end
+
+      case (state)
+        S_IDLE:
+          if (start) begin
+            state <= S_BANK_TRY; phase <= P_COARSE; bit_index <= 3'd4; resteps <= '0;
+            bank <= 5'd0; vtap <= 5'd16; qcode <= Q_START; done <= 1'b0; run_oor <= 1'b0;
+            codes_moved <= 1'b1;
+          end
+
+        // COARSE FREQUENCY, BANK
+        S_BANK_TRY: begin
+          bank[bit_index] <= 1'b1; codes_moved <= 1'b1;
+          ask(1'b0); state <= S_BANK_WAIT;
+        end
+        S_BANK_WAIT:
+          if (dec_done) begin
+            waiting <= 1'b0;
+            if (!dec_result) begin bank[bit_index] <= 1'b0; codes_moved <= 1'b1; end
+            if (bit_index == 0) begin state <= S_VTAP_START; resteps <= '0; end
+            else begin bit_index <= bit_index - 1'b1; state <= S_BANK_TRY; end
+          end
+
+        // VTAP SEARCH
+        S_VTAP_START: begin
+          vtap <= 5'd0; bit_index <= 3'd4; codes_moved <= 1'b1; state <= S_VTAP_TRY;
+        end
+        S_VTAP_TRY: begin
+          vtap[bit_index] <= 1'b1; codes_moved <= 1'b1;
+          ask(1'b0); state <= S_VTAP_WAIT;
+        end
+        S_VTAP_WAIT:
+          if (dec_done) begin
+            waiting <= 1'b0;
+            if (!dec_result) begin vtap[bit_index] <= 1'b0; codes_moved <= 1'b1; end
+            if (bit_index == 0) begin
+              if (!dec_result && vtap == 5'd1) state <= S_VTAP_EDGE;
+              else if (dec_result && vtap == 5'd31) state <= S_VTAP_EDGE;
+              else state <= S_AFTER_VTAP;
+            end else begin
+              bit_index <= bit_index - 1'b1; state <= S_VTAP_TRY;
+            end
+          end
+        // At the bottom tap the last trial was tap 1, so tap 0 itself is decided here.
+        S_VTAP_EDGE:
+          if (!waiting) ask(1'b0);
+          else if (dec_done) begin
+            waiting <= 1'b0;
+            if (vtap == 5'd31 && dec_result) begin
+              if (bank == 5'd31 || resteps == 3'(MAX_RESTEPS)) begin run_oor <= 1'b1; state <= S_END; end
+              else begin bank <= bank + 1'b1; resteps <= resteps + 1'b1; state <= S_VTAP_START; end
+            end else if (vtap == 5'd0 && !dec_result) begin
+              if (bank == 5'd0 || resteps == 3'(MAX_RESTEPS)) begin run_oor <= 1'b1; state <= S_END; end
+              else begin bank <= bank - 1'b1; resteps <= resteps + 1'b1; state <= S_VTAP_START; end
+            end else state <= S_AFTER_VTAP;
+          end
+        S_AFTER_VTAP: begin
+          resteps <= '0;
+          case (phase)
+            P_COARSE: state <= S_COARSE_Q;
+            P_FINE_F: state <= S_FINE_Q;
+            P_FINE_Q: state <= S_FINE_Q;
+            P_FINAL:  state <= S_LAST_Q;
+          endcase
+        end
+
+        // COARSE Q, STEPS OF 8
+        S_COARSE_Q:
+          if (!waiting) ask(1'b1);
+          else if (dec_done) begin
+            waiting <= 1'b0;
+            if (dec_result) begin
+              qcode <= (qcode >= Q_START + 6'd8) ? qcode - 6'd8 : Q_START;
+              phase <= P_FINE_F; state <= S_VTAP_START;
+            end else if (qcode == 6'd63) begin
+              run_oor <= 1'b1; state <= S_END;
+            end else begin
+              qcode <= (qcode > 6'd55) ? 6'd63 : qcode + 6'd8;
+              state <= S_VTAP_START;
+            end
+          end
+
+        // FINE Q, STEPS OF 1
+        S_FINE_Q:
+          if (!waiting) ask(1'b1);
+          else if (dec_done) begin
+            waiting <= 1'b0;
+            if (dec_result) begin
+              phase <= P_FINAL; state <= S_VTAP_START;
+            end else if (qcode == 6'd63) begin
+              run_oor <= 1'b1; state <= S_END;
+            end else qcode <= qcode + 1'b1;
+          end
+
+        // LAST Q CHECK AT THE FINAL CODE AND ONE BELOW
+        S_LAST_Q:
+          if (!waiting) ask(1'b1);
+          else if (dec_done) begin
+            waiting <= 1'b0;
+            if (!dec_result) begin
+              if (qcode == 6'd63) run_oor <= 1'b1;
+              else qcode <= qcode + 1'b1;
+              state <= S_END;
+            end else if (qcode == Q_START) state <= S_END;
+            else begin
+              qcode <= qcode - 1'b1; state <= S_LAST_BELOW;
+            end
+          end
+        S_LAST_BELOW:
+          if (!waiting) ask(1'b1);
+          else if (dec_done) begin
+            waiting <= 1'b0;
+            if (!dec_result) qcode <= qcode + 1'b1;
+            state <= S_END;
+          end
+
+        S_END: begin
+          done <= !run_oor;
+          if (start) state <= S_IDLE;
+        end
+        default: state <= S_IDLE;
+      endcase
+    end
+  end
+
+  assign oor = run_oor && state == S_END;
+
+endmodule

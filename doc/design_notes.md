@@ -1,0 +1,76 @@
+# Design notes
+
+Each design failure met while building dansvf, with its cause and the fix. Figures are from
+schematic simulation at the corner named, in the block testbenches under `benches/blocks/`.
+
+## Filter core
+
+- **CMFB tail starved.** The CMFB amplifier's tail had 0.09 V across it because its input
+  pair needed too much VGS. The pair was widened into weak inversion, which leaves the tail
+  0.15 to 0.18 V.
+- **Common-mode latch of the two-integrator loop.** For common mode the two integrators form
+  a positive-feedback loop, because the swap that makes integrator 2 inverting does not act
+  on common mode. Each node's common-mode conductance must exceed g. A diode-loaded CMFB
+  amplifier gave a loop gain of 2.35, too little. A wider pair and a weak cross-coupled PMOS
+  pair on its loads raised it to about 2.7, at the cost of phase margin (45 to 56 deg over
+  corners and node loads, against the 60 deg aimed for).
+- **Pad starved.** The pad's sources sat at 0.09 V, so its tails were in triode and Q stalled
+  near 10. A longer pair (L 0.26 um) needs less VGS, which gives the tails their headroom.
+- **Tails are poor current sources in this kit.** The lv NMOS behaves as if its Early voltage
+  were 2 to 3 V even at L of 1 to 3 um, so a split tail at 0.2 mA is about 10 kOhm and shunts
+  the degeneration string. A small MIM from each source node to the opposite tail gate cancels
+  the tail's conductance above about 30 MHz. It is sensitive: 1 um on the cap's edge moves the
+  pad's conductance at code 63 by about 50 uS.
+- **Coarse, compressive Q law.** The first string had an LSB of about 1 kOhm, which steps Q by
+  g R/2, about 2.4, while parasitics at 300 MHz capped the top. The LSB is now 190 Ohm.
+- **Q fell at the carries (7 to 8, 15 to 16, 31 to 32).** The string was asymmetric, so the
+  closed switches' capacitance loaded the two sides differently with code. Each bit is now
+  split into two halves about a centre node, with the LSB innermost.
+- **Node loss does not track over corners.** The cross-coupled pair cancels a large sum of
+  drain conductances (about 0.67 mS per side) whose corner trend differs from the pair's gm.
+  Longer PMOS loads (L 0.26 um) and doubled sense resistors cut the sum, and the spread of
+  the net node loss fell from 0.35 to 0.30 mS, but it is still +0.18 mS at ss_hot. Longer L or
+  higher current density on the cross-coupled pair made tracking worse. Q at code 63 at
+  ss_hot stays near 12 (open, see signoff/pending).
+- **Phase margin after the load change.** Doubling the sense resistors moved the sense
+  divider's pole and zero toward crossover (41 deg). Larger bypass caps brought it back above
+  45 deg.
+
+## Capacitor bank, varactor and DAC
+
+- **Varactor ratio.** The kit's SVaricap gives 1.70:1 at tt (1.53:1 at ss_hot) over 0 to vdd,
+  and about 2:1 at best, where the plan needed 2.27:1. A minimum of 0.3 pF with a span of
+  0.38 pF cannot be had. Two 10-finger devices per node give a minimum of 0.45 to 0.50 pF and
+  a span of 0.26 to 0.39 pF, so code 0 carries about 0.18 pF more than its allowance and the
+  overlap at ss_hot is 1.04 bank steps rather than 1.5.
+- **Bank off capacitance 0.57 pF.** The switches had been sized for ss_hot's on-resistance at
+  ff_cold's frequencies. Sizing each bit for the highest frequency at which it is on, corner by
+  corner, halved the switch width and gives 0.31 to 0.33 pF.
+- **Step at 15 to 16 of 347 fF against 204 fF.** Switch parasitics do not scale with the
+  small bits' capacitance. Bits 0 to 3 got MIMs 10.7, 7.0, 4.2 and 1.9% wider.
+- **Off-state Q of 56 at ss_hot.** Short pull-ups loaded the bottom plates. Pull-ups of L 10 um
+  give 92 at tt and 151 at ss_hot.
+- **Bottom-plate bias.** A strong pull-down on an off unit would ground it for AC, so off
+  plates are held at vdd through weak PMOS (reverse-biased junctions, least off capacitance)
+  and on plates are pulled to vss, which gives the on switch its full VGS.
+
+## Output stage
+
+- **No tail headroom with DC-coupled inputs.** With vcm down to 0.55 V a 1 mA tail under the
+  pair had no VDS. The inputs are AC-coupled and biased from the block's own divider.
+
+## Detector
+
+- **Comparator offset of 7.6 mV without mismatch.** The SR latch's NAND inputs loaded the two
+  latch nodes differently with the stored state. Two inverters between each latch node and the
+  SR latch removed it (0.002 mV).
+- **Attenuator step moved 0.24 dB from 150 to 450 MHz.** The tap's resistance into the
+  squarer's gate capacitance rolls off before the direct path. A capacitor across the upper
+  resistor flattens it to 0.013 dB at tt, but it is sensitive (8 um gives 0.10 dB).
+- **Squarer gain 25 times too low.** At 200 uA per device the squarer's and mirror's output
+  resistance set the summing node near 6 kOhm, so the intended gain resistor never acted.
+
+## Whole circuit
+
+- **The mixer fixture was fed from the filter's supply.** Its 3.3 mA showed in the supply
+  current. The fixture now has a supply of its own.
