@@ -62,7 +62,7 @@ xrz zero vdet vss rppd w=1u l=8u
 
 * FEEDBACK AND FIRST POLE
 * Rf sets vdet = vref + Rf (Isquarer - Ireplica), so squarer and replica mismatch lands on vdet with the same gain.
-* From the schematic, det_sq_mismatch.sp at tt moved the quiescent vdet between 0.39 V and 0.98 V over seeds 1 to 10.
-xrf vdet fb vss rppd w=0.5u l=280u   ; about 145 kOhm
-xcf vdet fb cap_cmim w=8.5u l=8.5u
+* 50 kOhm keeps the strongest corner (ss_cold) out of clipping at 20 mV peak differential.
+xrf vdet fb vss rppd w=0.5u l=96u   ; about 50 kOhm
+xcf vdet fb cap_cmim w=14.5u l=14.5u
 .ends det_sq

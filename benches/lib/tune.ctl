@@ -48,8 +48,14 @@ while stage <= 5
     alter vq$i dc = $&volt
   end
 
-  * centre and Q from the -3 dB points
-  ac dec 200 40e6 2.5e9
+  * centre and Q from the -3 dB points, finely around the result at the end
+  if stage < 5 or f0m = 0
+    ac dec 100 40e6 2.5e9
+  else
+    let fa = 0.6*f0m
+    let fb = 1.6*f0m
+    ac lin 500 $&fa $&fb
+  end
   meas ac m_pk max vdb(outd)
   let const.thr = m_pk - 3
   let m_fl = 0
