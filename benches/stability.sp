@@ -40,6 +40,7 @@ rinn inn vcm 50
 let pm_min_deg = 180
 let pm = 0
 let load = 0
+let cm_decay = 0
 
 * least and most node load
 while load < 2
@@ -65,7 +66,7 @@ tran 0.02n 150n 0 0.02n
 let m_cm = (v(bp) + v(bn))/2 - (v(bp)[0] + v(bn)[0])/2
 meas tran m_early pp m_cm from=10n to=40n
 meas tran m_late pp m_cm from=110n to=140n
-let cm_decay = m_late/m_early
+let const.cm_decay = m_late/m_early
 setplot const
 print pm_min_deg cm_decay
 .endc

@@ -98,7 +98,7 @@ rsrcn srcn inn 50
 """
 
 
-def tran_deck(header, netlist, f_target, q_target, vdd):
+def tran_deck(header, netlist, f_target, q_target, vdd, raw):
     low, high = edge_frequencies(f_target, q_target)
     level0 = 0.2 / Q_AT_CODE_0
     step = 1 / (14 * high)
@@ -135,10 +135,10 @@ btone tone 0 v = (v(a_tone0) > {{vdd/2}} || v(a_tone1) > {{vdd/2}}) *
 
 .control
 save v(outp) v(outn) {" ".join(f"v(a_{name})" for name in OUTPUT_BITS)} v(xdut.vdet) v(xdut.vstore) v(tone) v(cmp_out)
-stop when v(a_done) > {vdd / 2}
-stop when v(a_oor) > {vdd / 2}
+stop when v(a_done) > {0.9 * vdd}
+stop when v(a_oor) > {0.9 * vdd}
 tran {step:.4g} {RUN_LIMIT_S} 0 {step:.4g}
-write system_tran.raw
+write {raw}
 let last = length(time) - 1
 let t_end = time[last]
 print t_end
@@ -149,7 +149,7 @@ print {" ".join(OUTPUT_BITS)}
 """
 
 
-def ac_deck(header, netlist, codes, f_target):
+def ac_deck(header, netlist, codes, f_target, vdd):
     sources = []
     for field, width in CODE_FIELDS.items():
         pin = {"bank": "b", "vtap": "t", "qcode": "q"}[field]
@@ -169,6 +169,21 @@ meas ac m_fh when vdb(outd)=$&thr fall=last
 let f0m = sqrt(m_fl*m_fh)
 let qm = f0m/(m_fh - m_fl)
 print f0m qm
+
+* attenuator step in place, detector on, at 150, 300 and 450 MHz
+setplot const
+let h_direct = vector(3)
+alter vdet_en dc = {vdd}
+ac lin 3 150e6 450e6
+let const.h_direct = mag(v(xdut.attp) - v(xdut.attn))
+alter vatt_en dc = {vdd}
+ac lin 3 150e6 450e6
+let h_att = mag(v(xdut.attp) - v(xdut.attn))
+let att_db = 20*log10(const.h_direct/h_att)
+let att_db_150 = att_db[0]
+let att_db_300 = att_db[1]
+let att_db_450 = att_db[2]
+print att_db_150 att_db_300 att_db_450
 .endc
 .end
 """
@@ -183,7 +198,7 @@ def main():
 
     vdd = float(os.environ["SIGNOFF_VDD"])
     deck = folder / "system_tran.sp"
-    deck.write_text(tran_deck(header, netlist, f_target, q_target, vdd))
+    deck.write_text(tran_deck(header, netlist, f_target, q_target, vdd, folder / "system_tran.raw"))
     started = time.monotonic()
     text = run_ngspice(deck, folder / "system_tran.log", "the tuning run")
     run_time = time.monotonic() - started
@@ -198,10 +213,13 @@ def main():
                            f"{1e6 * levels['t_end']:.1f} us")
 
     deck = folder / "system_ac.sp"
-    deck.write_text(ac_deck(header, netlist, codes, f_target))
-    measured = read_values(run_ngspice(deck, folder / "system_ac.log", "the AC check"), ["f0m", "qm"])
+    deck.write_text(ac_deck(header, netlist, codes, f_target, vdd))
+    measured = read_values(run_ngspice(deck, folder / "system_ac.log", "the AC check"),
+                           ["f0m", "qm", "att_db_150", "att_db_300", "att_db_450"])
     print(f"f0_mhz = {measured['f0m'] / 1e6:.3f}")
     print(f"q = {measured['qm']:.3f}")
+    for frequency in (150, 300, 450):
+        print(f"att_db_{frequency} = {measured[f'att_db_{frequency}']:.4f}")
     print(f"f_err_pct = {error_pct(measured['f0m'], f_target):.3f}")
     print(f"q_err_pct = {error_pct(measured['qm'], q_target):.3f}")
 

@@ -8,12 +8,18 @@ xgp2 clkb det_en vdd vdd sg13_lv_pmos w=2u l=0.13u
 xcin ck clkb vss vss sg13_lv_nmos w=8u l=0.13u
 xcip ck clkb vdd vdd sg13_lv_pmos w=16u l=0.13u
 
+* KICKBACK MATCH
+* The tail's fall at each evaluation kicks both gates down. vstore sits on a 1.35 pF store
+* half, so the vdet input gets the same capacitance behind 2 kOhm, and the two kicks cancel.
+xrk vdet vdc vss rppd w=1u l=7.7u
+xck vdc vss cap_cmim w=30u l=30u
+
 * STRONGARM
 xtail tail ck vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 * The kit draws the same 2 nm of length mismatch for every device, whatever its area. The input pair
 * and latch NMOS therefore get long channels as well as area, because the latch NMOS at L 0.2 um set most of the offset.
-xin1 dp vdet tail vss sg13_lv_nmos w=80u l=1u ng=16   ; WL 80 um2
-xin2 dn vstore tail vss sg13_lv_nmos w=80u l=1u ng=16
+xin1 dp vdc tail vss sg13_lv_nmos w=40u l=0.5u ng=8   ; WL 20 um2, kick about 50 mV on 1.35 pF
+xin2 dn vstore tail vss sg13_lv_nmos w=40u l=0.5u ng=8
 xln1 lp ln dp vss sg13_lv_nmos w=24u l=0.5u ng=4
 xln2 ln lp dn vss sg13_lv_nmos w=24u l=0.5u ng=4
 xlp1 lp ln vdd vdd sg13_lv_pmos w=16u l=0.4u ng=2

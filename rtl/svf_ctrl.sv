@@ -107,10 +107,15 @@ module svf_ctrl #(
               cmp_clk <= 1'b1; dstate <= D_STROBE; dcount <= COUNT_BITS'(1);
             end
           end else dcount <= dcount - 1'b1;
+        // Share opens again before the compare, so that vstore is one half as in a
+        // frequency decision and the comparator's kickback sees the same capacitance.
         D_MID:
           if (dcount == 0) begin
             cmp_clk <= 1'b1; dstate <= D_STROBE; dcount <= COUNT_BITS'(1);
-          end else dcount <= dcount - 1'b1;
+          end else begin
+            if (dcount == COUNT_BITS'(TONE_SETTLE - 3)) share <= 1'b0;
+            dcount <= dcount - 1'b1;
+          end
         D_STROBE:
           if (dcount == 0) begin
             cmp_clk <= 1'b0; dstate <= D_READ; dcount <= COUNT_BITS'(2);

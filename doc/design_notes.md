@@ -36,6 +36,16 @@ schematic simulation at the corner named, in the block testbenches under `benche
   divider's pole and zero toward crossover (41 deg). Larger bypass caps brought it back above
   45 deg.
 
+- **Common-mode oscillation near 100 MHz in the assembled core.** For common mode the two
+  integrators form a positive-feedback loop (the swap that makes integrator 2 inverting does
+  not act on CM), and the CMFB loops, with crossovers near 200 MHz, could not hold it. Node B
+  swung 455 mV pp in CM after a 20 mV kick, and the whole circuit carried a 25 mV CM tone at
+  its output before any tuning started. Each integrator now has a common-mode feedforward:
+  half-size copies of the pair sense the input CM and a PMOS mirror returns that current to
+  both outputs, so the pair's output CM current no longer follows its input CM. The mirror
+  also carries the pair's bias, and the CMFB loads only trim the rest. The same kick now dies
+  to 1 uV within 150 ns (tt). It costs 0.5 mA per integrator.
+
 ## Capacitor bank, varactor and DAC
 
 - **Varactor ratio.** The kit's SVaricap gives 1.70:1 at tt (1.53:1 at ss_hot) over 0 to vdd,
@@ -43,6 +53,14 @@ schematic simulation at the corner named, in the block testbenches under `benche
   0.38 pF cannot be had. Two 10-finger devices per node give a minimum of 0.45 to 0.50 pF and
   a span of 0.26 to 0.39 pF, so code 0 carries about 0.18 pF more than its allowance and the
   overlap at ss_hot is 1.04 bank steps rather than 1.5.
+- **No transient with the varactor above about 80 C.** The SVaricap model's substrate diode
+  (`dsubw`, vj of 0.1 V) makes ngspice stop at the first timepoint of any transient at 80 C
+  and above ("timestep too small, trouble with dsubw"), as a lone diode with that model shows
+  too. AC and operating points are unaffected. So the transient benches (ring-down of
+  `qrange`, `p1db`, `dr`, `system`) cannot run at ss_hot while the varactor is the kit's
+  SVaricap. An inversion-mode lv NMOS varactor was measured as the alternative (59 to 15 fF
+  for 10/0.5 um, tt), but its whole swing lies within 0.2 V of vtune and moves with VT, so it
+  was not taken. Open.
 - **Bank off capacitance 0.57 pF.** The switches had been sized for ss_hot's on-resistance at
   ff_cold's frequencies. Sizing each bit for the highest frequency at which it is on, corner by
   corner, halved the switch width and gives 0.31 to 0.33 pF.
@@ -70,7 +88,28 @@ schematic simulation at the corner named, in the block testbenches under `benche
 - **Squarer gain 25 times too low.** At 200 uA per device the squarer's and mirror's output
   resistance set the summing node near 6 kOhm, so the intended gain resistor never acted.
 
+- **Squarer gain spread over corners.** The squarer's gain goes as the preamp gain squared,
+  the squarer's transconductance and the feedback resistor, which spread 3.7 times between
+  ss_cold and ss_hot, so ss_cold clipped at 10 mV. The feedback resistor is now 50 kOhm, which
+  gives 159 mV at 14 mV at tt, 105 mV at ss_hot and 373 mV at ss_cold (clipping above 20 mV).
+  The comparator's 3 mV offset is then 3% of the ss_hot level, which still fits the Q budget.
+- **Squarer-replica mismatch.** Over 10 seeds at tt the quiescent vdet moved -227 to +360 mV
+  with the 145 kOhm resistor (about a third of that now). The shift is common to both values
+  that the loop compares, but it eats the range. Open.
+- **Comparator offset.** The latch NMOS (8u/0.2u) gave most of the worst sample's offset. The
+  kit's 2 nm length mismatch does not shrink with area, so the latch and input devices got
+  long channels. Worst sample over seeds 1 to 10 is now 3.21 mV against 3 mV (open).
+
 ## Whole circuit
 
 - **The mixer fixture was fed from the filter's supply.** Its 3.3 mA showed in the supply
   current. The fixture now has a supply of its own.
+- **Operating point not found at some codes.** With the detector off, several nodes float
+  behind off switches, and plain Newton iteration never converged: each AC search step went
+  through gmin and source stepping (about 1,500 iterations), and at bank code 4 it failed.
+  All runs now use rshunt of 10 GOhm and gmin of 1e-10 S, which converge every code in about
+  400 iterations. The 10 GOhm shunt adds about 0.1 mV of droop to a 1.35 pF store over 2 us.
+- **Simulation time.** The lv MOS model costs about 12 us per device per iteration in
+  ngspice, and the whole circuit has about 360 transistors, so the whole-circuit transient
+  runs near 5 ms an iteration. The system bench uses trapezoidal integration at 14 points per
+  cycle of the upper edge tone and reltol 1e-3, and settles 8 clock cycles a tone and 4 a code.
