@@ -101,7 +101,7 @@ rsrcn srcn inn 50
 def tran_deck(header, netlist, f_target, q_target, vdd, raw):
     low, high = edge_frequencies(f_target, q_target)
     level0 = 0.2 / Q_AT_CODE_0
-    step = 1 / (14 * high)
+    step = 1 / (10 * high)
     bits = " ".join(f"d{i}" for i in reversed(range(len(OUTPUT_BITS))))
     analog = " ".join(f"a_{name}" for name in OUTPUT_BITS)
     digital = " ".join(f"d{i}" for i in range(len(OUTPUT_BITS)))

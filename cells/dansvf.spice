@@ -30,20 +30,20 @@ xcmp vdet vstore cmp_clk cmp_out det_en vdd vss det_cmp
 
 * ESTIMATED WIRE LOADS
 * One line a block until that block is drawn. Core nets run about 150 um at 0.1 fF/um.
-cwgin inp inn 5f
-cwint1a ap vss 15f
-cwint1b an vss 15f
-cwint2a bp vss 15f
-cwint2b bn vss 15f
-cwqpad ap an 5f
-cwbanka ap an 10f
-cwbankb bp bn 10f
-cwvar vtune vss 20f
-cwvdac vtune vss 10f
-cwout outp outn 10f
-cwatt attp attn 5f
-cwsq vdet vss 10f
-cwstore vstore vss 5f
-cwcmp cmp_out vss 5f
-cwbias vcm vss 20f
+cwgin inp inn 5f        ; input pins of svf_gin
+cwint1a ap vss 15f      ; node A to integrator 1
+cwint1b an vss 15f      ; node A to integrator 1
+cwint2a bp vss 15f      ; node B to integrator 2
+cwint2b bn vss 15f      ; node B to integrator 2
+cwqpad ap an 5f         ; svf_qpad across node A
+cwbanka ap an 10f       ; svf_bank on node A
+cwbankb bp bn 10f       ; svf_bank on node B
+cwvar vtune vss 20f     ; vtune to both svf_var wells
+cwvdac vtune vss 10f    ; svf_vdac output
+cwout outp outn 10f     ; svf_out output
+cwatt attp attn 5f      ; det_att output
+cwsq vdet vss 10f       ; det_sq output
+cwstore vstore vss 5f   ; det_store output
+cwcmp cmp_out vss 5f    ; det_cmp output
+cwbias vcm vss 20f      ; vcm line from svf_bias
 .ends dansvf

@@ -82,9 +82,17 @@ schematic simulation at the corner named, in the block testbenches under `benche
 - **Comparator offset of 7.6 mV without mismatch.** The SR latch's NAND inputs loaded the two
   latch nodes differently with the stored state. Two inverters between each latch node and the
   SR latch removed it (0.002 mV).
-- **Attenuator step moved 0.24 dB from 150 to 450 MHz.** The tap's resistance into the
-  squarer's gate capacitance rolls off before the direct path. A capacitor across the upper
-  resistor flattens it to 0.013 dB at tt, but it is sensitive (8 um gives 0.10 dB).
+- **Attenuator step of 3.35 to 1.95 dB in place.** The attenuator was first tuned against a
+  25 fF load, but the squarer's preamp loads the tap with about 1 pF, and the 6 kOhm ladder
+  with its compensation cap tilted the step by 1.4 dB across 150 to 450 MHz (system AC, tt).
+  A ladder of about 450 Ohm a side, wider mux gates and no compensation cap give 2.88 to
+  2.90 dB at tt, 2.88 to 2.91 at ss_cold and 2.92 to 2.94 at ff_cold.
+- **Comparator kickback of 160 mV on the store.** The StrongARM's tail falls at each
+  evaluation and kicks both gates down through the input pair's gate capacitance (80 by 1 um
+  devices, about 0.7 pF). vstore sits on a 1.35 pF store half and dropped 160 mV, while vdet,
+  driven low-impedance, moved 8 mV, so every decision was wrong. The pair is now 40 by 0.5 um,
+  the vdet input gets a 1.35 pF cap behind 2 kOhm so that its kick matches the store's, and
+  the controller opens share before the Q compare so that vstore is one half then too.
 - **Squarer gain 25 times too low.** At 200 uA per device the squarer's and mirror's output
   resistance set the summing node near 6 kOhm, so the intended gain resistor never acted.
 

@@ -1,0 +1,63 @@
+# dansvf datasheet
+
+dansvf is a self-tuning Gm-C state-variable bandpass filter for IHP SG13G2, 150 to 450 MHz,
+Q 2 to 20, on one 1.08 to 1.32 V supply from -40 to 105 C. A magnitude-detection loop tunes
+its capacitor bank, varactor tap and Q pad against tones from the receiver's synthesizer.
+
+## Analog macro pins (`cells/dansvf.spice`)
+
+| Pin | Dir | Function |
+|---|---|---|
+| inp, inn | in | Signal input, AC-coupled inside, driven from 100 Ohm differential |
+| outp, outn | out | Bandpass output, rppd loads to vdd, common mode about vdd - 0.3 V, for a mixer pair through 1 pF |
+| ibias | in | 100 uA reference current, sunk |
+| b0..b4 | in | Capacitor bank code, up means more capacitance |
+| t0..t4 | in | Varactor tap, up means more capacitance |
+| q0..q5 | in | Q pad code, up means higher Q |
+| att_en | in | Detector attenuator, 2.89 dB when high |
+| det_en | in | Detector power |
+| samp1, samp2, share | in | Store half 1 and half 2 track while high; share joins them |
+| cmp_clk | in | Comparator strobe, evaluates while high |
+| cmp_out | out | High when vdet is above vstore at the strobe |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+Digital inputs swing between vss and vdd. The tuning controller (`rtl/svf_ctrl.sv`) drives
+them and reads cmp_out.
+
+## Controller ports (`rtl/svf_ctrl.sv`)
+
+| Port | Dir | Function |
+|---|---|---|
+| clk, rst_n, start | in | 50 MHz clock, asynchronous reset with synchronous release, start of a tuning run |
+| bank[4:0], vtap[4:0], qcode[5:0] | out | Codes to the macro |
+| tone[1:0], tone_lvl[3:0] | out | Synthesizer request: 0 off, 1 lower edge, 2 centre, 3 upper edge, 3 dB a level |
+| att_en, det_en, samp1, samp2, share, cmp_clk | out | Detector controls |
+| cmp_out | in | Comparator decision, through a two-flop synchroniser |
+| done, oor, busy | out | Tuned, out of range, running |
+| tm_en, sclk, sdi, sdo | in, out | Test mode, not built yet (inputs ignored, sdo low) |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| TONE_SETTLE | 10 | Cycles from a tone change to a sample or a compare |
+| CODE_SETTLE | 8 | Cycles after a bank or vtap change |
+| Q_START | 0 | First Q code |
+| LEVEL_EDGES | 1, 3, 6, 10, 16, 26, 42 | First Q code of each 3 dB tone level, matched to the pad's Q law |
+
+## Tuning run
+
+1. Coarse frequency: binary search of the bank with vtap at 16, then of vtap. A vtap search
+   that ends at 0 or 31 with the decision pointing outward steps the bank by one (four times
+   at most) and searches again.
+2. Coarse Q: from the start code in steps of 8, a vtap search at each step, until the Q
+   decision says the mean edge has fallen below the attenuated centre.
+3. Fine frequency 8 codes below, fine Q in steps of 1 to the first code past the crossing.
+4. A last vtap search, the Q decision at the final code and one below, then done.
+
+A frequency decision stores the lower edge and compares the upper edge, both through the
+attenuator. A Q decision stores both edges unattenuated on the two store halves, shares
+them, and compares the attenuated centre with their mean. A search that ends at a code
+limit with the decision still pointing outward sets oor.
+
+## Performance
+
+PERFORMANCE_TABLE
