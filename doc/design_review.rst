@@ -33,8 +33,9 @@ Plan review
      - high
      - Tones near 200 mV/Q, comparator offset 3 mV or less, pedestal 0.5 mV, a second
        detector pole, attenuator held within 0.05 dB and set half a Q step short of 3.01 dB.
-     - `system` q_err_pct. The attenuator ratio from 150 to 450 MHz is printed by the
-       `det_att` block bench at every corner. The model's loop_q_err row is not built yet.
+     - `system` q_err_pct, and the attenuator step in place at 150, 300 and 450 MHz, which the
+       `system` bench prints at every corner (att_db_150, att_db_300, att_db_450). The model's
+       loop_q_err row is not built yet.
    * - R3
      - Node losses capped Q at code 63 at 18.6 at ss_hot.
      - high
@@ -58,7 +59,8 @@ Plan review
        moving when the first edge was stored.
      - medium
      - svf_vdac settles to a tenth of a tap in 100 ns, and a separate code settle count
-       follows every bank or vtap change.
+       follows every bank or vtap change. The DAC's settling into the real varactor wells
+       has not been simulated (its block bench uses a linear 3.2 pF).
      - `system` (the controller waits the code settle count after every code change). The
        model's DAC settling and its controller bench case are not built yet.
    * - R7
