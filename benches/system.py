@@ -17,7 +17,7 @@ OUTPUT_BITS = ([f"bank{i}" for i in range(5)] + [f"vtap{i}" for i in range(5)] +
                + ["att_en", "det_en", "samp1", "samp2", "share", "cmp_clk", "done", "oor", "busy"])
 Q_AT_CODE_0 = 1.7        # the tone level of code 0 is 200 mV / Q peak differential
 POWER_UP_S = 1e-6
-START_S = 2e-6
+START_S = 2e-6          # start pulse of benches/lib/svf_ctrl_cosim.sv
 RUN_LIMIT_S = 80e-6
 _ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"interrupted due to error|mismatched", re.I | re.M)
@@ -114,14 +114,12 @@ def tran_deck(header, netlist, f_target, q_target, vdd, raw):
 iref vdd ibias pwl(0 0 {POWER_UP_S} 100u)
 
 * CONTROLLER
-vclk clk 0 pulse(0 {{vdd}} 0 100p 100p 9.9n 20n)
-vrst rst_n 0 pwl(0 0 {START_S * 0.75} 0 {START_S * 0.75 + 1e-10} {{vdd}})
-vstart start 0 pwl(0 0 {START_S} 0 {START_S + 1e-10} {{vdd}} {START_S + 60e-9} {{vdd}} {START_S + 60.1e-9} 0)
+* Its 50 MHz clock, reset and start are made inside the co-simulation (benches/lib/svf_ctrl_cosim.sv).
 rcmp cmp_out cmp_load 1k
 ccmp cmp_load 0 5f
-ain [cmp_load start rst_n clk] [dcmp dstart drst dclk] tobits
+ain [cmp_load] [dcmp] tobits
 .model tobits adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}})
-actrl [dcmp dstart drst dclk] [{bits}] controller
+actrl [dcmp] [{bits}] controller
 .model controller d_cosim simulation="ivlng" sim_args=["{CONTROLLER}"]
 aout [{digital}] [{analog}] tolevels
 .model tolevels dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)

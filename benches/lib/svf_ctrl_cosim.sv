@@ -1,17 +1,31 @@
-// Controller with one input and one output vector, for ngspice's d_cosim.
+// Controller with its clock, reset and start made here, for ngspice's d_cosim.
 `timescale 1ns/1ps
 
 module svf_ctrl_cosim #(
   parameter int TONE_SETTLE = 10,
   parameter int CODE_SETTLE = 8
 ) (
-  input  logic [3:0]  din,   // {cmp_out, start, rst_n, clk}
+  input  logic [0:0]  din,   // cmp_out
   output logic [30:0] dout   // {busy, oor, done, cmp_clk, share, samp2, samp1, det_en, att_en,
                              //  tone_lvl, tone, qcode, vtap, bank}
 );
 
+  // CLOCK, RESET AND START
+  // The clock is made inside the co-simulation because ngspice cannot take back an event
+  // that it has passed to Icarus: an analog clock sampled by an adc_bridge lost edges
+  // whenever the transient rejected a step.
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic start = 1'b0;
+  always #10 clk = ~clk;
+  initial begin
+    #1500 rst_n = 1'b1;
+    #500 start = 1'b1;
+    #60 start = 1'b0;
+  end
+
   svf_ctrl #(.TONE_SETTLE(TONE_SETTLE), .CODE_SETTLE(CODE_SETTLE)) ctrl (
-    .clk(din[0]), .rst_n(din[1]), .start(din[2]), .cmp_out(din[3]),
+    .clk(clk), .rst_n(rst_n), .start(start), .cmp_out(din[0]),
     .bank(dout[4:0]), .vtap(dout[9:5]), .qcode(dout[15:10]), .tone(dout[17:16]),
     .tone_lvl(dout[21:18]), .att_en(dout[22]), .det_en(dout[23]), .samp1(dout[24]),
     .samp2(dout[25]), .share(dout[26]), .cmp_clk(dout[27]), .done(dout[28]), .oor(dout[29]),
