@@ -25,8 +25,9 @@ Plan review
        halves, charge shared). The run is coarse frequency, coarse Q in steps of 8 with a
        vtap search at each step, fine frequency 8 codes below, fine Q in steps of 1, a last
        vtap search and a last Q check. The tone level follows the Q code.
-     - `system` bench at every corner (450 MHz, Q 5) and at tt (300 MHz, Q 10). The model
-       rows and the controller bench case with f0 offset before the Q ramp are not built yet.
+     - `system` bench at every corner (450 MHz, Q 5) and at tt (300 MHz, Q 10); the loop
+       finishes but leaves f0 3 to 4% high (open). The model rows and the controller bench
+       case with f0 offset before the Q ramp are not built yet.
    * - R2
      - The Q error budget came to 15.9% against 10% (offset, pedestal and droop 6.4%,
        attenuator 3.5%, stop code 6%).
@@ -73,7 +74,9 @@ Plan review
      - The whole-circuit run at 300 MHz and Q 10 overran its 20 minutes.
      - medium
      - The coarse-then-fine Q ramp of R1 and settle counts set for the target.
-     - The run time printed by the `system` bench at tt (run_time_s).
+     - The run time printed by the `system` bench at tt (run_time_s): 2,490 s for 25.6 us of
+       transient in the CI run of commit 9a1a653 (schematic), so the plan's 20 minutes is
+       missed. The lv MOS model costs about 12 us a device and iteration in ngspice.
 
 Second review
 -------------

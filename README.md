@@ -47,7 +47,43 @@ block until it is drawn.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic (every block as hand-written SPICE with estimated
+wire loads; nothing is drawn or extracted yet), run by `signoff run signoff/dansvf.toml` in
+the `.ci/run` of commit 9a1a653 in a clean clone with an empty HOME (2026-12-20). "Worst" is the worst corner that printed a figure. At ss_hot the kit's SVaricap
+model stops ngspice (see `doc/design_notes.md`), so no row with the varactor in its bench has
+a figure there, and each such row stays open.
+
+| Row | Limit | Worst figure (corner) | Other corners | Status |
+|---|---|---|---|---|
+| Centre frequency, low end | at most 150 MHz | 125.5 MHz (ff_cold) | tt 88.1, ss_cold 64.4 | open: ss_hot unmeasured |
+| Centre frequency, high end | at least 450 MHz | 481.2 MHz (ss_cold) | tt 641.5, ff_cold 871.1 | open: ss_hot unmeasured |
+| Bank overlap | at least 0% | 0.65% (ss_cold) | tt 2.11, ff_cold 2.85 | open: ss_hot unmeasured |
+| Q at code 0, 300 MHz | at most 2 | 2.08 (ff_cold) | tt 1.94, ss_cold 1.63 | open: missed at ff_cold |
+| Highest stable Q, 300 MHz | at least 20 | 21.6 (ss_cold) | tt 26.7, ff_cold 1426 (code 63 barely damped) | open: ss_hot unmeasured |
+| Input noise, 300 MHz, Q 10 | at most 200 uV | 90.5 uV (tt) | ss_cold 70.9, ff_cold 86.2 | open: ss_hot unmeasured |
+| Input P1dB, 300 MHz, Q 10 | at least 25 mV | 47.8 mV (ss_cold) | tt 61.2, ff_cold 51.3 | open: ss_hot unmeasured |
+| Supply-tone rejection | at least 30 dB | 37.2 dB (tt, sample 4 of 10) | samples up to 53.3 | met |
+| Supply current, tt, detector off | at most 16 mA | 6.55 mA (tt) | | met |
+| CMFB phase margin | at least 45 deg | 80.0 deg (ss_cold) | tt 96.0, ff_cold 103.4 | open: ss_hot unmeasured |
+| Whole circuit tunes itself: 450 MHz, Q 5, f0 error | at most 1.5% | 3.78% (ff_cold) | ss_cold ended out of range, tt see below | open |
+| Whole circuit tunes itself: 450 MHz, Q 5, Q error | at most 10% | 4.39% (ff_cold) | ss_cold ended out of range, tt see below | open |
+| Whole circuit tunes itself: 300 MHz, Q 10, f0 error | at most 1.5% | 3.22% (tt) | | open: missed |
+| Whole circuit tunes itself: 300 MHz, Q 10, Q error | at most 10% | 17.6% (tt) | | open: missed |
+| Loop error on the model | 1.5%, 10% | | | open: model not built |
+| Model against transistors | at most 3% | | | open: model not built |
+| Controller bench, reset test | 0 failures, 0 unknowns | | | open: not built |
+| Controller through the flow | slack 0 ns or more, 0 violations | | | open: not built |
+| Dynamic range (stretch) | at least 44 dB | 52.5 dB (ff_cold) | tt 53.6, ss_cold 53.6 | printed |
+| Stable Q of 40 (stretch) | at least 40 | 21.6 (ss_cold) | | printed, missed |
+
+Every open item, with its reason, is in `signoff/pending`, which CI prints.
+
+The whole circuit does tune itself from power-up: at tt (300 MHz, Q 10) and ff_cold (450 MHz,
+Q 5) the controller finished with done, and the AC check at its codes found the centre 3 to 4%
+high. At 300 MHz the Q also came out 17.6% high. At ss_cold the first frequency decision was
+taken before the detector had settled, and the run ended out of range. The run at 300 MHz and
+Q 10 took 25.6 us of simulated time and 41 minutes on one thread (run_time_s of the system
+bench), against the plan's 20 minutes. `doc/tuning.png` shows that run.
 
 ## Using it
 

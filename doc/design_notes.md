@@ -106,7 +106,8 @@ schematic simulation at the corner named, in the block testbenches under `benche
   that the loop compares, but it eats the range. Open.
 - **Comparator offset.** The latch NMOS (8u/0.2u) gave most of the worst sample's offset. The
   kit's 2 nm length mismatch does not shrink with area, so the latch and input devices got
-  long channels. Worst sample over seeds 1 to 10 is now 3.21 mV against 3 mV (open).
+  long channels. Worst sample over seeds 1 to 10 was then 3.21 mV against 3 mV (open). The
+  pair was later halved against kickback (below), and its offset has not been run since.
 
 ## Whole circuit
 
@@ -117,6 +118,22 @@ schematic simulation at the corner named, in the block testbenches under `benche
   through gmin and source stepping (about 1,500 iterations), and at bank code 4 it failed.
   All runs now use rshunt of 10 GOhm and gmin of 1e-10 S, which converge every code in about
   400 iterations. The 10 GOhm shunt adds about 0.1 mV of droop to a 1.35 pF store over 2 us.
+- **Controller clock lost edges in the whole-circuit run.** The controller first took its
+  50 MHz clock, reset and start from ngspice sources through adc_bridges. In the whole
+  circuit its sample windows came out 80 to 120 ns long where 120 ns was set, strobes were
+  20 or 40 ns, and it read decisions that the comparator never made, so the run ended out of
+  range. ngspice cannot take back an event that it has passed to Icarus when the transient
+  rejects a step, which a small deck with few rejections does not show. The clock, reset and
+  start are now made inside the co-simulation wrapper, and only the comparator output
+  crosses from ngspice to Icarus.
+- **First decision taken before the detector settles (open).** det_en rises with start, and
+  the first lower-edge sample is taken one tone settle later (120 ns in the system bench),
+  while det_sq is still coming up from power-down. At ss_cold the stored lower edge sat
+  17 mV under the settled level, so the first frequency decision (bank 16) said the upper edge
+  was larger, the bank search ran to 28, and the output was then too small (1.5 mV) for any
+  later decision: the run stepped the bank down four times and ended out of range at bank 24
+  (system bench, ss_cold, 450 MHz, Q 5). At tt the first decision came out right by a 1.3 mV
+  margin. The controller needs a detector warm-up time between det_en and the first sample.
 - **Simulation time.** The lv MOS model costs about 12 us per device per iteration in
   ngspice, and the whole circuit has about 360 transistors, so the whole-circuit transient
   runs near 5 ms an iteration. The system bench uses trapezoidal integration at 14 points per
