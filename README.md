@@ -65,8 +65,8 @@ a figure there, and each such row stays open.
 | Supply-tone rejection | at least 30 dB | 37.2 dB (tt, sample 4 of 10) | samples up to 53.3 | met |
 | Supply current, tt, detector off | at most 16 mA | 6.55 mA (tt) | | met |
 | CMFB phase margin | at least 45 deg | 80.0 deg (ss_cold) | tt 96.0, ff_cold 103.4 | open: ss_hot unmeasured |
-| Whole circuit tunes itself: 450 MHz, Q 5, f0 error | at most 1.5% | 3.78% (ff_cold) | ss_cold ended out of range, tt see below | open |
-| Whole circuit tunes itself: 450 MHz, Q 5, Q error | at most 10% | 4.39% (ff_cold) | ss_cold ended out of range, tt see below | open |
+| Whole circuit tunes itself: 450 MHz, Q 5, f0 error | at most 1.5% | 3.78% (ff_cold) | tt 2.35%; ss_cold ended out of range | open |
+| Whole circuit tunes itself: 450 MHz, Q 5, Q error | at most 10% | 4.39% (ff_cold) | tt 0.05%; ss_cold ended out of range | open |
 | Whole circuit tunes itself: 300 MHz, Q 10, f0 error | at most 1.5% | 3.22% (tt) | | open: missed |
 | Whole circuit tunes itself: 300 MHz, Q 10, Q error | at most 10% | 17.6% (tt) | | open: missed |
 | Loop error on the model | 1.5%, 10% | | | open: model not built |
@@ -78,12 +78,13 @@ a figure there, and each such row stays open.
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
-The whole circuit does tune itself from power-up: at tt (300 MHz, Q 10) and ff_cold (450 MHz,
-Q 5) the controller finished with done, and the AC check at its codes found the centre 3 to 4%
-high. At 300 MHz the Q also came out 17.6% high. At ss_cold the first frequency decision was
+The whole circuit does tune itself from power-up: at tt (both targets) and at ff_cold (450 MHz,
+Q 5) the controller finished with done, and the AC check at its codes found the centre 2.4 to
+3.8% high. Q came out within 0.05% at tt and 4.4% at ff_cold for 450 MHz and Q 5, and 17.6%
+high at tt for 300 MHz and Q 10. At ss_cold the first frequency decision was
 taken before the detector had settled, and the run ended out of range. The run at 300 MHz and
 Q 10 took 25.6 us of simulated time and 41 minutes on one thread (run_time_s of the system
-bench), against the plan's 20 minutes. `doc/tuning.png` shows that run.
+bench), against the plan's 20 minutes, and the one at 450 MHz and Q 5 took 52 minutes. `doc/tuning.png` shows that run.
 
 ## Using it
 
