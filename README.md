@@ -84,7 +84,7 @@ Q 5) the controller finished with done, and the AC check at its codes found the 
 high at tt for 300 MHz and Q 10. At ss_cold the first frequency decision was
 taken before the detector had settled, and the run ended out of range. The run at 300 MHz and
 Q 10 took 25.6 us of simulated time and 41 minutes on one thread (run_time_s of the system
-bench), against the plan's 20 minutes, and the one at 450 MHz and Q 5 took 52 minutes. `doc/tuning.png` shows that run.
+bench), against the plan's 20 minutes, and the one at 450 MHz and Q 5 took 52 minutes. `doc/tuning.png` shows the run at 300 MHz.
 
 ## Using it
 
