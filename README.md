@@ -49,9 +49,11 @@ block until it is drawn.
 
 The figures below come from the schematic (every block as hand-written SPICE with estimated
 wire loads; nothing is drawn or extracted yet), run by `signoff run signoff/dansvf.toml` in
-the `.ci/run` of commit 9a1a653 in a clean clone with an empty HOME (2026-12-20). "Worst" is the worst corner that printed a figure. At ss_hot the kit's SVaricap
-model stops ngspice (see `doc/design_notes.md`), so no row with the varactor in its bench has
-a figure there, and each such row stays open.
+the `.ci/run` of commit 9a1a653 in a clean clone with an empty HOME (2026-12-20). That run
+ended SIGNOFF FAIL, only because the two rows at 300 MHz and Q 10 were not yet on the pending
+list; they are now. "Worst" is the worst corner that printed a figure. At ss_hot the kit's
+SVaricap model stops ngspice (see `doc/design_notes.md`), so no row with the varactor in its
+bench has a figure there, and each such row stays open.
 
 | Row | Limit | Worst figure (corner) | Other corners | Status |
 |---|---|---|---|---|
@@ -81,10 +83,11 @@ Every open item, with its reason, is in `signoff/pending`, which CI prints.
 The whole circuit does tune itself from power-up: at tt (both targets) and at ff_cold (450 MHz,
 Q 5) the controller finished with done, and the AC check at its codes found the centre 2.4 to
 3.8% high. Q came out within 0.05% at tt and 4.4% at ff_cold for 450 MHz and Q 5, and 17.6%
-high at tt for 300 MHz and Q 10. At ss_cold the first frequency decision was
-taken before the detector had settled, and the run ended out of range. The run at 300 MHz and
-Q 10 took 25.6 us of simulated time and 41 minutes on one thread (run_time_s of the system
-bench), against the plan's 20 minutes, and the one at 450 MHz and Q 5 took 52 minutes. `doc/tuning.png` shows the run at 300 MHz.
+high at tt for 300 MHz and Q 10. At ss_cold the first frequency decision was taken before the
+detector had settled, and the run ended out of range. The run at 300 MHz and Q 10 took 25.6 us
+of simulated time and 41 minutes on one thread (run_time_s of the system bench), against the
+plan's 20 minutes, and the one at 450 MHz and Q 5 took 52 minutes. `doc/tuning.png` shows the
+run at 300 MHz.
 
 ## Using it
 
