@@ -18,7 +18,7 @@ xck vdc vss cap_cmim w=30u l=30u
 xtail tail ck vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 * The kit draws the same 2 nm of length mismatch for every device, whatever its area. The input pair
 * and latch NMOS therefore get long channels as well as area, because the latch NMOS at L 0.2 um set most of the offset.
-xin1 dp vdc tail vss sg13_lv_nmos w=40u l=0.5u ng=8   ; WL 20 um2, kick about 50 mV on 1.35 pF
+xin1 dp vdc tail vss sg13_lv_nmos w=40u l=0.5u ng=8   ; WL 20 um2, kicks the store 65 mV (system bench, tt)
 xin2 dn vstore tail vss sg13_lv_nmos w=40u l=0.5u ng=8
 xln1 lp ln dp vss sg13_lv_nmos w=24u l=0.5u ng=4
 xln2 ln lp dn vss sg13_lv_nmos w=24u l=0.5u ng=4
