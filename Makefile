@@ -12,9 +12,18 @@ corner_ss_-40 = ss_cold
 corner_ff_-40 = ff_cold
 SIGNOFF_CORNER = $(corner_$(CORNER)_$(TEMP))
 
+# Every simulation runs on a build copy of the kit that carries the SVaricap fix (kit/).
+KIT_INSTALLED ?= $(or $(PDK_ROOT),/opt/pdk)
+KIT_COPY := $(CURDIR)/build/pdk
+KIT_STAMP := $(KIT_COPY)/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_svaricaphv_mod.lib
+SIGNOFF := PDK_ROOT=$(KIT_COPY) signoff
+
 .PHONY: all sim test tune layout drc lvs pex flow tester clean
 
-all: build/ctrl/svf_ctrl_cosim.vvp
+all: build/ctrl/svf_ctrl_cosim.vvp $(KIT_STAMP)
+
+$(KIT_STAMP): kit/copy_kit.sh kit/svaricap_tlevc.patch
+	kit/copy_kit.sh $(KIT_INSTALLED) $(KIT_COPY)
 
 # The system bench settles 6 cycles a tone and 3 a code, to keep its transient within the CI
 # budget. The detector settles to 0.1% in 108 to 131 ns over corners (det_sq block bench).
@@ -27,14 +36,14 @@ sim: all
 	@test -n "$(SIGNOFF_CORNER)" || { echo "no corner for CORNER=$(CORNER) TEMP=$(TEMP): tt 27, ss 105, ss -40, ff -40"; exit 1; }
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at $(SIGNOFF_CORNER)"; \
-	  signoff sim signoff/dansvf.toml $$bench --corner $(SIGNOFF_CORNER) || exit 1; \
+	  $(SIGNOFF) sim signoff/dansvf.toml $$bench --corner $(SIGNOFF_CORNER) || exit 1; \
 	done
 
 test: all
-	python3 -m unittest discover -s tests -p 'test_*.py'
+	KIT_INSTALLED=$(KIT_INSTALLED) KIT_COPY=$(KIT_COPY) python3 -m unittest discover -s tests -p 'test_*.py'
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || status=1; \
+	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
