@@ -24,9 +24,9 @@ xout ap an outp outn nbias vdd vss svf_out
 
 * DETECTOR
 xatt outp outn attp attn att_en vdd vss det_att
-xsq attp attn vdet nbias det_en vdd vss det_sq
+xsq attp attn vdet vdet nbias det_en vdd vss det_sq
 xstore vdet samp1 samp2 share vstore vdd vss det_store
-xcmp vdet vstore cmp_clk cmp_out det_en vdd vss det_cmp
+xcmp vdet vstore cmp_clk cmp_out nbias det_en vdd vss det_cmp
 
 * ESTIMATED WIRE LOADS
 * One line a block until that block is drawn. Core nets run about 150 um at 0.1 fF/um.

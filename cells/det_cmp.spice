@@ -1,4 +1,4 @@
-.subckt det_cmp vdet vstore clk out det_en vdd vss
+.subckt det_cmp vdet vstore clk out nbias det_en vdd vss
 
 * CLOCK GATE
 xgn1 clkb clk gx vss sg13_lv_nmos w=2u l=0.13u
@@ -9,16 +9,23 @@ xcin ck clkb vss vss sg13_lv_nmos w=8u l=0.13u
 xcip ck clkb vdd vdd sg13_lv_pmos w=16u l=0.13u
 
 * KICKBACK MATCH
-* The tail's fall at each evaluation kicks both gates down. vstore sits on a 1.35 pF store
-* half, so the vdet input gets the same capacitance behind 2 kOhm, and the two kicks cancel.
-xrk vdet vdc vss rppd w=1u l=7.7u
+* Each evaluation kicks both gates down. vstore sits on a 1.35 pF store half, so the vdet
+* input gets the same capacitance behind about 5 kOhm, and the two kicks cancel.
+xrk vdet vdc vss rppd w=1u l=20u
 xck vdc vss cap_cmim w=30u l=30u
 
+* TAIL BIAS
+* filtered, so that the tail's switching does not kick nbias
+xrbc nbias vbc vss rppd w=0.5u l=100u
+xcbc vbc vss cap_cmim w=20u l=20u
+
 * STRONGARM
-xtail tail ck vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-* The kit draws the same 2 nm of length mismatch for every device, whatever its area. The input pair
-* and latch NMOS therefore get long channels as well as area, because the latch NMOS at L 0.2 um set most of the offset.
-xin1 dp vdc tail vss sg13_lv_nmos w=40u l=0.5u ng=8   ; WL 20 um2, kicks the store 65 mV (system bench, tt)
+* The tail is a current source behind the clock switch. With a bare switch the pair's overdrive
+* followed the input level, and the offset at 0.75 V reached 5.7 mV (det_cmp block bench, tt,
+* sample 7, schematic).
+xtail tail ck ts vss sg13_lv_nmos w=40u l=0.13u ng=8
+xtcs ts vbc vss vss sg13_lv_nmos w=24u l=0.5u ng=12   ; 12 units, 600 uA while deciding
+xin1 dp vdc tail vss sg13_lv_nmos w=40u l=0.5u ng=8
 xin2 dn vstore tail vss sg13_lv_nmos w=40u l=0.5u ng=8
 xln1 lp ln dp vss sg13_lv_nmos w=24u l=0.5u ng=4
 xln2 ln lp dn vss sg13_lv_nmos w=24u l=0.5u ng=4

@@ -1,50 +1,73 @@
-.subckt det_sq inp inn vdet nbias det_en vdd vss
+.subckt det_sq inp inn vdet fbtop nbias det_en vdd vss
 
 * ENABLE
 xinvn en_b det_en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xinvp en_b det_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* PREAMP
-* the load drop sets the squarer gate level and must stay near 0.4 V, so the pair keeps VDS at ss_cold
-xpa1 pan inp ptail vss sg13_lv_nmos w=120u l=0.13u ng=24
-xpa2 pap inn ptail vss sg13_lv_nmos w=120u l=0.13u ng=24
-xrlp vdd pap vss rppd w=4u l=34u
-xrln vdd pan vss rppd w=4u l=34u
-xpts ptail det_en pten vss sg13_lv_nmos w=40u l=0.13u ng=8
-xptm pten nbias vss vss sg13_lv_nmos w=16u l=0.5u ng=8   ; 8 units, 400 uA
+* PREAMP, FIRST STAGE
+* rsil loads rise with temperature about as fast as the pair's gm falls, so the preamp gain
+* stays near flat from -40 to 105 C
+xpa1 p1n inp pt1 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xpa2 p1p inn pt1 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xrl1p vdd p1p vss rsil w=0.5u l=100u
+xrl1n vdd p1n vss rsil w=0.5u l=100u
+xpt1s pt1 det_en pt1n vss sg13_lv_nmos w=40u l=0.13u ng=8
+xpt1m pt1n nbias vss vss sg13_lv_nmos w=16u l=0.5u ng=8   ; 8 units, 400 uA
 
-* CM TAP FOR THE REPLICA
-xrcp pap pcm vss rppd w=0.5u l=39u
-xrcn pan pcm vss rppd w=0.5u l=39u
-xccm pcm vdd cap_cmim w=15u l=15u
+* INTERSTAGE COUPLING
+* The second stage takes only the first stage's common mode, so the first stage's offset
+* stays out of the squarer, where its square would add to vdet.
+xrc1p p1p c1 vss rppd w=0.5u l=40u
+xrc1n p1n c1 vss rppd w=0.5u l=40u
+xcc1p p1p g2p cap_cmim w=23u l=23u
+xcc1n p1n g2n cap_cmim w=23u l=23u
+xrb2p c1 g2p vss rppd w=0.5u l=60u
+xrb2n c1 g2n vss rppd w=0.5u l=60u
 
-* SQUARER AND REPLICA
-* all four share one tail, so the squarer pair gains exactly what the replica pair loses
-xsq1 sum pap sqtail vss sg13_lv_nmos w=24u l=0.35u ng=4
-xsq2 sum pan sqtail vss sg13_lv_nmos w=24u l=0.35u ng=4
-xrp1 rdiode pcm sqtail vss sg13_lv_nmos w=24u l=0.35u ng=4
-xrp2 rdiode pcm sqtail vss sg13_lv_nmos w=24u l=0.35u ng=4
-xsts sqtail det_en sten vss sg13_lv_nmos w=20u l=0.13u ng=4
-xstm sten nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=4   ; 200 uA
-xmd rdiode rdiode vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
-xmo sum rdiode vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
+* PREAMP, SECOND STAGE
+xpb1 pan g2p pt2 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xpb2 pap g2n pt2 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xrl2p vdd pap vss rsil w=0.5u l=90u
+xrl2n vdd pan vss rsil w=0.5u l=90u
+xpt2s pt2 det_en pt2n vss sg13_lv_nmos w=40u l=0.13u ng=8
+xpt2m pt2n nbias vss vss sg13_lv_nmos w=16u l=0.5u ng=8   ; 8 units, 400 uA
+
+* LEVEL SHIFT FOR THE LOWER PAIR
+* compensated dividers, so the lower pair sees the full swing at three quarters of the CM
+xr1p pap g3p vss rppd w=0.5u l=20u
+xr1n pan g3n vss rppd w=0.5u l=20u
+xc1p pap g3p cap_cmim w=6.6u l=6.6u
+xc1n pan g3n cap_cmim w=6.6u l=6.6u
+xr2p g3p vss vss rppd w=0.5u l=60u
+xr2n g3n vss vss rppd w=0.5u l=60u
+
+* GILBERT SQUARER
+* Both factors carry the same signal, so sum takes I(1 + tanh^2)/2 and rdiode the rest. The
+* output saturates at the tail current, so large tones compress instead of clipping a rail.
+xla xa g3p gtail vss sg13_lv_nmos w=10u l=0.5u
+xlb xb g3n gtail vss sg13_lv_nmos w=10u l=0.5u
+xua sum pap xa vss sg13_lv_nmos w=10u l=0.5u
+xub rdiode pan xa vss sg13_lv_nmos w=10u l=0.5u
+xuc rdiode pap xb vss sg13_lv_nmos w=10u l=0.5u
+xud sum pan xb vss sg13_lv_nmos w=10u l=0.5u
+xsts gtail det_en sten vss sg13_lv_nmos w=4u l=0.13u
+xstm sten nbias vss vss sg13_lv_nmos w=1u l=0.5u
+
+* REST-CURRENT MIRROR, 3 TO 4
+* Four thirds of the rest current into the summing node put quiescent vdet under the
+* reference, so that the whole swing lies between the comparator's floor and vdd.
+xmd rdiode rdiode vdd vdd sg13_lv_pmos w=30u l=1u ng=3
+xmo sum rdiode vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 xmoff rdiode det_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * SECOND POLE
-xcs sum vss cap_cmim w=46u l=46u   ; 3.2 pF on about 5 kOhm
-xrs sum fb vss rppd w=1u l=19u
-
-* PMOS BIAS
-xpbs pb det_en pbn vss sg13_lv_nmos w=2u l=0.13u
-xpbm pbn nbias vss vss sg13_lv_nmos w=2u l=0.5u
-xpbd pb pb vdd vdd sg13_lv_pmos w=4u l=0.5u
-xpbo pb det_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcs sum vss cap_cmim w=56u l=56u
+xrs sum fb vss rppd w=1u l=13.6u
 
 * REFERENCE
-* vref copies the replica diode drop, so the squarer and replica drains sit at the same voltage at every corner
 xrfs vref det_en rfn vss sg13_lv_nmos w=2u l=0.13u
-xrfm rfn nbias vss vss sg13_lv_nmos w=2u l=0.5u
-xrfd vref vref vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
+xrfm rfn nbias vss vss sg13_lv_nmos w=1u l=0.5u
+xrfd vref vref vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
 xcref vref vss cap_cmim w=15u l=15u
 
 * TRANSIMPEDANCE AMPLIFIER
@@ -61,8 +84,7 @@ xcc stage1 zero cap_cmim w=14u l=14u
 xrz zero vdet vss rppd w=1u l=8u
 
 * FEEDBACK AND FIRST POLE
-* Rf sets vdet = vref + Rf (Isquarer - Ireplica), so squarer and replica mismatch lands on vdet with the same gain.
-* 50 kOhm keeps the strongest corner (ss_cold) out of clipping at 20 mV peak differential.
-xrf vdet fb vss rppd w=0.5u l=96u   ; about 50 kOhm
-xcf vdet fb cap_cmim w=14.5u l=14.5u
+* fbtop is tied to vdet at the top level, so that a probe can break the loop there
+xrf fbtop fb vss rppd w=1u l=157u
+xcf fbtop fb cap_cmim w=16u l=16u
 .ends det_sq
