@@ -42,14 +42,14 @@ xr2p g3p vss vss rppd w=0.5u l=60u
 xr2n g3n vss vss rppd w=0.5u l=60u
 
 * GILBERT SQUARER
-* Both factors carry the same signal, so sum takes I(1 + tanh^2)/2 and rdiode the rest. The
+* Both factors carry the same signal, so sq takes I(1 + tanh^2)/2 and rdiode the rest. The
 * output saturates at the tail current, so large tones compress instead of clipping a rail.
 xla xa g3p gtail vss sg13_lv_nmos w=10u l=0.5u
 xlb xb g3n gtail vss sg13_lv_nmos w=10u l=0.5u
-xua sum pap xa vss sg13_lv_nmos w=10u l=0.5u
+xua sq pap xa vss sg13_lv_nmos w=10u l=0.5u
 xub rdiode pan xa vss sg13_lv_nmos w=10u l=0.5u
 xuc rdiode pap xb vss sg13_lv_nmos w=10u l=0.5u
-xud sum pan xb vss sg13_lv_nmos w=10u l=0.5u
+xud sq pan xb vss sg13_lv_nmos w=10u l=0.5u
 xsts gtail det_en sten vss sg13_lv_nmos w=4u l=0.13u
 xstm sten nbias vss vss sg13_lv_nmos w=1u l=0.5u
 
@@ -57,12 +57,8 @@ xstm sten nbias vss vss sg13_lv_nmos w=1u l=0.5u
 * Four thirds of the rest current into the summing node put quiescent vdet under the
 * reference, so that the whole swing lies between the comparator's floor and vdd.
 xmd rdiode rdiode vdd vdd sg13_lv_pmos w=30u l=1u ng=3
-xmo sum rdiode vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+xmo sq rdiode vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 xmoff rdiode det_en vdd vdd sg13_lv_pmos w=1u l=0.13u
-
-* SECOND POLE
-xcs sum vss cap_cmim w=56u l=56u
-xrs sum fb vss rppd w=1u l=13.6u
 
 * REFERENCE
 xrfs vref det_en rfn vss sg13_lv_nmos w=2u l=0.13u
@@ -71,20 +67,29 @@ xrfd vref vref vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
 xcref vref vss cap_cmim w=15u l=15u
 
 * TRANSIMPEDANCE AMPLIFIER
-xots otail det_en otn vss sg13_lv_nmos w=2u l=0.13u
-xotm otn nbias vss vss sg13_lv_nmos w=2u l=0.5u
+xots otail det_en otn vss sg13_lv_nmos w=4u l=0.13u
+xotm otn nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=2   ; 100 uA
 xo1 mirror fb otail vss sg13_lv_nmos w=20u l=0.5u ng=4
 xo2 stage1 vref otail vss sg13_lv_nmos w=20u l=0.5u ng=4
-xol1 mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.5u
-xol2 stage1 mirror vdd vdd sg13_lv_pmos w=4u l=0.5u
-xos vdet stage1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xols vdet det_en oln vss sg13_lv_nmos w=4u l=0.13u
-xolm oln nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=2
-xcc stage1 zero cap_cmim w=14u l=14u
-xrz zero vdet vss rppd w=1u l=8u
+xol1 mirror mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
+xol2 stage1 mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
+xos vdet stage1 vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8   ; 200 uA, four times the load side
+xols vdet det_en oln vss sg13_lv_nmos w=8u l=0.13u
+xolm oln nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+xcc stage1 zero cap_cmim w=11u l=11u
+xrz zero vdet vss rppd w=1u l=1.5u
 
-* FEEDBACK AND FIRST POLE
-* fbtop is tied to vdet at the top level, so that a probe can break the loop there
-xrf fbtop fb vss rppd w=1u l=157u
+* RIPPLE POLE
+xrp sq sum vss rppd w=1u l=9u
+xcp sq vss cap_cmim w=32u l=32u
+
+* LOWPASS
+* Multiple feedback around the amplifier, so that the squarer's DC current flows through xrf
+* alone and sum sits at the reference. A resistor from sum to fb with a capacitor on sum
+* (the first cut's second pole) loaded the amplifier's input and gave a slow third pole.
+* fbtop is tied to vdet at the top level, so that a probe can break the loop there.
+xrf fbtop sum vss rppd w=1u l=157u
+xr2 sum fb vss rppd w=1u l=10u
+xc1 sum vss cap_cmim w=20u l=20u
 xcf fbtop fb cap_cmim w=16u l=16u
 .ends det_sq
