@@ -34,12 +34,13 @@ xpt2m pt2n nbias vss vss sg13_lv_nmos w=16u l=0.5u ng=8   ; 8 units, 400 uA
 
 * LEVEL SHIFT FOR THE LOWER PAIR
 * compensated dividers, so the lower pair sees the full swing at three quarters of the CM
-xr1p pap g3p vss rppd w=0.5u l=20u
-xr1n pan g3n vss rppd w=0.5u l=20u
+xr1p pap g3p vss rppd w=0.5u l=60u
+xr1n pan g3n vss rppd w=0.5u l=60u
 xc1p pap g3p cap_cmim w=6.6u l=6.6u
 xc1n pan g3n cap_cmim w=6.6u l=6.6u
-xr2p g3p vss vss rppd w=0.5u l=60u
-xr2n g3n vss vss rppd w=0.5u l=60u
+xr2p g3p lsb vss rppd w=0.5u l=180u
+xr2n g3n lsb vss rppd w=0.5u l=180u
+xlsw lsb det_en vss vss sg13_lv_nmos w=2u l=0.13u
 
 * GILBERT SQUARER
 * Both factors carry the same signal, so sq takes I(1 + tanh^2)/2 and rdiode the rest. The

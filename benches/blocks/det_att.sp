@@ -1,5 +1,5 @@
 det_att ratio over frequency
-.include /work/main/benches/lib/mixer.sp
+.include ../lib/mixer.sp
 
 * SUPPLY AND SOURCE
 vdd vdd 0 {vdd}

@@ -1,82 +1,155 @@
-det_sq gain curve, settling, ripple and current
-.include /work/main/benches/lib/mixer.sp
-.param amp=0 freq=300e6 enable=1
+det_sq transfer, settling, ripple, tilt and current
+.include ../lib/mixer.sp
+.param amp=0 freq=300e6 enable=1 tstart=20n
 
 * SUPPLY AND BIAS
+* det_sq has a supply of its own, so that its current can be read
 vdd vdd 0 {vdd}
 vsq vsq 0 {vdd}
-ven det_en 0 {enable*vdd}
+ven en 0 {enable*vdd}
+rden en det_en 200
+iref vdd ibias 100u
+xbias ibias vcm nbias det_en vdd 0 svf_bias
+
+* TONE INTO THE OUTPUT STAGE
+* Node A is driven through 1 kOhm a side, about the filter's impedance at its peak.
+vtp tp vcm dc 0 ac 0.5 sin(0 {amp/2} {freq} {tstart})
+vtn tn vcm dc 0 ac -0.5 sin(0 {-amp/2} {freq} {tstart})
+rtp tp ap 1k
+rtn tn an 1k
+xout ap an outp outn nbias vdd 0 svf_out
+xmix outp outn vdd 0 mixer
+
+* DETECTOR CHAIN WITH ITS LOADS
 vatt att_en 0 0
-inb vdd nbias 50u
-xnb nbias nbias 0 0 sg13_lv_nmos w=2u l=0.5u
-
-* SOURCE, 300 OHM A SIDE, TONE FROM 50 NS
-vcm cm 0 {vdd-0.3}
-vsp sp cm dc 0 ac 0.5 sin(0 {amp/2} {freq} 50n)
-vsn sn cm dc 0 ac -0.5 sin(0 {-amp/2} {freq} 50n)
-rsp sp inp 300
-rsn sn inn 300
-
-* CHAIN
-xmix inp inn vdd 0 mixer
-xatt inp inn ap an att_en vdd 0 det_att
-xsq ap an vdet nbias det_en vsq 0 det_sq
-cload vdet 0 1.5p
+xatt outp outn attp attn att_en vdd 0 det_att
+xsq attp attn vdet vdet nbias det_en vsq 0 det_sq
+xst vdet 0 0 0 vstore vdd 0 det_store
+xcmp vdet vstore 0 cmp_out nbias det_en vdd 0 det_cmp
+cwatt attp attn 5f
+cwsq vdet 0 10f
+cwst vstore 0 5f
+cwcmp cmp_out 0 5f
 
 .control
-save vdet ap an vsq#branch
+save vdet outp outn vdd vsq#branch
+let vq = 0
+let vddv = 0
+let r10 = 0
+let r18 = 0
+let top = 0
+let rlow = 0
+let rhigh = 0
+let tset = 0
+let ta = 0
+let tb = 0
+let ratio = 0
+let asrc = 0
+let lvl = 0
 
-* source amplitude for a given peak differential at the squarer input
-ac lin 1 300e6 300e6
-let ratio300 = mag(v(ap)-v(an))
-set r300 = $&ratio300
-ac lin 1 150e6 150e6
-let ratio150 = mag(v(ap)-v(an))
-set r150 = $&ratio150
-print ratio300 ratio150
-
-* QUIESCENT AND CURRENT
+* QUIESCENT
 op
-let vdet_quiescent = v(vdet)
+let vq = v(vdet)
+let vddv = v(vdd)
+let vdet_q_mv = 1000*vq
 let idd_on_ma = -1000*i(vsq)
-set vq = $&vdet_quiescent
-print vdet_quiescent idd_on_ma
+print vdet_q_mv idd_on_ma
 
-* GAIN CURVE AT 300 MHZ
-foreach a 0 0.005 0.010 0.014 0.020 0.025
-  let asrc = $a/$r300
+* TRANSFER AT 300 MHZ
+* amplitudes are peak differential at det_att's input
+ac lin 1 300e6 300e6
+let ratio = mag(v(outp)-v(outn))
+foreach a 2 5 10 14 18 25
+  let asrc = 0.001*$a/ratio
   alterparam amp = $&asrc
   reset
-  tran 20p 300n
-  meas tran vfin avg vdet from=270n to=300n
-  let ain_mv = 1000*$a
-  let rise_mv = 1000*(vfin - $vq)
-  print ain_mv rise_mv
-  if $a = 0.014
-    let level = vfin - 0.001*(vfin - $vq)
-    meas tran tcross when v(vdet)=$&level cross=last
-    let settle_ns = 1e9*tcross - 50
-    print settle_ns
+  tran 50p 250n 0 50p
+  meas tran vfin avg v(vdet) from=220n to=250n
+  let lvl = 1000*(vfin - vq)
+  echo "rise_mv_$a = $&lvl"
+  if $a = 10
+    let r10 = lvl
+  end
+  if $a = 18
+    let r18 = lvl
+  end
+  if $a = 25
+    let top = vfin
   end
 end
+let vdet_25_mv = 1000*top
+let headroom_25_mv = 1000*(vddv - top)
+let slope_14_mv_pct = (r18 - r10)/(100*ln(1.8))
+print vdet_25_mv headroom_25_mv slope_14_mv_pct
 
-* RIPPLE AT 150 MHZ
-let asrc = 0.014/$r150
-alterparam freq = 150e6
+* SETTLING, 0 TO 14 MV
+* 0.1% of the step against the level at 600 ns, on averages over one tone period so that
+* the ripple does not count
+let asrc = 0.014/ratio
 alterparam amp = $&asrc
 reset
-tran 20p 300n
-meas tran vfin150 avg vdet from=260n to=300n
-meas tran ripple pp vdet from=260n to=300n
-let rise150_mv = 1000*(vfin150 - $vq)
-let ripple_pct = 100*ripple/(vfin150 - $vq)
-print rise150_mv ripple_pct
+tran 50p 600n 0 50p
+meas tran vend avg v(vdet) from=570n to=600n
+let band = 0.001*(vend - vq)
+let tset = 0
+let ta = 30e-9
+while ta < 500e-9
+  let tb = ta + 3.3333e-9
+  meas tran wv avg v(vdet) from=$&ta to=$&tb
+  if abs(wv - vend) > band
+    let tset = tb
+  end
+  let ta = ta + 2e-9
+end
+let settle_ns = 1e9*tset - 20
+print settle_ns
 
-* DISABLED
+* RIPPLE AT 150 MHZ, 14 MV
+alterparam freq = 150e6
+reset
+ac lin 1 150e6 150e6
+let ratio = mag(v(outp)-v(outn))
+let asrc = 0.014/ratio
+alterparam amp = $&asrc
+reset
+tran 50p 300n 0 50p
+meas tran vr avg v(vdet) from=240n to=300n
+meas tran rpp pp v(vdet) from=240n to=300n
+let ripple_pct = 100*rpp/(vr - vq)
+print ripple_pct
+
+* TILT BETWEEN THE EDGES OF 450 MHZ, Q 5
+* 5 mV keeps the squarer near square law, so the rise ratio is the chain's power-gain ratio
+alterparam freq = 405e6
+reset
+ac lin 1 405e6 405e6
+let ratio = mag(v(outp)-v(outn))
+let asrc = 0.005/ratio
+alterparam amp = $&asrc
+reset
+tran 50p 250n 0 50p
+meas tran vlow avg v(vdet) from=220n to=250n
+let rlow = vlow - vq
+alterparam freq = 495e6
+reset
+ac lin 1 495e6 495e6
+let ratio = mag(v(outp)-v(outn))
+let asrc = 0.005/ratio
+alterparam amp = $&asrc
+reset
+tran 50p 250n 0 50p
+meas tran vhigh avg v(vdet) from=220n to=250n
+let rhigh = vhigh - vq
+let tilt_db = 10*log10(rhigh/rlow)
+print tilt_db
+
+* POWERED DOWN
+alterparam amp = 0
 alterparam enable = 0
 reset
-op
-let idd_off_ua = -1e6*i(vsq)
+tran 1n 2u
+meas tran ioff avg vsq#branch from=1.8u to=2u
+let idd_off_ua = -1e6*ioff
 print idd_off_ua
 .endc
 .end

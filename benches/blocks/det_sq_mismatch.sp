@@ -1,5 +1,5 @@
 det_sq quiescent vdet for mismatch seeds
-.include /work/main/benches/lib/mixer.sp
+.include ../lib/mixer.sp
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
