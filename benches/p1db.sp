@@ -1,5 +1,7 @@
 dansvf input 1 dB compression at 300 MHz and Q 10
 .include lib/fixture.sp
+* trapezoidal: gear's numerical damping at 25 points a cycle would lower Q
+.options method=trap
 vftarget ftarget 0 300e6
 vqtarget qtarget 0 10
 .control

@@ -1,6 +1,8 @@
 * AC search of bank, vtap and qcode to the target held by vftarget and vqtarget.
 * Leaves bankc, vtapc, qc, f0m (Hz), qm and pkdb (in-band gain, dB) in the const plot,
 * with the codes applied. A vqtarget of 0 keeps qc as set before and searches frequency only.
+* A search that finds no peak, or ends more than 1.5% from the target f0 or 10% from the
+* target Q, prints an Error line, which voids the run.
 * Control lines, included inside a deck's .control block. State lives in the const plot
 * because every ac run opens a plot of its own.
 setplot const
@@ -98,3 +100,23 @@ while stage <= 5
   end
 end
 setplot const
+
+* RESULT CHECK
+let f_err = 0
+let q_err = 0
+if f0m > 0
+  let const.f_err = abs(f0m/ft - 1)
+end
+if qt > 0 and qm > 0
+  let const.q_err = abs(qm/qt - 1)
+end
+if f0m <= 0 or qm <= 0
+  echo "Error: tuning search found no peak (bank $&bankc, vtap $&vtapc, qcode $&qc)"
+else
+  if f_err > 0.015
+    echo "Error: tuning search ended at $&f0m Hz for a target of $&ft Hz (bank $&bankc, vtap $&vtapc)"
+  end
+  if q_err > 0.1
+    echo "Error: tuning search ended at Q $&qm for a target of $&qt (qcode $&qc)"
+  end
+end
