@@ -1,16 +1,18 @@
 * dansvf top level: the filter core, its tuning macro and the detector chain
-.subckt dansvf inp inn outp outn ibias b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 q0 q1 q2 q3 q4 q5
+.subckt dansvf inp inn outp outn ibias b0 b1 b2 b3 b4 t0 t1 t2 t3 t4
++ qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13 qt14 qt15 qs0 qs1
 + att_en det_en samp1 samp2 share cmp_clk cmp_out vdd vss
 
 * BIAS
-xbias ibias vcm nbias det_en vdd vss svf_bias
+xbias ibias vcm nbias vmid vcn vcp det_en vdd vss svf_bias
 
 * FILTER CORE
 * node A (ap, an) is the bandpass node, node B (bp, bn) the lowpass node
-xgin inp inn ap an vcm vdd vss svf_gin
-xint1 ap an bp bn vcm vdd vss svf_int
-xint2 bp bn an ap vcm vdd vss svf_int
-xqpad ap an ap an q0 q1 q2 q3 q4 q5 vcm vdd vss svf_qpad
+xgin inp inn ap an vcm vcn vcp vdd vss svf_gin
+xint1 ap an bp bn vcm vmid vcn vcp vdd vss svf_int
+xint2 bp bn an ap vcm vmid vcn vcp vdd vss svf_int
+xqpad ap an ap an qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13 qt14 qt15
++ qs0 qs1 vcm vdd vss svf_qpad
 
 * TUNING
 xbanka ap an b0 b1 b2 b3 b4 vdd vss svf_bank
@@ -46,4 +48,7 @@ cwsq vdet vss 10f       ; det_sq output
 cwstore vstore vss 5f   ; det_store output
 cwcmp cmp_out vss 5f    ; det_cmp output
 cwbias vcm vss 20f      ; vcm line from svf_bias
+cwmid vmid vss 20f      ; vmid line from svf_bias
+cwcn vcn vss 20f        ; vcn line from svf_bias
+cwcp vcp vss 20f        ; vcp line from svf_bias
 .ends dansvf

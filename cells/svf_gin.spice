@@ -1,4 +1,4 @@
-.subckt svf_gin inp inn outp outn vcm vdd vss
+.subckt svf_gin inp inn outp outn vcm vcn vcp vdd vss
 
 * INPUT COUPLING
 * 0.5 pF against 31 kOhm puts the high-pass corner near 10 MHz.
@@ -8,12 +8,20 @@ xrbp vcm gp vss rppd w=0.5u l=60u
 xrbn vcm gn vss rppd w=0.5u l=60u
 
 * INPUT PAIR
-xmp outn gp vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ; half an integrator half, 0.25 mA
-xmn outp gn vss vss sg13_lv_nmos w=10u l=0.13u ng=5
+xmp xn gp vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ; half an integrator half
+xmn xp gn vss vss sg13_lv_nmos w=10u l=0.13u ng=5
+xcp outn vcn xn vss sg13_lv_nmos w=20u l=0.26u ng=5
+xcn outp vcn xp vss sg13_lv_nmos w=20u l=0.26u ng=5
 
 * PMOS SOURCES
-xrep pb vcm vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; local replica, 50 uA
-xpd pb pb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-xpp outp pb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5
-xpn outn pb vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5
+* A cascoded copy of one input device at vcm sets the sources, a little short of the pair's
+* current so that the CMFB of the integrator on node A always adds rather than removes.
+xrep xr vcm vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrc pb vcn xr vss sg13_lv_nmos w=4u l=0.26u ng=1
+xpq pb vcp yb vdd sg13_lv_pmos w=19.2u l=0.26u ng=5
+xpd yb pb vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=4
+xpp yp pb vdd vdd sg13_lv_pmos w=60u l=0.5u ng=15
+xpn yn pb vdd vdd sg13_lv_pmos w=60u l=0.5u ng=15
+xqp outp vcp yp vdd sg13_lv_pmos w=96u l=0.26u ng=24
+xqn outn vcp yn vdd sg13_lv_pmos w=96u l=0.26u ng=24
 .ends svf_gin
