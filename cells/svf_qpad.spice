@@ -7,36 +7,40 @@ xrbp vcm gp vss rppd w=0.5u l=200u
 xrbn vcm gn vss rppd w=0.5u l=200u
 
 * LOW-Q PAIR
-xmlp outp gp slp vss sg13_lv_nmos w=59.2u l=0.26u ng=37
-xmln outn gn sln vss sg13_lv_nmos w=59.2u l=0.26u ng=37
-xalp0 dlp0 gp slp vss sg13_lv_nmos w=1.6u l=0.26u ng=1
-xaln0 dln0 gn sln vss sg13_lv_nmos w=1.6u l=0.26u ng=1
-xalp1 dlp1 gp slp vss sg13_lv_nmos w=3.2u l=0.26u ng=2
-xaln1 dln1 gn sln vss sg13_lv_nmos w=3.2u l=0.26u ng=2
-xslp0a outp qsb0 dlp0 vss sg13_lv_nmos w=1u l=0.13u
-xslp0b outn qs0 dlp0 vss sg13_lv_nmos w=1u l=0.13u
-xsln0a outn qsb0 dln0 vss sg13_lv_nmos w=1u l=0.13u
-xsln0b outp qs0 dln0 vss sg13_lv_nmos w=1u l=0.13u
-xslp1a outp qsb1 dlp1 vss sg13_lv_nmos w=1u l=0.13u
-xslp1b outn qs1 dlp1 vss sg13_lv_nmos w=1u l=0.13u
-xsln1a outn qsb1 dln1 vss sg13_lv_nmos w=1u l=0.13u
-xsln1b outp qs1 dln1 vss sg13_lv_nmos w=1u l=0.13u
+xmlp outp gp slp vss sg13_lv_nmos w=59.6u l=0.26u ng=41
+xmln outn gn sln vss sg13_lv_nmos w=59.6u l=0.26u ng=41
+xalp0 outp gp0 slp vss sg13_lv_nmos w=1.45u l=0.26u ng=1
+xaln0 outn gn0 sln vss sg13_lv_nmos w=1.45u l=0.26u ng=1
+xalp1 outp gp1 slp vss sg13_lv_nmos w=2.91u l=0.26u ng=2
+xaln1 outn gn1 sln vss sg13_lv_nmos w=2.91u l=0.26u ng=2
 
 * HIGH-Q PAIR
-xmhp outp gp shp vss sg13_lv_nmos w=59.2u l=0.26u ng=37
-xmhn outn gn shn vss sg13_lv_nmos w=59.2u l=0.26u ng=37
-xahp0 dhp0 gp shp vss sg13_lv_nmos w=1.6u l=0.26u ng=1
-xahn0 dhn0 gn shn vss sg13_lv_nmos w=1.6u l=0.26u ng=1
-xahp1 dhp1 gp shp vss sg13_lv_nmos w=3.2u l=0.26u ng=2
-xahn1 dhn1 gn shn vss sg13_lv_nmos w=3.2u l=0.26u ng=2
-xshp0a outp qsb0 dhp0 vss sg13_lv_nmos w=1u l=0.13u
-xshp0b outn qs0 dhp0 vss sg13_lv_nmos w=1u l=0.13u
-xshn0a outn qsb0 dhn0 vss sg13_lv_nmos w=1u l=0.13u
-xshn0b outp qs0 dhn0 vss sg13_lv_nmos w=1u l=0.13u
-xshp1a outp qsb1 dhp1 vss sg13_lv_nmos w=1u l=0.13u
-xshp1b outn qs1 dhp1 vss sg13_lv_nmos w=1u l=0.13u
-xshn1a outn qsb1 dhn1 vss sg13_lv_nmos w=1u l=0.13u
-xshn1b outp qs1 dhn1 vss sg13_lv_nmos w=1u l=0.13u
+xmhp outp gp shp vss sg13_lv_nmos w=14.8u l=0.26u ng=37
+xmhn outn gn shn vss sg13_lv_nmos w=14.8u l=0.26u ng=37
+xahp0 outp gp0 shp vss sg13_lv_nmos w=0.4u l=0.26u ng=1
+xahn0 outn gn0 shn vss sg13_lv_nmos w=0.4u l=0.26u ng=1
+xahp1 outp gp1 shp vss sg13_lv_nmos w=0.8u l=0.26u ng=2
+xahn1 outn gn1 shn vss sg13_lv_nmos w=0.8u l=0.26u ng=2
+
+* GATE STEERING
+* A steered finger takes its gate from the other input. The shared source then follows the
+* mean gate signal, so the whole side scales by (40 - 2s)/40 at every tap, with the DC unchanged.
+xt0pa gp0 qsb0 gp vss sg13_lv_nmos w=1u l=0.13u
+xt0pb gp0 qs0 gp vdd sg13_lv_pmos w=2u l=0.13u
+xt0pc gp0 qs0 gn vss sg13_lv_nmos w=1u l=0.13u
+xt0pd gp0 qsb0 gn vdd sg13_lv_pmos w=2u l=0.13u
+xt0na gn0 qsb0 gn vss sg13_lv_nmos w=1u l=0.13u
+xt0nb gn0 qs0 gn vdd sg13_lv_pmos w=2u l=0.13u
+xt0nc gn0 qs0 gp vss sg13_lv_nmos w=1u l=0.13u
+xt0nd gn0 qsb0 gp vdd sg13_lv_pmos w=2u l=0.13u
+xt1pa gp1 qsb1 gp vss sg13_lv_nmos w=1u l=0.13u
+xt1pb gp1 qs1 gp vdd sg13_lv_pmos w=2u l=0.13u
+xt1pc gp1 qs1 gn vss sg13_lv_nmos w=1u l=0.13u
+xt1pd gp1 qsb1 gn vdd sg13_lv_pmos w=2u l=0.13u
+xt1na gn1 qsb1 gn vss sg13_lv_nmos w=1u l=0.13u
+xt1nb gn1 qs1 gn vdd sg13_lv_pmos w=2u l=0.13u
+xt1nc gn1 qs1 gp vss sg13_lv_nmos w=1u l=0.13u
+xt1nd gn1 qsb1 gp vdd sg13_lv_pmos w=2u l=0.13u
 
 * STEERING INVERTERS
 xi0p qsb0 qs0 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -45,68 +49,68 @@ xi1p qsb1 qs1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xi1n qsb1 qs1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * DEGENERATION STRINGS
-xrp0 slp p0 vss rppd w=2u l=1.69u
+xrp0 slp p0 vss rppd w=2u l=1.701u
 xsp0 p0 qt0 vss vss sg13_lv_nmos w=40u l=0.13u ng=10
-xrp1 p0 p1 vss rppd w=4u l=0.8945u
-xsp1 p1 qt1 vss vss sg13_lv_nmos w=30.8u l=0.13u ng=8
-xrp2 p1 p2 vss rppd w=4u l=1.198u
-xsp2 p2 qt2 vss vss sg13_lv_nmos w=23.9u l=0.13u ng=6
-xrp3 p2 p3 vss rppd w=4u l=1.575u
-xsp3 p3 qt3 vss vss sg13_lv_nmos w=18.7u l=0.13u ng=5
-xrp4 p3 p4 vss rppd w=4u l=2.049u
-xsp4 p4 qt4 vss vss sg13_lv_nmos w=14.6u l=0.13u ng=4
-xrp5 shp p5 vss rppd w=1u l=3.145u
-xsp5 p5 qt5 vss vss sg13_lv_nmos w=11.5u l=0.13u ng=3
-xrp6 p5 p6 vss rppd w=2u l=1.558u
-xsp6 p6 qt6 vss vss sg13_lv_nmos w=9.06u l=0.13u ng=2
-xrp7 p6 p7 vss rppd w=2u l=2.009u
-xsp7 p7 qt7 vss vss sg13_lv_nmos w=7.17u l=0.13u ng=2
-xrp8 p7 p8 vss rppd w=1u l=1.186u
-xsp8 p8 qt8 vss vss sg13_lv_nmos w=5.66u l=0.13u ng=1
-xrp9 p8 p9 vss rppd w=1u l=1.546u
-xsp9 p9 qt9 vss vss sg13_lv_nmos w=4.49u l=0.13u ng=1
-xrp10 p9 p10 vss rppd w=1u l=2.027u
-xsp10 p10 qt10 vss vss sg13_lv_nmos w=3.55u l=0.13u ng=1
-xrp11 p10 p11 vss rppd w=1u l=2.662u
-xsp11 p11 qt11 vss vss sg13_lv_nmos w=2.81u l=0.13u ng=1
-xrp12 p11 p12 vss rppd w=1u l=3.514u
-xsp12 p12 qt12 vss vss sg13_lv_nmos w=2.21u l=0.13u ng=1
-xrp13 p12 p13 vss rppd w=1u l=4.723u
-xsp13 p13 qt13 vss vss sg13_lv_nmos w=1.72u l=0.13u ng=1
-xrp14 p13 p14 vss rppd w=1u l=6.522u
-xsp14 p14 qt14 vss vss sg13_lv_nmos w=1.33u l=0.13u ng=1
-xrp15 p14 p15 vss rppd w=1u l=9.545u
-xsp15 p15 qt15 vss vss sg13_lv_nmos w=0.997u l=0.13u ng=1
-xrn0 sln n0 vss rppd w=2u l=1.69u
+xrp1 p0 p1 vss rppd w=4u l=0.9191u
+xsp1 p1 qt1 vss vss sg13_lv_nmos w=30.7u l=0.13u ng=8
+xrp2 p1 p2 vss rppd w=4u l=1.228u
+xsp2 p2 qt2 vss vss sg13_lv_nmos w=23.8u l=0.13u ng=6
+xrp3 p2 p3 vss rppd w=4u l=1.603u
+xsp3 p3 qt3 vss vss sg13_lv_nmos w=18.5u l=0.13u ng=5
+xrp4 p3 p4 vss rppd w=2u l=0.9054u
+xsp4 p4 qt4 vss vss sg13_lv_nmos w=14.5u l=0.13u ng=4
+xrp5 shp p5 vss rppd w=1u l=2.357u
+xsp5 p5 qt5 vss vss sg13_lv_nmos w=15u l=0.13u ng=4
+xrp6 p5 p6 vss rppd w=2u l=1.426u
+xsp6 p6 qt6 vss vss sg13_lv_nmos w=11.3u l=0.13u ng=3
+xrp7 p6 p7 vss rppd w=2u l=1.879u
+xsp7 p7 qt7 vss vss sg13_lv_nmos w=8.67u l=0.13u ng=2
+xrp8 p7 p8 vss rppd w=1u l=1.081u
+xsp8 p8 qt8 vss vss sg13_lv_nmos w=6.68u l=0.13u ng=2
+xrp9 p8 p9 vss rppd w=1u l=1.448u
+xsp9 p9 qt9 vss vss sg13_lv_nmos w=5.17u l=0.13u ng=1
+xrp10 p9 p10 vss rppd w=1u l=1.864u
+xsp10 p10 qt10 vss vss sg13_lv_nmos w=4.04u l=0.13u ng=1
+xrp11 p10 p11 vss rppd w=1u l=2.407u
+xsp11 p11 qt11 vss vss sg13_lv_nmos w=3.17u l=0.13u ng=1
+xrp12 p11 p12 vss rppd w=1u l=3.098u
+xsp12 p12 qt12 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xrp13 p12 p13 vss rppd w=1u l=4.004u
+xsp13 p13 qt13 vss vss sg13_lv_nmos w=1.96u l=0.13u ng=1
+xrp14 p13 p14 vss rppd w=1u l=5.238u
+xsp14 p14 qt14 vss vss sg13_lv_nmos w=1.54u l=0.13u ng=1
+xrp15 p14 p15 vss rppd w=1u l=7.017u
+xsp15 p15 qt15 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xrn0 sln n0 vss rppd w=2u l=1.701u
 xsn0 n0 qt0 vss vss sg13_lv_nmos w=40u l=0.13u ng=10
-xrn1 n0 n1 vss rppd w=4u l=0.8945u
-xsn1 n1 qt1 vss vss sg13_lv_nmos w=30.8u l=0.13u ng=8
-xrn2 n1 n2 vss rppd w=4u l=1.198u
-xsn2 n2 qt2 vss vss sg13_lv_nmos w=23.9u l=0.13u ng=6
-xrn3 n2 n3 vss rppd w=4u l=1.575u
-xsn3 n3 qt3 vss vss sg13_lv_nmos w=18.7u l=0.13u ng=5
-xrn4 n3 n4 vss rppd w=4u l=2.049u
-xsn4 n4 qt4 vss vss sg13_lv_nmos w=14.6u l=0.13u ng=4
-xrn5 shn n5 vss rppd w=1u l=3.145u
-xsn5 n5 qt5 vss vss sg13_lv_nmos w=11.5u l=0.13u ng=3
-xrn6 n5 n6 vss rppd w=2u l=1.558u
-xsn6 n6 qt6 vss vss sg13_lv_nmos w=9.06u l=0.13u ng=2
-xrn7 n6 n7 vss rppd w=2u l=2.009u
-xsn7 n7 qt7 vss vss sg13_lv_nmos w=7.17u l=0.13u ng=2
-xrn8 n7 n8 vss rppd w=1u l=1.186u
-xsn8 n8 qt8 vss vss sg13_lv_nmos w=5.66u l=0.13u ng=1
-xrn9 n8 n9 vss rppd w=1u l=1.546u
-xsn9 n9 qt9 vss vss sg13_lv_nmos w=4.49u l=0.13u ng=1
-xrn10 n9 n10 vss rppd w=1u l=2.027u
-xsn10 n10 qt10 vss vss sg13_lv_nmos w=3.55u l=0.13u ng=1
-xrn11 n10 n11 vss rppd w=1u l=2.662u
-xsn11 n11 qt11 vss vss sg13_lv_nmos w=2.81u l=0.13u ng=1
-xrn12 n11 n12 vss rppd w=1u l=3.514u
-xsn12 n12 qt12 vss vss sg13_lv_nmos w=2.21u l=0.13u ng=1
-xrn13 n12 n13 vss rppd w=1u l=4.723u
-xsn13 n13 qt13 vss vss sg13_lv_nmos w=1.72u l=0.13u ng=1
-xrn14 n13 n14 vss rppd w=1u l=6.522u
-xsn14 n14 qt14 vss vss sg13_lv_nmos w=1.33u l=0.13u ng=1
-xrn15 n14 n15 vss rppd w=1u l=9.545u
-xsn15 n15 qt15 vss vss sg13_lv_nmos w=0.997u l=0.13u ng=1
+xrn1 n0 n1 vss rppd w=4u l=0.9191u
+xsn1 n1 qt1 vss vss sg13_lv_nmos w=30.7u l=0.13u ng=8
+xrn2 n1 n2 vss rppd w=4u l=1.228u
+xsn2 n2 qt2 vss vss sg13_lv_nmos w=23.8u l=0.13u ng=6
+xrn3 n2 n3 vss rppd w=4u l=1.603u
+xsn3 n3 qt3 vss vss sg13_lv_nmos w=18.5u l=0.13u ng=5
+xrn4 n3 n4 vss rppd w=2u l=0.9054u
+xsn4 n4 qt4 vss vss sg13_lv_nmos w=14.5u l=0.13u ng=4
+xrn5 shn n5 vss rppd w=1u l=2.357u
+xsn5 n5 qt5 vss vss sg13_lv_nmos w=15u l=0.13u ng=4
+xrn6 n5 n6 vss rppd w=2u l=1.426u
+xsn6 n6 qt6 vss vss sg13_lv_nmos w=11.3u l=0.13u ng=3
+xrn7 n6 n7 vss rppd w=2u l=1.879u
+xsn7 n7 qt7 vss vss sg13_lv_nmos w=8.67u l=0.13u ng=2
+xrn8 n7 n8 vss rppd w=1u l=1.081u
+xsn8 n8 qt8 vss vss sg13_lv_nmos w=6.68u l=0.13u ng=2
+xrn9 n8 n9 vss rppd w=1u l=1.448u
+xsn9 n9 qt9 vss vss sg13_lv_nmos w=5.17u l=0.13u ng=1
+xrn10 n9 n10 vss rppd w=1u l=1.864u
+xsn10 n10 qt10 vss vss sg13_lv_nmos w=4.04u l=0.13u ng=1
+xrn11 n10 n11 vss rppd w=1u l=2.407u
+xsn11 n11 qt11 vss vss sg13_lv_nmos w=3.17u l=0.13u ng=1
+xrn12 n11 n12 vss rppd w=1u l=3.098u
+xsn12 n12 qt12 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xrn13 n12 n13 vss rppd w=1u l=4.004u
+xsn13 n13 qt13 vss vss sg13_lv_nmos w=1.96u l=0.13u ng=1
+xrn14 n13 n14 vss rppd w=1u l=5.238u
+xsn14 n14 qt14 vss vss sg13_lv_nmos w=1.54u l=0.13u ng=1
+xrn15 n14 n15 vss rppd w=1u l=7.017u
+xsn15 n15 qt15 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 .ends svf_qpad
