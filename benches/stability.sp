@@ -1,73 +1,156 @@
-dansvf phase margin of the integrators' common-mode loops
+dansvf phase margin of every feedback amplifier
+.include lib/mixer.sp
+.options noopiter
+
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 iref vdd ibias 100u
-.include lib/mixer.sp
-xbias ibias vcm nbias vss vdd vss svf_bias
-
-* ONE INTEGRATOR, INPUTS AT VCM
-* Both integrators are the same cell, so one loop at the least and the most node load
-* covers both. T = H/(1-H), where H is the output CM against the reference on the vcm pin,
-* because the reference enters the CMFB amplifier exactly as the sensed CM does.
-ebuf vcmb 0 vcm 0 1
-vref ref vcmb dc 0 ac 1
-xint vcmb vcmb outp1 outn1 ref vdd vss svf_int
-cloadp outp1 vss 1.1p
-cloadn outn1 vss 1.1p
 
 * ASSEMBLED CORE
-* The wiring of cells/dansvf.spice with a probe source in integrator 1's vcm line. For
-* common mode the two integrators form a positive-feedback loop, which the CMFB loops must
-* hold, so a common-mode kick must die away.
-vprobe vcm1 vcm dc 0 pulse(0 20m 5n 100p 100p 2n 1)
-xgin inp inn ap an vcm vdd vss svf_gin
-xint1 ap an bp bn vcm1 vdd vss svf_int
-xint2 bp bn an ap vcm vdd vss svf_int
-xqpad ap an ap an vss vss vss vss vss vss vcm vdd vss svf_qpad
-xbanka ap an vss vss vss vss vss vdd vss svf_bank
-xbankb bp bn vss vss vss vss vss vdd vss svf_bank
+* The wiring of cells/dansvf.spice up to the output, with a probe source in each integrator's
+* CMFB reference. The reference enters the CMFB amplifier exactly as the sensed CM does, so
+* T = H/(1 - H), where H is that integrator's output CM against its probe. The two integrators
+* form a positive-feedback loop for CM, so each loop is measured with the other one in place.
+xbias ibias vcm nbias vmid vcn vcp vss vdd vss svf_bias
+vprobe1 vmid1 vmid dc 0 ac 0 pulse(0 20m 5n 100p 100p 2n 1)
+vprobe2 vmid2 vmid dc 0 ac 0
+xgin inp inn ap an vcm vcn vcp vdd vss svf_gin
+xint1 ap an bp bn vcm vmid1 vcn vcp vdd vss svf_int
+xint2 bp bn an ap vcm vmid2 vcn vcp vdd vss svf_int
+xqpad ap an ap an qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13 qt14 qt15
++ qs0 qs1 vcm vdd vss svf_qpad
+xbanka ap an b0 b1 b2 b3 b4 vdd vss svf_bank
+xbankb bp bn b0 b1 b2 b3 b4 vdd vss svf_bank
 xvara ap an vtune vss svf_var
 xvarb bp bn vtune vss svf_var
-xvdac vss vss vss vss vss vtune vdd vss svf_vdac
+xvdac t0 t1 t2 t3 t4 vtune vdd vss svf_vdac
 xout ap an outp outn nbias vdd vss svf_out
 xmix outp outn vddmix vss mixer
 vvddmix vddmix 0 {vdd}
-rinp inp vcm 50
-rinn inn vcm 50
-.nodeset v(ap)=0.6 v(an)=0.6 v(bp)=0.6 v(bn)=0.6 v(vcm)=0.62
+rinp inp vmid 50
+rinn inn vmid 50
+
+* ESTIMATED WIRE LOADS
+cwgin inp inn 5f
+cwint1a ap vss 15f
+cwint1b an vss 15f
+cwint2a bp vss 15f
+cwint2b bn vss 15f
+cwqpad ap an 5f
+cwbanka ap an 10f
+cwbankb bp bn 10f
+cwvar vtune vss 20f
+cwvdac vtune vss 10f
+cwout outp outn 10f
+
+* CODES
+* Varactor at tap 16, bank and Q pad codes set below. Q code 0 is tap 0 without steering,
+* code 63 is tap 15 with both steering bits.
+vb b0 0 0
+eb1 b1 0 b0 0 1
+eb2 b2 0 b0 0 1
+eb3 b3 0 b0 0 1
+eb4 b4 0 b0 0 1
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 {vdd}
+vq0 qt0 0 {vdd}
+vq15 qt15 0 0
+vqs qs0 0 0
+eqs1 qs1 0 qs0 0 1
+rq1 qt1 0 1
+rq2 qt2 0 1
+rq3 qt3 0 1
+rq4 qt4 0 1
+rq5 qt5 0 1
+rq6 qt6 0 1
+rq7 qt7 0 1
+rq8 qt8 0 1
+rq9 qt9 0 1
+rq10 qt10 0 1
+rq11 qt11 0 1
+rq12 qt12 0 1
+rq13 qt13 0 1
+rq14 qt14 0 1
 
 .control
+let vsup = @vvdd[dc]
 let pm_min_deg = 180
 let pm = 0
-let load = 0
-let cm_decay = 0
+let fc = 0
+let case = 0
 
-* least and most node load
-while load < 2
-  ac dec 100 1e5 1e10
-  let m_h = (v(outp1) + v(outn1))/2
-  let m_t = m_h/(1 - m_h)
-  let m_tmag = abs(m_t)
-  let m_ph = 180/pi*cph(m_t)
-  meas ac m_fc when m_tmag=1 fall=1
-  meas ac m_phc find m_ph at=m_fc
-  let const.pm = 180 + m_phc
-  print load m_fc pm
-  if pm < pm_min_deg
-    let const.pm_min_deg = pm
+* CMFB LOOPS OF BOTH INTEGRATORS
+* Bank code 0 and 31 against Q code 0 and 63.
+while case < 4
+  if case = 0 or case = 2
+    alter vb dc = 0
+  else
+    alter vb dc = $&vsup
   end
-  alter cloadp = 7.2p
-  alter cloadn = 7.2p
-  let const.load = load + 1
+  if case < 2
+    alter vq0 dc = $&vsup
+    alter vq15 dc = 0
+    alter vqs dc = 0
+  else
+    alter vq0 dc = 0
+    alter vq15 dc = $&vsup
+    alter vqs dc = $&vsup
+  end
+  foreach probe 1 2
+    alter @vprobe1[acmag] = 0
+    alter @vprobe2[acmag] = 0
+    alter @vprobe$probe[acmag] = 1
+    ac dec 50 1e5 1e10
+    if $probe = 1
+      let m_h = (v(bp) + v(bn))/2
+    else
+      let m_h = (v(ap) + v(an))/2
+    end
+    let m_t = m_h/(1 - m_h)
+    let m_tmag = abs(m_t)
+    let m_ph = 180/pi*cph(m_t)
+    meas ac m_fc when m_tmag=1 fall=last
+    meas ac m_phc find m_ph at=m_fc
+    let pmc = 180 + m_phc
+    if pmc > 180
+      let pmc = pmc - 360
+    end
+    let fcm = m_fc/1e6
+    echo "loop of integrator $probe, case $&const.case: crossover $&fcm MHz, margin $&pmc deg"
+    if pmc < const.pm_min_deg
+      let const.pm_min_deg = pmc
+    end
+    destroy
+  end
+  let const.case = case + 1
 end
 
-* common-mode kick of the assembled core at bank code 0
+* DETECTOR TRANSIMPEDANCE AMPLIFIER LOOP
+* Reserved for the loop gain of det_sq's transimpedance amplifier. Its margin joins
+* pm_min_deg here, before the kick below, so that pm_min_deg stays the least of every loop.
+
+* COMMON-MODE KICK
+* A 20 mV, 2 ns step on integrator 1's CMFB reference at bank 0 and Q code 63. The CM of
+* both nodes must die away, or the core oscillates in CM and the run is void.
+alter vb dc = 0
+alter vq0 dc = 0
+alter vq15 dc = $&vsup
+alter vqs dc = $&vsup
 tran 0.02n 150n 0 0.02n
-let m_cm = (v(bp) + v(bn))/2 - (v(bp)[0] + v(bn)[0])/2
-meas tran m_early pp m_cm from=10n to=40n
-meas tran m_late pp m_cm from=110n to=140n
-let const.cm_decay = m_late/m_early
-setplot const
-print pm_min_deg cm_decay
+let m_cma = (v(ap) + v(an))/2
+let m_cmb = (v(bp) + v(bn))/2
+meas tran m_ea pp m_cma from=10n to=40n
+meas tran m_la pp m_cma from=110n to=140n
+meas tran m_eb pp m_cmb from=10n to=40n
+meas tran m_lb pp m_cmb from=110n to=140n
+let cm_decay = max(m_la/m_ea, m_lb/m_eb)
+if cm_decay < 0.1
+  print pm_min_deg cm_decay
+else
+  echo "Error: the common-mode kick does not decay (late/early ratio $&cm_decay)"
+end
 .endc
 .end

@@ -4,45 +4,45 @@
 * reverse biased and off C stays low. On bits pull both plates to vss, so the switch sees VGS = vdd.
 
 * BIT 0
-xc0p p bp0 cap_cmim w=13.7u l=12.38u m=1     ; 230 fF unit, widened so every bit steps equally
-xc0n n bn0 cap_cmim w=13.7u l=12.38u m=1
-xs0 bp0 b0 bn0 vss sg13_lv_nmos w=50u l=0.13u ng=10    ; Q 120 at 470 MHz, ss_hot
+xc0p p bp0 cap_cmim w=10.10u l=9.12u m=1     ; 125 fF unit, widened so every bit steps equally
+xc0n n bn0 cap_cmim w=10.10u l=9.12u m=1
+xs0 bp0 b0 bn0 vss sg13_lv_nmos w=27u l=0.13u ng=5    ; Q 120 at 470 MHz, ss_hot
 xd0p bp0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xd0n bn0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xu0p bp0 b0 vdd vdd sg13_lv_pmos w=0.15u l=10u
 xu0n bn0 b0 vdd vdd sg13_lv_pmos w=0.15u l=10u
 
 * BIT 1
-xc1p p bp1 cap_cmim w=13.25u l=12.38u m=2
-xc1n n bn1 cap_cmim w=13.25u l=12.38u m=2
-xs1 bp1 b1 bn1 vss sg13_lv_nmos w=80u l=0.13u ng=16
+xc1p p bp1 cap_cmim w=9.77u l=9.12u m=2
+xc1n n bn1 cap_cmim w=9.77u l=9.12u m=2
+xs1 bp1 b1 bn1 vss sg13_lv_nmos w=43u l=0.13u ng=9
 xd1p bp1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xd1n bn1 b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xu1p bp1 b1 vdd vdd sg13_lv_pmos w=0.15u l=10u
 xu1n bn1 b1 vdd vdd sg13_lv_pmos w=0.15u l=10u
 
 * BIT 2
-xc2p p bp2 cap_cmim w=12.9u l=12.38u m=4
-xc2n n bn2 cap_cmim w=12.9u l=12.38u m=4
-xs2 bp2 b2 bn2 vss sg13_lv_nmos w=120u l=0.13u ng=24
+xc2p p bp2 cap_cmim w=9.51u l=9.12u m=4
+xc2n n bn2 cap_cmim w=9.51u l=9.12u m=4
+xs2 bp2 b2 bn2 vss sg13_lv_nmos w=65u l=0.13u ng=13
 xd2p bp2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xd2n bn2 b2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xu2p bp2 b2 vdd vdd sg13_lv_pmos w=0.15u l=10u
 xu2n bn2 b2 vdd vdd sg13_lv_pmos w=0.15u l=10u
 
 * BIT 3
-xc3p p bp3 cap_cmim w=12.62u l=12.38u m=8
-xc3n n bn3 cap_cmim w=12.62u l=12.38u m=8
-xs3 bp3 b3 bn3 vss sg13_lv_nmos w=165u l=0.13u ng=33    ; on only below 210 MHz at ss_hot
+xc3p p bp3 cap_cmim w=9.30u l=9.12u m=8
+xc3n n bn3 cap_cmim w=9.30u l=9.12u m=8
+xs3 bp3 b3 bn3 vss sg13_lv_nmos w=89u l=0.13u ng=18    ; on only below 210 MHz at ss_hot
 xd3p bp3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xd3n bn3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xu3p bp3 b3 vdd vdd sg13_lv_pmos w=0.15u l=10u
 xu3n bn3 b3 vdd vdd sg13_lv_pmos w=0.15u l=10u
 
 * BIT 4
-xc4p p bp4 cap_cmim w=12.38u l=12.38u m=16
-xc4n n bn4 cap_cmim w=12.38u l=12.38u m=16
-xs4 bp4 b4 bn4 vss sg13_lv_nmos w=200u l=0.13u ng=40    ; on only below 125 MHz at ss_hot
+xc4p p bp4 cap_cmim w=9.12u l=9.12u m=16
+xc4n n bn4 cap_cmim w=9.12u l=9.12u m=16
+xs4 bp4 b4 bn4 vss sg13_lv_nmos w=108u l=0.13u ng=22    ; on only below 125 MHz at ss_hot
 xd4p bp4 b4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xd4n bn4 b4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xu4p bp4 b4 vdd vdd sg13_lv_pmos w=0.15u l=10u

@@ -35,8 +35,8 @@ xqn outn vcp yn vdd sg13_lv_pmos w=96u l=0.26u ng=24
 * CMFB SENSE
 xrsp outp cm vss rppd w=0.5u l=192u ; 100 kOhm
 xrsn outn cm vss rppd w=0.5u l=192u
-xcsp outp cm cap_cmim w=8.5u l=8.5u
-xcsn outn cm cap_cmim w=8.5u l=8.5u
+xcsp outp cm cap_cmim w=5u l=5u
+xcsn outn cm cap_cmim w=5u l=5u
 
 * CMFB AMPLIFIER
 xcs pm cm tail vss sg13_lv_nmos w=80u l=0.13u ng=40

@@ -15,12 +15,12 @@ xalp1 outp gp1 slp vss sg13_lv_nmos w=2.91u l=0.26u ng=2
 xaln1 outn gn1 sln vss sg13_lv_nmos w=2.91u l=0.26u ng=2
 
 * HIGH-Q PAIR
-xmhp outp gp shp vss sg13_lv_nmos w=14.8u l=0.26u ng=37
-xmhn outn gn shn vss sg13_lv_nmos w=14.8u l=0.26u ng=37
-xahp0 outp gp0 shp vss sg13_lv_nmos w=0.4u l=0.26u ng=1
-xahn0 outn gn0 shn vss sg13_lv_nmos w=0.4u l=0.26u ng=1
-xahp1 outp gp1 shp vss sg13_lv_nmos w=0.8u l=0.26u ng=2
-xahn1 outn gn1 shn vss sg13_lv_nmos w=0.8u l=0.26u ng=2
+xmhp outp gp shp vss sg13_lv_nmos w=48.1u l=0.26u ng=37
+xmhn outn gn shn vss sg13_lv_nmos w=48.1u l=0.26u ng=37
+xahp0 outp gp0 shp vss sg13_lv_nmos w=1.3u l=0.26u ng=1
+xahn0 outn gn0 shn vss sg13_lv_nmos w=1.3u l=0.26u ng=1
+xahp1 outp gp1 shp vss sg13_lv_nmos w=2.6u l=0.26u ng=2
+xahn1 outn gn1 shn vss sg13_lv_nmos w=2.6u l=0.26u ng=2
 
 * GATE STEERING
 * A steered finger takes its gate from the other input. The shared source then follows the
@@ -49,68 +49,68 @@ xi1p qsb1 qs1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xi1n qsb1 qs1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * DEGENERATION STRINGS
-xrp0 slp p0 vss rppd w=2u l=1.701u
+xrp0 slp p0 vss rppd w=2u l=1.658u
 xsp0 p0 qt0 vss vss sg13_lv_nmos w=40u l=0.13u ng=10
-xrp1 p0 p1 vss rppd w=4u l=0.9191u
+xrp1 p0 p1 vss rppd w=4u l=0.8987u
 xsp1 p1 qt1 vss vss sg13_lv_nmos w=30.7u l=0.13u ng=8
-xrp2 p1 p2 vss rppd w=4u l=1.228u
-xsp2 p2 qt2 vss vss sg13_lv_nmos w=23.8u l=0.13u ng=6
-xrp3 p2 p3 vss rppd w=4u l=1.603u
+xrp2 p1 p2 vss rppd w=4u l=1.203u
+xsp2 p2 qt2 vss vss sg13_lv_nmos w=23.7u l=0.13u ng=6
+xrp3 p2 p3 vss rppd w=4u l=1.572u
 xsp3 p3 qt3 vss vss sg13_lv_nmos w=18.5u l=0.13u ng=5
-xrp4 p3 p4 vss rppd w=2u l=0.9054u
+xrp4 p3 p4 vss rppd w=4u l=2.042u
 xsp4 p4 qt4 vss vss sg13_lv_nmos w=14.5u l=0.13u ng=4
-xrp5 shp p5 vss rppd w=1u l=2.357u
-xsp5 p5 qt5 vss vss sg13_lv_nmos w=15u l=0.13u ng=4
-xrp6 p5 p6 vss rppd w=2u l=1.426u
-xsp6 p6 qt6 vss vss sg13_lv_nmos w=11.3u l=0.13u ng=3
-xrp7 p6 p7 vss rppd w=2u l=1.879u
-xsp7 p7 qt7 vss vss sg13_lv_nmos w=8.67u l=0.13u ng=2
-xrp8 p7 p8 vss rppd w=1u l=1.081u
-xsp8 p8 qt8 vss vss sg13_lv_nmos w=6.68u l=0.13u ng=2
-xrp9 p8 p9 vss rppd w=1u l=1.448u
-xsp9 p9 qt9 vss vss sg13_lv_nmos w=5.17u l=0.13u ng=1
-xrp10 p9 p10 vss rppd w=1u l=1.864u
-xsp10 p10 qt10 vss vss sg13_lv_nmos w=4.04u l=0.13u ng=1
-xrp11 p10 p11 vss rppd w=1u l=2.407u
-xsp11 p11 qt11 vss vss sg13_lv_nmos w=3.17u l=0.13u ng=1
-xrp12 p11 p12 vss rppd w=1u l=3.098u
-xsp12 p12 qt12 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xrp13 p12 p13 vss rppd w=1u l=4.004u
-xsp13 p13 qt13 vss vss sg13_lv_nmos w=1.96u l=0.13u ng=1
-xrp14 p13 p14 vss rppd w=1u l=5.238u
-xsp14 p14 qt14 vss vss sg13_lv_nmos w=1.54u l=0.13u ng=1
-xrp15 p14 p15 vss rppd w=1u l=7.017u
+xrp5 shp p5 vss rppd w=1u l=3.022u
+xsp5 p5 qt5 vss vss sg13_lv_nmos w=11.7u l=0.13u ng=3
+xrp6 p5 p6 vss rppd w=2u l=1.603u
+xsp6 p6 qt6 vss vss sg13_lv_nmos w=9.12u l=0.13u ng=2
+xrp7 p6 p7 vss rppd w=2u l=2.059u
+xsp7 p7 qt7 vss vss sg13_lv_nmos w=7.15u l=0.13u ng=2
+xrp8 p7 p8 vss rppd w=1u l=1.192u
+xsp8 p8 qt8 vss vss sg13_lv_nmos w=5.62u l=0.13u ng=1
+xrp9 p8 p9 vss rppd w=1u l=1.515u
+xsp9 p9 qt9 vss vss sg13_lv_nmos w=4.46u l=0.13u ng=1
+xrp10 p9 p10 vss rppd w=1u l=1.92u
+xsp10 p10 qt10 vss vss sg13_lv_nmos w=3.56u l=0.13u ng=1
+xrp11 p10 p11 vss rppd w=1u l=2.41u
+xsp11 p11 qt11 vss vss sg13_lv_nmos w=2.85u l=0.13u ng=1
+xrp12 p11 p12 vss rppd w=1u l=3.007u
+xsp12 p12 qt12 vss vss sg13_lv_nmos w=2.3u l=0.13u ng=1
+xrp13 p12 p13 vss rppd w=1u l=3.755u
+xsp13 p13 qt13 vss vss sg13_lv_nmos w=1.85u l=0.13u ng=1
+xrp14 p13 p14 vss rppd w=1u l=4.72u
+xsp14 p14 qt14 vss vss sg13_lv_nmos w=1.49u l=0.13u ng=1
+xrp15 p14 p15 vss rppd w=1u l=6.013u
 xsp15 p15 qt15 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-xrn0 sln n0 vss rppd w=2u l=1.701u
+xrn0 sln n0 vss rppd w=2u l=1.658u
 xsn0 n0 qt0 vss vss sg13_lv_nmos w=40u l=0.13u ng=10
-xrn1 n0 n1 vss rppd w=4u l=0.9191u
+xrn1 n0 n1 vss rppd w=4u l=0.8987u
 xsn1 n1 qt1 vss vss sg13_lv_nmos w=30.7u l=0.13u ng=8
-xrn2 n1 n2 vss rppd w=4u l=1.228u
-xsn2 n2 qt2 vss vss sg13_lv_nmos w=23.8u l=0.13u ng=6
-xrn3 n2 n3 vss rppd w=4u l=1.603u
+xrn2 n1 n2 vss rppd w=4u l=1.203u
+xsn2 n2 qt2 vss vss sg13_lv_nmos w=23.7u l=0.13u ng=6
+xrn3 n2 n3 vss rppd w=4u l=1.572u
 xsn3 n3 qt3 vss vss sg13_lv_nmos w=18.5u l=0.13u ng=5
-xrn4 n3 n4 vss rppd w=2u l=0.9054u
+xrn4 n3 n4 vss rppd w=4u l=2.042u
 xsn4 n4 qt4 vss vss sg13_lv_nmos w=14.5u l=0.13u ng=4
-xrn5 shn n5 vss rppd w=1u l=2.357u
-xsn5 n5 qt5 vss vss sg13_lv_nmos w=15u l=0.13u ng=4
-xrn6 n5 n6 vss rppd w=2u l=1.426u
-xsn6 n6 qt6 vss vss sg13_lv_nmos w=11.3u l=0.13u ng=3
-xrn7 n6 n7 vss rppd w=2u l=1.879u
-xsn7 n7 qt7 vss vss sg13_lv_nmos w=8.67u l=0.13u ng=2
-xrn8 n7 n8 vss rppd w=1u l=1.081u
-xsn8 n8 qt8 vss vss sg13_lv_nmos w=6.68u l=0.13u ng=2
-xrn9 n8 n9 vss rppd w=1u l=1.448u
-xsn9 n9 qt9 vss vss sg13_lv_nmos w=5.17u l=0.13u ng=1
-xrn10 n9 n10 vss rppd w=1u l=1.864u
-xsn10 n10 qt10 vss vss sg13_lv_nmos w=4.04u l=0.13u ng=1
-xrn11 n10 n11 vss rppd w=1u l=2.407u
-xsn11 n11 qt11 vss vss sg13_lv_nmos w=3.17u l=0.13u ng=1
-xrn12 n11 n12 vss rppd w=1u l=3.098u
-xsn12 n12 qt12 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xrn13 n12 n13 vss rppd w=1u l=4.004u
-xsn13 n13 qt13 vss vss sg13_lv_nmos w=1.96u l=0.13u ng=1
-xrn14 n13 n14 vss rppd w=1u l=5.238u
-xsn14 n14 qt14 vss vss sg13_lv_nmos w=1.54u l=0.13u ng=1
-xrn15 n14 n15 vss rppd w=1u l=7.017u
+xrn5 shn n5 vss rppd w=1u l=3.022u
+xsn5 n5 qt5 vss vss sg13_lv_nmos w=11.7u l=0.13u ng=3
+xrn6 n5 n6 vss rppd w=2u l=1.603u
+xsn6 n6 qt6 vss vss sg13_lv_nmos w=9.12u l=0.13u ng=2
+xrn7 n6 n7 vss rppd w=2u l=2.059u
+xsn7 n7 qt7 vss vss sg13_lv_nmos w=7.15u l=0.13u ng=2
+xrn8 n7 n8 vss rppd w=1u l=1.192u
+xsn8 n8 qt8 vss vss sg13_lv_nmos w=5.62u l=0.13u ng=1
+xrn9 n8 n9 vss rppd w=1u l=1.515u
+xsn9 n9 qt9 vss vss sg13_lv_nmos w=4.46u l=0.13u ng=1
+xrn10 n9 n10 vss rppd w=1u l=1.92u
+xsn10 n10 qt10 vss vss sg13_lv_nmos w=3.56u l=0.13u ng=1
+xrn11 n10 n11 vss rppd w=1u l=2.41u
+xsn11 n11 qt11 vss vss sg13_lv_nmos w=2.85u l=0.13u ng=1
+xrn12 n11 n12 vss rppd w=1u l=3.007u
+xsn12 n12 qt12 vss vss sg13_lv_nmos w=2.3u l=0.13u ng=1
+xrn13 n12 n13 vss rppd w=1u l=3.755u
+xsn13 n13 qt13 vss vss sg13_lv_nmos w=1.85u l=0.13u ng=1
+xrn14 n13 n14 vss rppd w=1u l=4.72u
+xsn14 n14 qt14 vss vss sg13_lv_nmos w=1.49u l=0.13u ng=1
+xrn15 n14 n15 vss rppd w=1u l=6.013u
 xsn15 n15 qt15 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 .ends svf_qpad

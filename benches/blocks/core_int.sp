@@ -1,49 +1,56 @@
 svf_int block bench
 vdd vdd 0 {vdd}
 iref vdd ibias 100u
-xbias ibias vcm nbias 0 vdd 0 svf_bias
-ecm vcmb 0 vcm 0 1
+xbias ibias vcm nbias vmid vcn vcp 0 vdd 0 svf_bias
+emid midb 0 vmid 0 1
 
 * FREE-RUNNING INTEGRATOR
 vddf vddf 0 {vdd}
-xfree vcmb vcmb fp fn vcm vddf 0 svf_int
-cfp fp 0 2.6p
-cfn fn 0 2.6p
+xfree midb midb fp fn vcm vmid vcn vcp vddf 0 svf_int
+cfp fp 0 2p
+cfn fn 0 2p
 
-* TRANSCONDUCTANCE, OUTPUTS HELD AT VCM
-vgp gp vcmb dc 0 ac 0.5
-vgn gn vcmb dc 0 ac -0.5
-xgm gp gn hp hn vcm vdd 0 svf_int
-vhp hp vcmb 0
-vhn hn vcmb 0
+* TRANSCONDUCTANCE AND OUTPUT ADMITTANCE, OUTPUTS HELD AT VMID
+vgp gp midb dc 0 ac 0.5
+vgn gn midb dc 0 ac -0.5
+xgm gp gn hp hn vcm vmid vcn vcp vdd 0 svf_int
+vhp hp midb 0
+vhn hn midb 0
+vop op midb dc 0 ac 0.5
+von on midb dc 0 ac -0.5
+xout midb midb op on vcm vmid vcn vcp vdd 0 svf_int
 
-* CMFB LOOP, BROKEN AT THE LOAD GATES
-vref ref vcmb dc 0 ac 1
-xloop vcmb vcmb lp ln ref vdd 0 svf_int
-clp lp 0 2.6p
-cln ln 0 2.6p
+* CMFB LOOP, BROKEN AT ITS REFERENCE
+vref ref vmid dc 0 ac 1
+xloop midb midb lp ln vcm ref vcn vcp vdd 0 svf_int
+clp lp 0 2p
+cln ln 0 2p
+
 .control
 op
-let vcm_v = v(vcm)
-let vout_cm = v(xfree.cm)
-let vsd_load = @n.xfree.xlp.nsg13_lv_pmos[vds]
-let i_load_ma = 1e3*@n.xfree.xlp.nsg13_lv_pmos[ids]
+let vmid_v = v(vmid)
+let vout_cm = (v(fp) + v(fn))/2
+let vx = v(xfree.xp)
+let vsd_source = v(vddf) - v(xfree.yp)
+let vsd_cascode = v(xfree.yp) - v(fp)
 let idd_ma = -1e3*i(vddf)
-print vcm_v vout_cm vsd_load i_load_ma idd_ma
-ac lin 1 1e6 1e6
+print vmid_v vout_cm vx vsd_source vsd_cascode idd_ma
+ac lin 1 300e6 300e6
 let g_ms = 1e3*real(i(vhp) - i(vhn))
-print g_ms
+let g_phase_deg = 180/pi*cph(i(vhp) - i(vhn))
+let gout_ms = -1e3*real(i(vop) - i(von))
+let cout_ff = -1e15*imag(i(vop) - i(von))/(2*pi*300e6)
+let net_loss_ms = gout_ms + g_ms*sin(g_phase_deg*pi/180)
+print g_ms g_phase_deg gout_ms cout_ff net_loss_ms
 ac dec 50 1e5 1e10
 let h = (v(lp)+v(ln))/2
 let t = h/(1-h)
 let tmag = abs(t)
-meas ac fc when tmag=1 fall=1
+meas ac fc when tmag=1 fall=last
 let ph = 180/pi*cph(t)
 meas ac phc find ph at=fc
 let pm_deg = 180 + phc
 let fc_mhz = fc/1e6
 print fc_mhz pm_deg
-meas ac t_dc find tmag at=1e6
-print t_dc
 .endc
 .end
