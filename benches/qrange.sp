@@ -163,13 +163,14 @@ print fs
 * RING-DOWN AT THE TOP CODE
 * A 2 ns burst at the centre, then the output must decay over 150 ns.
 let q_high = 0
+let decay = 0
 let f63 = fs[63]
 alter @vsrc[sin] = [ 0 0.05 $&f63 0 5e8 ]
 tran 0.05n 200n 0 0.05n
 meas tran m_early pp v(outd) from=30n to=60n
 meas tran m_late pp v(outd) from=170n to=200n
+let const.decay = m_late/m_early
 setplot const
-let decay = m_late/m_early
 
 * RESULTS
 let q_low = qs[0]

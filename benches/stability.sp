@@ -7,16 +7,19 @@ vvss vss 0 0
 iref vdd ibias 100u
 
 * ASSEMBLED CORE
-* The wiring of cells/dansvf.spice up to the output, with a probe source in each integrator's
-* CMFB reference. The reference enters the CMFB amplifier exactly as the sensed CM does, so
-* T = H/(1 - H), where H is that integrator's output CM against its probe. The two integrators
-* form a positive-feedback loop for CM, so each loop is measured with the other one in place.
+* The wiring of cells/dansvf.spice up to the output, with each integrator's CMFB loop opened
+* where its sensed CM (cm) enters its amplifier (cms). A voltage and a current injection there
+* give the loop gain with both sides' loading, T = (Tv Ti - 1)/(Tv + Ti + 2). The two
+* integrators form a positive-feedback loop for CM, so each loop is measured with the other
+* one in place.
 xbias ibias vcm nbias vmid vcn vcp vss vdd vss svf_bias
-vprobe1 vmid1 vmid dc 0 ac 0 pulse(0 20m 5n 100p 100p 2n 1)
-vprobe2 vmid2 vmid dc 0 ac 0
+vi1 cmb cmsb dc 0 ac 0 pulse(0 20m 5n 100p 100p 2n 1)
+ii1 0 cmsb dc 0 ac 0
+vi2 cma cmsa dc 0 ac 0
+ii2 0 cmsa dc 0 ac 0
 xgin inp inn ap an vcm vcn vcp vdd vss svf_gin
-xint1 ap an bp bn vcm vmid1 vcn vcp vdd vss svf_int
-xint2 bp bn an ap vcm vmid2 vcn vcp vdd vss svf_int
+xint1 ap an bp bn cmb cmsb vcm vmid vcn vcp vdd vss svf_int
+xint2 bp bn an ap cma cmsa vcm vmid vcn vcp vdd vss svf_int
 xqpad ap an ap an qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13 qt14 qt15
 + qs0 qs1 vcm vdd vss svf_qpad
 xbanka ap an b0 b1 b2 b3 b4 vdd vss svf_bank
@@ -81,6 +84,7 @@ let pm_min_deg = 180
 let pm = 0
 let fc = 0
 let case = 0
+let m_tv = 0
 
 * CMFB LOOPS OF BOTH INTEGRATORS
 * Bank code 0 and 31 against Q code 0 and 63.
@@ -100,30 +104,39 @@ while case < 4
     alter vqs dc = $&vsup
   end
   foreach probe 1 2
-    alter @vprobe1[acmag] = 0
-    alter @vprobe2[acmag] = 0
-    alter @vprobe$probe[acmag] = 1
-    ac dec 50 1e5 1e10
     if $probe = 1
-      let m_h = (v(bp) + v(bn))/2
+      setplot const
+      alter @vi1[acmag] = 1
+      ac dec 40 1e5 1e10
+      let const.m_tv = -v(cmb)/v(cmsb)
+      alter @vi1[acmag] = 0
+      alter @ii1[acmag] = 1
+      ac dec 40 1e5 1e10
+      let m_ti = -i(vi1)/(1 + i(vi1))
+      alter @ii1[acmag] = 0
     else
-      let m_h = (v(ap) + v(an))/2
+      setplot const
+      alter @vi2[acmag] = 1
+      ac dec 40 1e5 1e10
+      let const.m_tv = -v(cma)/v(cmsa)
+      alter @vi2[acmag] = 0
+      alter @ii2[acmag] = 1
+      ac dec 40 1e5 1e10
+      let m_ti = -i(vi2)/(1 + i(vi2))
+      alter @ii2[acmag] = 0
     end
-    let m_t = m_h/(1 - m_h)
+    let m_t = (const.m_tv*m_ti - 1)/(const.m_tv + m_ti + 2)
     let m_tmag = abs(m_t)
     let m_ph = 180/pi*cph(m_t)
     meas ac m_fc when m_tmag=1 fall=last
     meas ac m_phc find m_ph at=m_fc
     let pmc = 180 + m_phc
-    if pmc > 180
-      let pmc = pmc - 360
-    end
     let fcm = m_fc/1e6
-    echo "loop of integrator $probe, case $&const.case: crossover $&fcm MHz, margin $&pmc deg"
+    let tdc = m_tmag[0]
+    echo "loop of integrator $probe, case $&const.case: dc gain $&tdc, crossover $&fcm MHz, margin $&pmc deg"
     if pmc < const.pm_min_deg
       let const.pm_min_deg = pmc
     end
-    destroy
   end
   let const.case = case + 1
 end
@@ -133,7 +146,7 @@ end
 * pm_min_deg here, before the kick below, so that pm_min_deg stays the least of every loop.
 
 * COMMON-MODE KICK
-* A 20 mV, 2 ns step on integrator 1's CMFB reference at bank 0 and Q code 63. The CM of
+* A 20 mV, 2 ns step on integrator 1's sensed CM at bank 0 and Q code 63. The CM of
 * both nodes must die away, or the core oscillates in CM and the run is void.
 alter vb dc = 0
 alter vq0 dc = 0

@@ -1,4 +1,4 @@
-.subckt svf_int inp inn outp outn vcm vmid vcn vcp vdd vss
+.subckt svf_int inp inn outp outn cm cms vcm vmid vcn vcp vdd vss
 
 * INPUT COUPLING
 * The pair is biased from vcm behind the coupling caps, so the node common mode can sit at
@@ -27,23 +27,31 @@ xfd yf cf vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
 * LOADS
 xfa yp cf vdd vdd sg13_lv_pmos w=51.2u l=0.5u ng=16 ; four fifths, the CMFB loads add the rest
 xfb yn cf vdd vdd sg13_lv_pmos w=51.2u l=0.5u ng=16
-xlp yp pg vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24
-xln yn pg vdd vdd sg13_lv_pmos w=96u l=0.5u ng=24
+xlp yp pg vdd vdd sg13_lv_pmos w=48u l=0.26u ng=12
+xln yn pg vdd vdd sg13_lv_pmos w=48u l=0.26u ng=12
 xqp outp vcp yp vdd sg13_lv_pmos w=96u l=0.26u ng=24
 xqn outn vcp yn vdd sg13_lv_pmos w=96u l=0.26u ng=24
 
 * CMFB SENSE
+* The sensed CM leaves on cm and returns on cms, which the top level ties together, so that
+* a testbench can open the loop there.
 xrsp outp cm vss rppd w=0.5u l=192u ; 100 kOhm
 xrsn outn cm vss rppd w=0.5u l=192u
 xcsp outp cm cap_cmim w=5u l=5u
 xcsn outn cm cap_cmim w=5u l=5u
 
 * CMFB AMPLIFIER
-xcs pm cm tail vss sg13_lv_nmos w=80u l=0.13u ng=40
+xcs pm cms tail vss sg13_lv_nmos w=80u l=0.13u ng=40
 xcr pg vmid tail vss sg13_lv_nmos w=80u l=0.13u ng=40
 xct tail tgate vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-xcd pg pm vdd vdd sg13_lv_pmos w=12u l=0.26u ng=3
+xcd pg pg vdd vdd sg13_lv_pmos w=12u l=0.26u ng=3
 xcdm pm pm vdd vdd sg13_lv_pmos w=12u l=0.26u ng=3
+
+* GAIN BOOST
+* A weak cross-coupled pair on the amplifier loads raises its gain without moving the pole at
+* pg, which must stay well above the loop crossover set by the output node.
+xkp pg pm vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xkm pm pg vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xrt vcm tgate vss rppd w=0.5u l=96u
 xctg tgate vss cap_cmim w=12u l=12u
 .ends svf_int

@@ -1,16 +1,16 @@
 varactor C-V and bank C per code at 300 MHz
 vsup vdd 0 {vdd}
 
-* varactor alone, node DC 0.6 V
-vvp vp 0 dc 0.6 ac 0.5
-vvn vn 0 dc 0.6 ac -0.5
+* varactor alone, node DC at vdd/2 (the core common mode)
+vvp vp 0 dc {vdd/2} ac 0.5
+vvn vn 0 dc {vdd/2} ac -0.5
 vfr fr 0 dc 0
 evt vtune 0 fr 0 {vdd}
 xvar vp vn vtune 0 svf_var
 
 * bank alone
-vbp bp 0 dc 0.6 ac 0.5
-vbn bn 0 dc 0.6 ac -0.5
+vbp bp 0 dc {vdd/2} ac 0.5
+vbn bn 0 dc {vdd/2} ac -0.5
 vf0 f0 0 0
 eb0 b0 0 f0 0 {vdd}
 vf1 f1 0 0
