@@ -12,7 +12,7 @@ iref vdd ibias 100u
 * give the loop gain with both sides' loading, T = (Tv Ti - 1)/(Tv + Ti + 2). The two
 * integrators form a positive-feedback loop for CM, so each loop is measured with the other
 * one in place.
-xbias ibias vcm nbias vmid vcn vcp vss vdd vss svf_bias
+xbias ibias vcm nbias vmid vcn vcp vpg vss vdd vss svf_bias
 vi1 cmb cmsb dc 0 ac 0 pulse(0 20m 5n 100p 100p 2n 1)
 ii1 0 cmsb dc 0 ac 0
 vi2 cma cmsa dc 0 ac 0
@@ -21,7 +21,7 @@ xgin inp inn ap an vcm vcn vcp vdd vss svf_gin
 xint1 ap an bp bn cmb cmsb vcm vmid vcn vcp vdd vss svf_int
 xint2 bp bn an ap cma cmsa vcm vmid vcn vcp vdd vss svf_int
 xqpad ap an ap an qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13 qt14 qt15
-+ qs0 qs1 vcm vdd vss svf_qpad
++ qs0 qs1 vpg vcp vdd vss svf_qpad
 xbanka ap an b0 b1 b2 b3 b4 vdd vss svf_bank
 xbankb bp bn b0 b1 b2 b3 b4 vdd vss svf_bank
 xvara ap an vtune vss svf_var
@@ -127,7 +127,7 @@ while case < 4
     end
     let m_t = (const.m_tv*m_ti - 1)/(const.m_tv + m_ti + 2)
     let m_tmag = abs(m_t)
-    let m_ph = 180/pi*cph(m_t)
+    let m_ph = 180/pi*ph(m_t)
     meas ac m_fc when m_tmag=1 fall=last
     meas ac m_phc find m_ph at=m_fc
     let pmc = 180 + m_phc

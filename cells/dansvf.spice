@@ -4,7 +4,7 @@
 + att_en det_en samp1 samp2 share cmp_clk cmp_out vdd vss
 
 * BIAS
-xbias ibias vcm nbias vmid vcn vcp det_en vdd vss svf_bias
+xbias ibias vcm nbias vmid vcn vcp vpg det_en vdd vss svf_bias
 
 * FILTER CORE
 * node A (ap, an) is the bandpass node, node B (bp, bn) the lowpass node
@@ -12,7 +12,7 @@ xgin inp inn ap an vcm vcn vcp vdd vss svf_gin
 xint1 ap an bp bn cmb cmb vcm vmid vcn vcp vdd vss svf_int
 xint2 bp bn an ap cma cma vcm vmid vcn vcp vdd vss svf_int
 xqpad ap an ap an qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13 qt14 qt15
-+ qs0 qs1 vcm vdd vss svf_qpad
++ qs0 qs1 vpg vcp vdd vss svf_qpad
 
 * TUNING
 xbanka ap an b0 b1 b2 b3 b4 vdd vss svf_bank

@@ -1,4 +1,4 @@
-.subckt svf_bias ibias vcm nbias vmid vcn vcp det_en vdd vss wnc=1u wna=2.4u wpc=1u
+.subckt svf_bias ibias vcm nbias vmid vcn vcp vpg det_en vdd vss
 
 * REPLICA
 xrep ibias ibias vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; one fifth of an integrator half
@@ -22,12 +22,20 @@ xcm vmid vss cap_cmim w=20u l=20u
 * A pair replica at vcm under a narrow cascode replica sets vcn, so that the pair drains sit
 * one overdrive above the edge of saturation at every corner.
 xpn vcn pmir vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
-xnc vcn vcn xr vss sg13_lv_nmos w={wnc} l=0.26u
-xna xr vcm vss vss sg13_lv_nmos w={wna} l=0.13u
+xnc vcn vcn xr vss sg13_lv_nmos w=1u l=0.26u
+xna xr vcm vss vss sg13_lv_nmos w=2.4u l=0.13u
 
 * PMOS CASCODE BIAS
 xns vcp nbias vss vss sg13_lv_nmos w=2u l=0.5u
-xpc vcp vcp vdd vdd sg13_lv_pmos w={wpc} l=0.26u
+xpc vcp vcp vdd vdd sg13_lv_pmos w=1u l=0.26u
+
+* Q PAD GATE BIAS
+* A copy of the pad device at the density of its lowest tap, standing on 2 kOhm at 50 uA, so
+* that the pad's sources sit about 0.1 V up at every corner.
+xpq vpg pmir vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xnq vpg vpg sq vss sg13_lv_nmos w=11u l=0.26u ng=11
+xrq sq vss vss rppd w=2u l=15.3u
+xcq vpg vss cap_cmim w=10u l=10u
 
 * DETECTOR ENABLE
 * Nothing in this block serves the detector alone, so det_en only loads a small gate.

@@ -20,8 +20,8 @@ xrep xr vcm vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xrc pb vcn xr vss sg13_lv_nmos w=4u l=0.26u ng=1
 xpq pb vcp yb vdd sg13_lv_pmos w=19.2u l=0.26u ng=5
 xpd yb pb vdd vdd sg13_lv_pmos w=12.8u l=0.5u ng=4
-xpp yp pb vdd vdd sg13_lv_pmos w=60u l=0.5u ng=15
-xpn yn pb vdd vdd sg13_lv_pmos w=60u l=0.5u ng=15
+xpp yp pb vdd vdd sg13_lv_pmos w=61.4u l=0.5u ng=15
+xpn yn pb vdd vdd sg13_lv_pmos w=61.4u l=0.5u ng=15
 xqp outp vcp yp vdd sg13_lv_pmos w=96u l=0.26u ng=24
 xqn outn vcp yn vdd sg13_lv_pmos w=96u l=0.26u ng=24
 .ends svf_gin

@@ -22,15 +22,24 @@ xfp xf gp vss vss sg13_lv_nmos w=10u l=0.13u ng=5
 xfn xf gn vss vss sg13_lv_nmos w=10u l=0.13u ng=5
 xfc cf vcn xf vss sg13_lv_nmos w=20u l=0.26u ng=5
 xfq cf vcp yf vdd sg13_lv_pmos w=96u l=0.26u ng=24
-xfd yf cf vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
+xfd yf cf vdd vdd sg13_lv_pmos w=32u l=0.26u ng=8
 
 * LOADS
-xfa yp cf vdd vdd sg13_lv_pmos w=51.2u l=0.5u ng=16 ; four fifths, the CMFB loads add the rest
-xfb yn cf vdd vdd sg13_lv_pmos w=51.2u l=0.5u ng=16
-xlp yp pg vdd vdd sg13_lv_pmos w=48u l=0.26u ng=12
-xln yn pg vdd vdd sg13_lv_pmos w=48u l=0.26u ng=12
+xfa yp cf vdd vdd sg13_lv_pmos w=31u l=0.26u ng=8 ; 97%: the CMFB loads add the rest, and the residual CM gain stays small
+xfb yn cf vdd vdd sg13_lv_pmos w=31u l=0.26u ng=8
+xlp yp pg vdd vdd sg13_lv_pmos w=18u l=0.13u ng=6
+xln yn pg vdd vdd sg13_lv_pmos w=18u l=0.13u ng=6
 xqp outp vcp yp vdd sg13_lv_pmos w=96u l=0.26u ng=24
 xqn outn vcp yn vdd sg13_lv_pmos w=96u l=0.26u ng=24
+
+* CM DAMPING
+* A diode and a cross-coupled device on each output cancel for differential signals and add
+* about 2 gm of CM conductance, which keeps the two integrators' residual CM gain from closing
+* a loop above unity where the CMFB has little gain left.
+xdap outp outp vss vss sg13_lv_nmos w=4u l=1u
+xdbp outp outn vss vss sg13_lv_nmos w=4u l=1u
+xdan outn outn vss vss sg13_lv_nmos w=4u l=1u
+xdbn outn outp vss vss sg13_lv_nmos w=4u l=1u
 
 * CMFB SENSE
 * The sensed CM leaves on cm and returns on cms, which the top level ties together, so that
@@ -44,14 +53,10 @@ xcsn outn cm cap_cmim w=5u l=5u
 xcs pm cms tail vss sg13_lv_nmos w=80u l=0.13u ng=40
 xcr pg vmid tail vss sg13_lv_nmos w=80u l=0.13u ng=40
 xct tail tgate vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-xcd pg pg vdd vdd sg13_lv_pmos w=12u l=0.26u ng=3
-xcdm pm pm vdd vdd sg13_lv_pmos w=12u l=0.26u ng=3
-
-* GAIN BOOST
-* A weak cross-coupled pair on the amplifier loads raises its gain without moving the pole at
-* pg, which must stay well above the loop crossover set by the output node.
-xkp pg pm vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
-xkm pm pg vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* Diode loads keep the amplifier gain low and the pole at pg high, because the loop crossover
+* rises as the node capacitance falls and bank code 0 leaves little of it.
+xcd pg pg vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xcdm pm pm vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xrt vcm tgate vss rppd w=0.5u l=96u
 xctg tgate vss cap_cmim w=12u l=12u
 .ends svf_int
