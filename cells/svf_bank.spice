@@ -1,12 +1,14 @@
 .subckt svf_bank p n b0 b1 b2 b3 b4 vdd vss
 
+* Each bit's switch is sized for an on Q of 120 at the highest frequency at which that bit
+* is on, so the large bits get small switches relative to their capacitance.
 * Off bits have their bottom plates held at vdd by weak PMOS, so the switch junctions are
 * reverse biased and off C stays low. On bits pull both plates to vss, so the switch sees VGS = vdd.
 
 * BIT 0
 xc0p p bp0 cap_cmim w=10.10u l=9.12u m=1     ; 125 fF unit, widened so every bit steps equally
 xc0n n bn0 cap_cmim w=10.10u l=9.12u m=1
-xs0 bp0 b0 bn0 vss sg13_lv_nmos w=27u l=0.13u ng=5    ; Q 120 at 470 MHz, ss_hot
+xs0 bp0 b0 bn0 vss sg13_lv_nmos w=27u l=0.13u ng=5
 xd0p bp0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xd0n bn0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xu0p bp0 b0 vdd vdd sg13_lv_pmos w=0.15u l=10u
@@ -33,7 +35,7 @@ xu2n bn2 b2 vdd vdd sg13_lv_pmos w=0.15u l=10u
 * BIT 3
 xc3p p bp3 cap_cmim w=9.30u l=9.12u m=8
 xc3n n bn3 cap_cmim w=9.30u l=9.12u m=8
-xs3 bp3 b3 bn3 vss sg13_lv_nmos w=89u l=0.13u ng=18    ; on only below 210 MHz at ss_hot
+xs3 bp3 b3 bn3 vss sg13_lv_nmos w=89u l=0.13u ng=18
 xd3p bp3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xd3n bn3 b3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xu3p bp3 b3 vdd vdd sg13_lv_pmos w=0.15u l=10u
@@ -42,7 +44,7 @@ xu3n bn3 b3 vdd vdd sg13_lv_pmos w=0.15u l=10u
 * BIT 4
 xc4p p bp4 cap_cmim w=9.12u l=9.12u m=16
 xc4n n bn4 cap_cmim w=9.12u l=9.12u m=16
-xs4 bp4 b4 bn4 vss sg13_lv_nmos w=108u l=0.13u ng=22    ; on only below 125 MHz at ss_hot
+xs4 bp4 b4 bn4 vss sg13_lv_nmos w=108u l=0.13u ng=22
 xd4p bp4 b4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xd4n bn4 b4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xu4p bp4 b4 vdd vdd sg13_lv_pmos w=0.15u l=10u

@@ -1,5 +1,11 @@
 .subckt svf_qpad inp inn outp outn qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13 qt14 qt15 qs0 qs1 vpg vcp vdd vss
 
+* CODE
+* The controller decodes the 6-bit Q code: qt[k] is high for k = qcode/4 (integer division)
+* and low for every other k, qs0 = qcode bit 0 and qs1 = qcode bit 1. Q rises with the code.
+* Taps 0 to 4 ground the low-Q pair's strings, taps 5 to 15 the high-Q pair's, and a pair
+* with no tap closed carries no current.
+
 * INPUT COUPLING
 xccp inp gp cap_cmim w=20u l=20u
 xccn inn gn cap_cmim w=20u l=20u
@@ -7,6 +13,8 @@ xrbp vpg gp vss rppd w=0.5u l=200u
 xrbn vpg gn vss rppd w=0.5u l=200u
 
 * LOW-Q PAIR
+* Weak inversion. Each side's source returns to ground through its own string, so the source
+* drop, not a tail, sets the current, and the degeneration is close to the string's value.
 xmlp outp gp slp vss sg13_lv_nmos w=59.6u l=0.26u ng=41
 xmln outn gn sln vss sg13_lv_nmos w=59.6u l=0.26u ng=41
 xalp0 outp gp0 slp vss sg13_lv_nmos w=1.45u l=0.26u ng=1
@@ -17,6 +25,8 @@ xslsp psen gp slp vss sg13_lv_nmos w=1.6u l=0.26u ng=1
 xslsn psen gn sln vss sg13_lv_nmos w=1.6u l=0.26u ng=1
 
 * HIGH-Q PAIR
+* Weak inversion. Each side's source returns to ground through its own string, so the source
+* drop, not a tail, sets the current, and the degeneration is close to the string's value.
 xmhp outp gp shp vss sg13_lv_nmos w=48.1u l=0.26u ng=37
 xmhn outn gn shn vss sg13_lv_nmos w=48.1u l=0.26u ng=37
 xahp0 outp gp0 shp vss sg13_lv_nmos w=1.3u l=0.26u ng=1
@@ -29,22 +39,22 @@ xshsn psen gn shn vss sg13_lv_nmos w=1.3u l=0.26u ng=1
 * GATE STEERING
 * A steered finger takes its gate from the other input. The shared source then follows the
 * mean gate signal, so the whole side scales by (40 - 2s)/40 at every tap, with the DC unchanged.
-xt0pa gp0 qsb0 gp vss sg13_lv_nmos w=1u l=0.13u
-xt0pb gp0 qs0 gp vdd sg13_lv_pmos w=2u l=0.13u
-xt0pc gp0 qs0 gn vss sg13_lv_nmos w=1u l=0.13u
-xt0pd gp0 qsb0 gn vdd sg13_lv_pmos w=2u l=0.13u
-xt0na gn0 qsb0 gn vss sg13_lv_nmos w=1u l=0.13u
-xt0nb gn0 qs0 gn vdd sg13_lv_pmos w=2u l=0.13u
-xt0nc gn0 qs0 gp vss sg13_lv_nmos w=1u l=0.13u
-xt0nd gn0 qsb0 gp vdd sg13_lv_pmos w=2u l=0.13u
-xt1pa gp1 qsb1 gp vss sg13_lv_nmos w=1u l=0.13u
-xt1pb gp1 qs1 gp vdd sg13_lv_pmos w=2u l=0.13u
-xt1pc gp1 qs1 gn vss sg13_lv_nmos w=1u l=0.13u
-xt1pd gp1 qsb1 gn vdd sg13_lv_pmos w=2u l=0.13u
-xt1na gn1 qsb1 gn vss sg13_lv_nmos w=1u l=0.13u
-xt1nb gn1 qs1 gn vdd sg13_lv_pmos w=2u l=0.13u
-xt1nc gn1 qs1 gp vss sg13_lv_nmos w=1u l=0.13u
-xt1nd gn1 qsb1 gp vdd sg13_lv_pmos w=2u l=0.13u
+xt0pa gp0 qsb0 gp vss sg13_lv_nmos w=4u l=0.13u ng=2
+xt0pb gp0 qs0 gp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xt0pc gp0 qs0 gn vss sg13_lv_nmos w=4u l=0.13u ng=2
+xt0pd gp0 qsb0 gn vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xt0na gn0 qsb0 gn vss sg13_lv_nmos w=4u l=0.13u ng=2
+xt0nb gn0 qs0 gn vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xt0nc gn0 qs0 gp vss sg13_lv_nmos w=4u l=0.13u ng=2
+xt0nd gn0 qsb0 gp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xt1pa gp1 qsb1 gp vss sg13_lv_nmos w=4u l=0.13u ng=2
+xt1pb gp1 qs1 gp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xt1pc gp1 qs1 gn vss sg13_lv_nmos w=4u l=0.13u ng=2
+xt1pd gp1 qsb1 gn vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xt1na gn1 qsb1 gn vss sg13_lv_nmos w=4u l=0.13u ng=2
+xt1nb gn1 qs1 gn vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xt1nc gn1 qs1 gp vss sg13_lv_nmos w=4u l=0.13u ng=2
+xt1nd gn1 qsb1 gp vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
 * DC SUPPLY
 * One extra finger a side carries a forty-first of the active pair's current into a PMOS mirror, whose
@@ -66,6 +76,8 @@ xi1p qsb1 qs1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xi1n qsb1 qs1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * DEGENERATION STRINGS
+* One string a side and pair, tapped to ground. The tap switches scale with the tap's
+* resistance, so their share of it is the same at every tap.
 xrp0 slp p0 vss rppd w=2u l=1.361u
 xsp0 p0 qt0 vss vss sg13_lv_nmos w=60u l=0.13u ng=15
 xrp1 p0 p1 vss rppd w=4u l=0.8332u
