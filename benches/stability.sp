@@ -128,14 +128,18 @@ while case < 4
     let m_t = (const.m_tv*m_ti - 1)/(const.m_tv + m_ti + 2)
     let m_tmag = abs(m_t)
     let m_ph = 180/pi*ph(m_t)
-    meas ac m_fc when m_tmag=1 fall=last
-    meas ac m_phc find m_ph at=m_fc
-    let pmc = 180 + m_phc
-    let fcm = m_fc/1e6
     let tdc = m_tmag[0]
-    echo "loop of integrator $probe, case $&const.case: dc gain $&tdc, crossover $&fcm MHz, margin $&pmc deg"
-    if pmc < const.pm_min_deg
-      let const.pm_min_deg = pmc
+    if vecmax(m_tmag) > 1
+      meas ac m_fc when m_tmag=1 fall=last
+      meas ac m_phc find m_ph at=m_fc
+      let pmc = 180 + m_phc
+      let fcm = m_fc/1e6
+      echo "loop of integrator $probe, case $&const.case: dc gain $&tdc, crossover $&fcm MHz, margin $&pmc deg"
+      if pmc < const.pm_min_deg
+        let const.pm_min_deg = pmc
+      end
+    else
+      echo "loop of integrator $probe, case $&const.case: loop gain $&tdc at dc, under 1 at every frequency"
     end
   end
   let const.case = case + 1

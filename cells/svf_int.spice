@@ -36,10 +36,10 @@ xqn outn vcp yn vdd sg13_lv_pmos w=96u l=0.26u ng=24
 * A diode and a cross-coupled device on each output cancel for differential signals and add
 * about 2 gm of CM conductance, which keeps the two integrators' residual CM gain from closing
 * a loop above unity where the CMFB has little gain left.
-xdap outp outp vss vss sg13_lv_nmos w=4u l=1u
-xdbp outp outn vss vss sg13_lv_nmos w=4u l=1u
-xdan outn outn vss vss sg13_lv_nmos w=4u l=1u
-xdbn outn outp vss vss sg13_lv_nmos w=4u l=1u
+xdap outp outp vss vss sg13_lv_nmos w=2u l=1u
+xdbp outp outn vss vss sg13_lv_nmos w=2u l=1u
+xdan outn outn vss vss sg13_lv_nmos w=2u l=1u
+xdbn outn outp vss vss sg13_lv_nmos w=2u l=1u
 
 * CMFB SENSE
 * The sensed CM leaves on cm and returns on cms, which the top level ties together, so that

@@ -66,8 +66,8 @@ xcpd vdd psen cap_cmim w=26u l=26u
 xpd yd psen vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
 xpop yp psen vdd vdd sg13_lv_pmos w=39.8u l=0.26u ng=19
 xpon yn psen vdd vdd sg13_lv_pmos w=39.8u l=0.26u ng=19
-xpcp outp vcp yp vdd sg13_lv_pmos w=40u l=0.26u ng=10
-xpcn outn vcp yn vdd sg13_lv_pmos w=40u l=0.26u ng=10
+xpcp outp vcp yp vdd sg13_lv_pmos w=20u l=0.26u ng=5
+xpcn outn vcp yn vdd sg13_lv_pmos w=20u l=0.26u ng=5
 
 * STEERING INVERTERS
 xi0p qsb0 qs0 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -78,68 +78,68 @@ xi1n qsb1 qs1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 * DEGENERATION STRINGS
 * One string a side and pair, tapped to ground. The tap switches scale with the tap's
 * resistance, so their share of it is the same at every tap.
-xrp0 slp p0 vss rppd w=2u l=1.361u
+xrp0 slp p0 vss rppd w=2u l=1.247u
 xsp0 p0 qt0 vss vss sg13_lv_nmos w=60u l=0.13u ng=15
-xrp1 p0 p1 vss rppd w=4u l=0.8332u
+xrp1 p0 p1 vss rppd w=4u l=0.7558u
 xsp1 p1 qt1 vss vss sg13_lv_nmos w=44.8u l=0.13u ng=11
-xrp2 p1 p2 vss rppd w=4u l=1.123u
+xrp2 p1 p2 vss rppd w=4u l=1.025u
 xsp2 p2 qt2 vss vss sg13_lv_nmos w=34u l=0.13u ng=8
-xrp3 p2 p3 vss rppd w=4u l=1.493u
+xrp3 p2 p3 vss rppd w=4u l=1.37u
 xsp3 p3 qt3 vss vss sg13_lv_nmos w=26u l=0.13u ng=7
-xrp4 p3 p4 vss rppd w=4u l=1.954u
+xrp4 p3 p4 vss rppd w=4u l=1.798u
 xsp4 p4 qt4 vss vss sg13_lv_nmos w=20.1u l=0.13u ng=5
-xrp5 shp p5 vss rppd w=1u l=2.747u
+xrp5 shp p5 vss rppd w=1u l=2.536u
 xsp5 p5 qt5 vss vss sg13_lv_nmos w=16.2u l=0.13u ng=4
-xrp6 p5 p6 vss rppd w=2u l=1.538u
+xrp6 p5 p6 vss rppd w=2u l=1.412u
 xsp6 p6 qt6 vss vss sg13_lv_nmos w=12.5u l=0.13u ng=3
-xrp7 p6 p7 vss rppd w=2u l=2.01u
+xrp7 p6 p7 vss rppd w=2u l=1.85u
 xsp7 p7 qt7 vss vss sg13_lv_nmos w=9.67u l=0.13u ng=2
-xrp8 p7 p8 vss rppd w=1u l=1.159u
+xrp8 p7 p8 vss rppd w=1u l=1.059u
 xsp8 p8 qt8 vss vss sg13_lv_nmos w=7.54u l=0.13u ng=2
-xrp9 p8 p9 vss rppd w=1u l=1.53u
+xrp9 p8 p9 vss rppd w=1u l=1.403u
 xsp9 p9 qt9 vss vss sg13_lv_nmos w=5.9u l=0.13u ng=1
-xrp10 p9 p10 vss rppd w=1u l=1.958u
+xrp10 p9 p10 vss rppd w=1u l=1.802u
 xsp10 p10 qt10 vss vss sg13_lv_nmos w=4.65u l=0.13u ng=1
-xrp11 p10 p11 vss rppd w=1u l=2.51u
+xrp11 p10 p11 vss rppd w=1u l=2.315u
 xsp11 p11 qt11 vss vss sg13_lv_nmos w=3.68u l=0.13u ng=1
-xrp12 p11 p12 vss rppd w=1u l=3.216u
+xrp12 p11 p12 vss rppd w=1u l=2.972u
 xsp12 p12 qt12 vss vss sg13_lv_nmos w=2.92u l=0.13u ng=1
-xrp13 p12 p13 vss rppd w=1u l=4.15u
+xrp13 p12 p13 vss rppd w=1u l=3.84u
 xsp13 p13 qt13 vss vss sg13_lv_nmos w=2.31u l=0.13u ng=1
-xrp14 p13 p14 vss rppd w=1u l=5.442u
+xrp14 p13 p14 vss rppd w=1u l=5.042u
 xsp14 p14 qt14 vss vss sg13_lv_nmos w=1.82u l=0.13u ng=1
-xrp15 p14 p15 vss rppd w=1u l=7.352u
+xrp15 p14 p15 vss rppd w=1u l=6.818u
 xsp15 p15 qt15 vss vss sg13_lv_nmos w=1.42u l=0.13u ng=1
-xrn0 sln n0 vss rppd w=2u l=1.361u
+xrn0 sln n0 vss rppd w=2u l=1.247u
 xsn0 n0 qt0 vss vss sg13_lv_nmos w=60u l=0.13u ng=15
-xrn1 n0 n1 vss rppd w=4u l=0.8332u
+xrn1 n0 n1 vss rppd w=4u l=0.7558u
 xsn1 n1 qt1 vss vss sg13_lv_nmos w=44.8u l=0.13u ng=11
-xrn2 n1 n2 vss rppd w=4u l=1.123u
+xrn2 n1 n2 vss rppd w=4u l=1.025u
 xsn2 n2 qt2 vss vss sg13_lv_nmos w=34u l=0.13u ng=8
-xrn3 n2 n3 vss rppd w=4u l=1.493u
+xrn3 n2 n3 vss rppd w=4u l=1.37u
 xsn3 n3 qt3 vss vss sg13_lv_nmos w=26u l=0.13u ng=7
-xrn4 n3 n4 vss rppd w=4u l=1.954u
+xrn4 n3 n4 vss rppd w=4u l=1.798u
 xsn4 n4 qt4 vss vss sg13_lv_nmos w=20.1u l=0.13u ng=5
-xrn5 shn n5 vss rppd w=1u l=2.747u
+xrn5 shn n5 vss rppd w=1u l=2.536u
 xsn5 n5 qt5 vss vss sg13_lv_nmos w=16.2u l=0.13u ng=4
-xrn6 n5 n6 vss rppd w=2u l=1.538u
+xrn6 n5 n6 vss rppd w=2u l=1.412u
 xsn6 n6 qt6 vss vss sg13_lv_nmos w=12.5u l=0.13u ng=3
-xrn7 n6 n7 vss rppd w=2u l=2.01u
+xrn7 n6 n7 vss rppd w=2u l=1.85u
 xsn7 n7 qt7 vss vss sg13_lv_nmos w=9.67u l=0.13u ng=2
-xrn8 n7 n8 vss rppd w=1u l=1.159u
+xrn8 n7 n8 vss rppd w=1u l=1.059u
 xsn8 n8 qt8 vss vss sg13_lv_nmos w=7.54u l=0.13u ng=2
-xrn9 n8 n9 vss rppd w=1u l=1.53u
+xrn9 n8 n9 vss rppd w=1u l=1.403u
 xsn9 n9 qt9 vss vss sg13_lv_nmos w=5.9u l=0.13u ng=1
-xrn10 n9 n10 vss rppd w=1u l=1.958u
+xrn10 n9 n10 vss rppd w=1u l=1.802u
 xsn10 n10 qt10 vss vss sg13_lv_nmos w=4.65u l=0.13u ng=1
-xrn11 n10 n11 vss rppd w=1u l=2.51u
+xrn11 n10 n11 vss rppd w=1u l=2.315u
 xsn11 n11 qt11 vss vss sg13_lv_nmos w=3.68u l=0.13u ng=1
-xrn12 n11 n12 vss rppd w=1u l=3.216u
+xrn12 n11 n12 vss rppd w=1u l=2.972u
 xsn12 n12 qt12 vss vss sg13_lv_nmos w=2.92u l=0.13u ng=1
-xrn13 n12 n13 vss rppd w=1u l=4.15u
+xrn13 n12 n13 vss rppd w=1u l=3.84u
 xsn13 n13 qt13 vss vss sg13_lv_nmos w=2.31u l=0.13u ng=1
-xrn14 n13 n14 vss rppd w=1u l=5.442u
+xrn14 n13 n14 vss rppd w=1u l=5.042u
 xsn14 n14 qt14 vss vss sg13_lv_nmos w=1.82u l=0.13u ng=1
-xrn15 n14 n15 vss rppd w=1u l=7.352u
+xrn15 n14 n15 vss rppd w=1u l=6.818u
 xsn15 n15 qt15 vss vss sg13_lv_nmos w=1.42u l=0.13u ng=1
 .ends svf_qpad
