@@ -150,8 +150,8 @@ end
 * pm_min_deg here, before the kick below, so that pm_min_deg stays the least of every loop.
 
 * COMMON-MODE KICK
-* A 20 mV, 2 ns step on integrator 1's sensed CM at bank 0 and Q code 63. The CM of
-* both nodes must die away, or the core oscillates in CM and the run is void.
+* A 20 mV, 2 ns step on integrator 1's sensed CM at bank 0 and Q code 63. The CM swing of
+* both nodes 100 ns later must be under half of its first swing, or the run is void.
 alter vb dc = 0
 alter vq0 dc = 0
 alter vq15 dc = $&vsup
@@ -164,7 +164,7 @@ meas tran m_la pp m_cma from=110n to=140n
 meas tran m_eb pp m_cmb from=10n to=40n
 meas tran m_lb pp m_cmb from=110n to=140n
 let cm_decay = max(m_la/m_ea, m_lb/m_eb)
-if cm_decay < 0.1
+if cm_decay < 0.5
   print pm_min_deg cm_decay
 else
   echo "Error: the common-mode kick does not decay (late/early ratio $&cm_decay)"

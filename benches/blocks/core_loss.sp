@@ -52,10 +52,10 @@ ian 0 xdut.an dc 0 ac -0.5
 emid midb 0 xdut.ap 0 1
 vrp rpp midb dc 0 ac 0.5
 vrn rpn midb dc 0 ac -0.5
-xpadr rpp rpn rpp rpn qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13 qt14 qt15 qs0 qs1 xdut.vcm vdd 0 svf_qpad
+xpadr rpp rpn rpp rpn qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13 qt14 qt15 qs0 qs1 xdut.vpg xdut.vcp vdd 0 svf_qpad
 vgp gp midb dc 0 ac 0.5
 vgn gn midb dc 0 ac -0.5
-xgr gp gn hp hn xdut.vcm xdut.vmid xdut.vcn xdut.vcp vdd 0 svf_int
+xgr gp gn hp hn gcm gcm xdut.vcm xdut.vmid xdut.vcn xdut.vcp vdd 0 svf_int
 vhp hp midb 0
 vhn hn midb 0
 .control

@@ -22,11 +22,11 @@ eout outd 0 outp outn 1
 
 * CODE LINES
 * Driven through 1 kOhm with 100 ps edges, as from the controller's output buffers.
-vc0 c0 0 0
-vc1 c1 0 0
-vc2 c2 0 0
-vc3 c3 0 0
-vc4 c4 0 0
+vc0 c0 0 dc 0 pulse(0 {vdd} 5n 100p 100p 200n 1)
+vc1 c1 0 dc 0 pulse(0 {vdd} 5n 100p 100p 200n 1)
+vc2 c2 0 dc 0 pulse(0 {vdd} 5n 100p 100p 200n 1)
+vc3 c3 0 dc 0 pulse(0 {vdd} 5n 100p 100p 200n 1)
+vc4 c4 0 dc 0 pulse(0 {vdd} 5n 100p 100p 200n 1)
 rc0 c0 t0 1k
 rc1 c1 t1 1k
 rc2 c2 t2 1k
@@ -40,6 +40,7 @@ let taps = vector(32)
 let f0 = vector(32)
 let volt = 0
 let failed = 0
+let settle_ns = 0
 
 * TAPS AND CENTRE FREQUENCY AT BANK CODE 0, Q CODE 24
 let c = 0
@@ -48,8 +49,10 @@ while c < 32
     let const.volt = vsup*(floor(c/2^$i) - 2*floor(c/2^($i+1)))
     alter vc$i dc = $&const.volt
   end
+  op
+  let const.taps[c] = v(xdut.vtune)
+  destroy
   ac dec 150 150e6 1.5e9
-  let const.taps[c] = v(xdut.vtune)[0]
   meas ac m_pk max vdb(outd)
   let thr = m_pk - 3
   let m_fl = 0
@@ -83,7 +86,6 @@ print taps f0
 * Code 0 to 31 at 5 ns and back at 205 ns.
 foreach i 0 1 2 3 4
   alter vc$i dc = 0
-  alter @vc$i[pulse] = [ 0 $&vsup 5n 100p 100p 200n 1 ]
 end
 tran 0.1n 400n 0 0.1n
 let err_up = abs(v(xdut.vtune) - const.vtap_31)
@@ -92,7 +94,7 @@ let tu = const.tol_up
 let td = const.tol_dn
 meas tran t_up when err_up=tu fall=last from=5n to=200n
 meas tran t_dn when err_dn=td fall=last from=205n to=400n
-let settle_ns = 1e9*max(t_up - 5.1n, t_dn - 205.1n)
+let const.settle_ns = 1e9*max(t_up - 5.1n, t_dn - 205.1n)
 setplot const
 if failed = 1
   echo "Error: a tap gave no -3 dB points"
