@@ -1,5 +1,5 @@
 svf_out gain and bandwidth with the mixer fixture
-.include /work/main/benches/lib/mixer.sp
+.include ../lib/mixer.sp
 vsup vdd 0 {vdd}
 inb vdd nbias 50u
 xnb nbias nbias 0 0 sg13_lv_nmos w=2u l=0.5u

@@ -45,10 +45,14 @@ while stage <= 5
     let const.volt = vsup*(floor(vtapc/2^$i) - 2*floor(vtapc/2^($i+1)))
     alter vt$i dc = $&volt
   end
-  foreach i 0 1 2 3 4 5
-    let const.volt = vsup*(floor(qc/2^$i) - 2*floor(qc/2^($i+1)))
-    alter vq$i dc = $&volt
+  foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let const.volt = vsup*($j eq floor(qc/4))
+    alter vqt$j dc = $&volt
   end
+  let const.volt = vsup*(qc - 2*floor(qc/2))
+  alter vqs0 dc = $&volt
+  let const.volt = vsup*(floor(qc/2) - 2*floor(qc/4))
+  alter vqs1 dc = $&volt
 
   * centre and Q from the -3 dB points, finely around the result at the end
   if stage < 5 or f0m = 0
