@@ -25,12 +25,12 @@ all: build/ctrl/svf_ctrl_cosim.vvp $(KIT_STAMP)
 $(KIT_STAMP): kit/copy_kit.sh kit/svaricap_tlevc.patch
 	kit/copy_kit.sh $(KIT_INSTALLED) $(KIT_COPY)
 
-# The system bench settles 6 cycles a tone and 3 a code, to keep its transient within the CI
-# budget. The detector settles to 0.1% in 108 to 131 ns over corners (det_sq block bench).
+# The system bench's counts, from the whole circuit at every corner (schematic, fixed codes): det_sq
+# settles within 0.01 mV 300 ns after det_en, and vdet settles to 2% of a tone step in 100 ns.
 build/ctrl/svf_ctrl_cosim.vvp: rtl/svf_ctrl.sv benches/lib/svf_ctrl_cosim.sv Makefile
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -s svf_ctrl_cosim -Psvf_ctrl_cosim.TONE_SETTLE=6 -Psvf_ctrl_cosim.CODE_SETTLE=3 \
-	  -o $@ benches/lib/svf_ctrl_cosim.sv rtl/svf_ctrl.sv
+	iverilog -g2012 -Wall -s svf_ctrl_cosim -Psvf_ctrl_cosim.TONE_SETTLE=5 -Psvf_ctrl_cosim.CODE_SETTLE=3 \
+	  -Psvf_ctrl_cosim.WARMUP=25 -o $@ benches/lib/svf_ctrl_cosim.sv rtl/svf_ctrl.sv
 
 sim: all
 	@test -n "$(SIGNOFF_CORNER)" || { echo "no corner for CORNER=$(CORNER) TEMP=$(TEMP): tt 27, ss 105, ss -40, ff -40"; exit 1; }

@@ -4,6 +4,7 @@
 module svf_ctrl #(
   parameter int TONE_SETTLE = 10,        // cycles from a tone change to a sample or compare
   parameter int CODE_SETTLE = 8,         // cycles after any bank or vtap change
+  parameter int WARMUP = 25,             // cycles from det_en to the first decision
   parameter logic [5:0] Q_START = 6'd0,  // first Q code, Q 1.7 or less
   parameter int MAX_RESTEPS = 4,         // bank steps one vtap search may take
   // First Q code of tone levels 1 to 15, level 1 in the lowest six bits. Each level is 3 dB
@@ -65,7 +66,7 @@ module svf_ctrl #(
   // A frequency decision stores the lower edge and compares the upper edge (both attenuated).
   // A Q decision stores both edges unattenuated on the two halves, shares them and compares
   // the attenuated centre with their mean.
-  typedef enum logic [2:0] {D_IDLE, D_CODE, D_LOW, D_HIGH, D_MID, D_STROBE, D_READ} dstate_t;
+  typedef enum logic [2:0] {D_IDLE, D_LOW, D_HIGH, D_MID, D_STROBE, D_READ} dstate_t;
   dstate_t                dstate;
   logic [COUNT_BITS-1:0]  dcount;
   logic                   dec_req, dec_is_q, dec_done, dec_result, codes_moved;
@@ -78,20 +79,14 @@ module svf_ctrl #(
     end else begin
       dec_done <= 1'b0;
       case (dstate)
+        // After a bank or vtap change the lower edge window is longer by the code settle
+        // count. The tone starts with the code change, so the two settlings overlap.
         D_IDLE:
           if (dec_req) begin
-            if (codes_moved) begin
-              dstate <= D_CODE; dcount <= COUNT_BITS'(CODE_SETTLE - 1);
-            end else begin
-              dstate <= D_LOW; dcount <= COUNT_BITS'(TONE_SETTLE - 1);
-              tone <= TONE_LOW; att_en <= !dec_is_q; samp1 <= 1'b1; share <= 1'b0;
-            end
-          end
-        D_CODE:
-          if (dcount == 0) begin
-            dstate <= D_LOW; dcount <= COUNT_BITS'(TONE_SETTLE - 1);
+            dstate <= D_LOW;
+            dcount <= codes_moved ? COUNT_BITS'(CODE_SETTLE + TONE_SETTLE - 1) : COUNT_BITS'(TONE_SETTLE - 1);
             tone <= TONE_LOW; att_en <= !dec_is_q; samp1 <= 1'b1; share <= 1'b0;
-          end else dcount <= dcount - 1'b1;
+          end
         D_LOW:
           if (dcount == 0) begin
             samp1 <= 1'b0; tone <= TONE_HIGH; dstate <= D_HIGH;
@@ -104,24 +99,23 @@ module svf_ctrl #(
               samp2 <= 1'b0; share <= 1'b1; tone <= TONE_MID; att_en <= 1'b1;
               dstate <= D_MID; dcount <= COUNT_BITS'(TONE_SETTLE - 1);
             end else begin
-              cmp_clk <= 1'b1; dstate <= D_STROBE; dcount <= COUNT_BITS'(1);
+              cmp_clk <= 1'b1; dstate <= D_STROBE;
             end
           end else dcount <= dcount - 1'b1;
         // Share opens again before the compare, so that vstore is one half as in a
         // frequency decision and the comparator's kickback sees the same capacitance.
         D_MID:
           if (dcount == 0) begin
-            cmp_clk <= 1'b1; dstate <= D_STROBE; dcount <= COUNT_BITS'(1);
+            cmp_clk <= 1'b1; dstate <= D_STROBE;
           end else begin
             if (dcount == COUNT_BITS'(TONE_SETTLE - 3)) share <= 1'b0;
             dcount <= dcount - 1'b1;
           end
-        D_STROBE:
-          if (dcount == 0) begin
-            cmp_clk <= 1'b0; dstate <= D_READ; dcount <= COUNT_BITS'(2);
-          end else dcount <= dcount - 1'b1;
+        D_STROBE: begin
+          cmp_clk <= 1'b0; dstate <= D_READ; dcount <= COUNT_BITS'(1);
+        end
         // The SR latch holds the decision while the StrongARM resets; the two-flop
-        // synchroniser needs two more cycles to pass it on.
+        // synchroniser passes it on two cycles after the strobe falls.
         D_READ:
           if (dcount == 0) begin
             dec_result <= cmp_sync[1]; dec_done <= 1'b1; share <= 1'b0; dstate <= D_IDLE;
@@ -137,8 +131,9 @@ module svf_ctrl #(
 
   // RUN SEQUENCER
   typedef enum logic [3:0] {
-    S_IDLE, S_BANK_TRY, S_BANK_WAIT, S_VTAP_START, S_VTAP_TRY, S_VTAP_WAIT,
-    S_VTAP_EDGE, S_AFTER_VTAP, S_COARSE_Q, S_FINE_Q, S_LAST_Q, S_LAST_BELOW, S_END
+    S_IDLE, S_WARMUP, S_BANK_TRY, S_BANK_WAIT, S_VTAP_START, S_VTAP_TRY, S_VTAP_WAIT,
+    S_VTAP_EDGE, S_TRACK_START, S_TRACK, S_AFTER_VTAP, S_COARSE_Q, S_FINE_Q, S_LAST_Q,
+    S_LAST_BELOW, S_END
   } state_t;
   typedef enum logic [1:0] {P_COARSE, P_FINE_F, P_FINE_Q, P_FINAL} phase_t;
 
@@ -146,7 +141,10 @@ module svf_ctrl #(
   phase_t       phase;
   logic [2:0]   bit_index;
   logic [2:0]   resteps;
+  logic [9:0]   warm_count;
   logic         waiting;
+  logic         track_first;             // next tracking decision is the one at the present code
+  logic         track_up;                // tracking moves vtap up (f0 high)
   logic         run_oor;
 
   assign busy = (state != S_IDLE) && (state != S_END);
@@ -157,11 +155,21 @@ module svf_ctrl #(
     dec_req <= 1'b1; dec_is_q <= is_q; waiting <= 1'b1;
   endtask
 
+  // A vtap search that runs off one end steps bank once and searches vtap from scratch.
+  task automatic step_bank(input logic up);
+    if ((up && bank == 5'd31) || (!up && bank == 5'd0) || resteps == 3'(MAX_RESTEPS)) begin
+      run_oor <= 1'b1; state <= S_END;
+    end else begin
+      bank <= up ? bank + 1'b1 : bank - 1'b1; resteps <= resteps + 1'b1; state <= S_VTAP_START;
+    end
+  endtask
+
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      state <= S_IDLE; phase <= P_COARSE; bit_index <= 3'd4; resteps <= '0;
+      state <= S_IDLE; phase <= P_COARSE; bit_index <= 3'd4; resteps <= '0; warm_count <= '0;
       bank <= 5'd0; vtap <= 5'd16; qcode <= Q_START; dec_req <= 1'b0; dec_is_q <= 1'b0;
-      waiting <= 1'b0; codes_moved <= 1'b0; done <= 1'b0; run_oor <= 1'b0;
+      waiting <= 1'b0; codes_moved <= 1'b0; track_first <= 1'b0; track_up <= 1'b0;
+      done <= 1'b0; run_oor <= 1'b0;
     end else begin
       if (dec_req && dstate == D_IDLE) begin
         dec_req <= 1'b0;
@@ -171,10 +179,16 @@ module svf_ctrl #(
       case (state)
         S_IDLE:
           if (start) begin
-            state <= S_BANK_TRY; phase <= P_COARSE; bit_index <= 3'd4; resteps <= '0;
+            state <= S_WARMUP; phase <= P_COARSE; bit_index <= 3'd4; resteps <= '0;
+            warm_count <= 10'(WARMUP - 1);
             bank <= 5'd0; vtap <= 5'd16; qcode <= Q_START; done <= 1'b0; run_oor <= 1'b0;
             codes_moved <= 1'b1;
           end
+
+        // DETECTOR WARM-UP
+        S_WARMUP:
+          if (warm_count == 0) state <= S_BANK_TRY;
+          else warm_count <= warm_count - 1'b1;
 
         // COARSE FREQUENCY, BANK
         S_BANK_TRY: begin
@@ -189,7 +203,7 @@ module svf_ctrl #(
             else begin bit_index <= bit_index - 1'b1; state <= S_BANK_TRY; end
           end
 
-        // VTAP SEARCH
+        // VTAP BINARY SEARCH
         S_VTAP_START: begin
           vtap <= 5'd0; bit_index <= 3'd4; codes_moved <= 1'b1; state <= S_VTAP_TRY;
         end
@@ -203,7 +217,7 @@ module svf_ctrl #(
             if (!dec_result) begin vtap[bit_index] <= 1'b0; codes_moved <= 1'b1; end
             if (bit_index == 0) begin
               if (!dec_result && vtap == 5'd1) state <= S_VTAP_EDGE;
-              else if (dec_result && vtap == 5'd31) state <= S_VTAP_EDGE;
+              else if (dec_result && vtap == 5'd31) step_bank(1'b1);
               else state <= S_AFTER_VTAP;
             end else begin
               bit_index <= bit_index - 1'b1; state <= S_VTAP_TRY;
@@ -214,14 +228,33 @@ module svf_ctrl #(
           if (!waiting) ask(1'b0);
           else if (dec_done) begin
             waiting <= 1'b0;
-            if (vtap == 5'd31 && dec_result) begin
-              if (bank == 5'd31 || resteps == 3'(MAX_RESTEPS)) begin run_oor <= 1'b1; state <= S_END; end
-              else begin bank <= bank + 1'b1; resteps <= resteps + 1'b1; state <= S_VTAP_START; end
-            end else if (vtap == 5'd0 && !dec_result) begin
-              if (bank == 5'd0 || resteps == 3'(MAX_RESTEPS)) begin run_oor <= 1'b1; state <= S_END; end
-              else begin bank <= bank - 1'b1; resteps <= resteps + 1'b1; state <= S_VTAP_START; end
-            end else state <= S_AFTER_VTAP;
+            if (!dec_result) step_bank(1'b0);
+            else state <= S_AFTER_VTAP;
           end
+
+        // VTAP TRACKING
+        // Later searches start at the present tap and move one tap a decision while f0 stays
+        // on the same side. The result is the highest tap at which f0 is still high, as in
+        // the binary search.
+        S_TRACK_START: begin
+          track_first <= 1'b1; state <= S_TRACK;
+        end
+        S_TRACK:
+          if (!waiting) ask(1'b0);
+          else if (dec_done) begin
+            waiting <= 1'b0; track_first <= 1'b0; track_up <= dec_result;
+            if (track_first || dec_result == track_up) begin
+              if (dec_result && vtap == 5'd31) step_bank(1'b1);
+              else if (!dec_result && vtap == 5'd0) step_bank(1'b0);
+              else begin
+                vtap <= dec_result ? vtap + 1'b1 : vtap - 1'b1; codes_moved <= 1'b1;
+              end
+            end else begin
+              if (track_up) begin vtap <= vtap - 1'b1; codes_moved <= 1'b1; end
+              state <= S_AFTER_VTAP;
+            end
+          end
+
         S_AFTER_VTAP: begin
           resteps <= '0;
           case (phase)
@@ -239,12 +272,12 @@ module svf_ctrl #(
             waiting <= 1'b0;
             if (dec_result) begin
               qcode <= (qcode >= Q_START + 6'd8) ? qcode - 6'd8 : Q_START;
-              phase <= P_FINE_F; state <= S_VTAP_START;
+              phase <= P_FINE_F; state <= S_TRACK_START;
             end else if (qcode == 6'd63) begin
               run_oor <= 1'b1; state <= S_END;
             end else begin
               qcode <= (qcode > 6'd55) ? 6'd63 : qcode + 6'd8;
-              state <= S_VTAP_START;
+              state <= S_TRACK_START;
             end
           end
 
@@ -254,7 +287,7 @@ module svf_ctrl #(
           else if (dec_done) begin
             waiting <= 1'b0;
             if (dec_result) begin
-              phase <= P_FINAL; state <= S_VTAP_START;
+              phase <= P_FINAL; state <= S_TRACK_START;
             end else if (qcode == 6'd63) begin
               run_oor <= 1'b1; state <= S_END;
             end else qcode <= qcode + 1'b1;

@@ -3,7 +3,8 @@
 
 module svf_ctrl_cosim #(
   parameter int TONE_SETTLE = 10,
-  parameter int CODE_SETTLE = 8
+  parameter int CODE_SETTLE = 8,
+  parameter int WARMUP = 25
 ) (
   input  logic [0:0]  din,   // cmp_out
   output logic [30:0] dout   // {busy, oor, done, cmp_clk, share, samp2, samp1, det_en, att_en,
@@ -18,13 +19,14 @@ module svf_ctrl_cosim #(
   logic rst_n = 1'b0;
   logic start = 1'b0;
   always #10 clk = ~clk;
+  // The supply ramps up in the first 200 ns (benches/system.py).
   initial begin
-    #1500 rst_n = 1'b1;
-    #500 start = 1'b1;
+    #300 rst_n = 1'b1;
+    #100 start = 1'b1;
     #60 start = 1'b0;
   end
 
-  svf_ctrl #(.TONE_SETTLE(TONE_SETTLE), .CODE_SETTLE(CODE_SETTLE)) ctrl (
+  svf_ctrl #(.TONE_SETTLE(TONE_SETTLE), .CODE_SETTLE(CODE_SETTLE), .WARMUP(WARMUP)) ctrl (
     .clk(clk), .rst_n(rst_n), .start(start), .cmp_out(din[0]),
     .bank(dout[4:0]), .vtap(dout[9:5]), .qcode(dout[15:10]), .tone(dout[17:16]),
     .tone_lvl(dout[21:18]), .att_en(dout[22]), .det_en(dout[23]), .samp1(dout[24]),
