@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import struct
 import subprocess
 import sys
 import time
@@ -15,10 +16,30 @@ FLAG_FIELDS = ("done", "oor")
 OUTPUT_BITS = ([f"bank{i}" for i in range(5)] + [f"vtap{i}" for i in range(5)] + [f"qcode{i}" for i in range(6)]
                + ["tone0", "tone1"] + [f"lvl{i}" for i in range(4)]
                + ["att_en", "det_en", "samp1", "samp2", "share", "cmp_clk", "done", "oor", "busy"])
-Q_AT_CODE_0 = 1.7        # the tone level of code 0 is 200 mV / Q peak differential
-POWER_UP_S = 1e-6
-START_S = 2e-6          # start pulse of benches/lib/svf_ctrl_cosim.sv
-RUN_LIMIT_S = 80e-6
+
+# CONTROLLER OUTPUTS TO MACRO PINS
+# The only place that knows how the controller's bits reach the pins of cells/dansvf.spice.
+MACRO_PINS = {**{f"bank{i}": f"b{i}" for i in range(5)},
+              **{f"vtap{i}": f"t{i}" for i in range(5)},
+              **{f"qcode{i}": f"q{i}" for i in range(6)},
+              **{name: name for name in ("att_en", "det_en", "samp1", "samp2", "share", "cmp_clk")}}
+DETECTOR_PINS = ("att_en", "det_en", "samp1", "samp2", "share", "cmp_clk")
+SAVED_BITS = [name for name in OUTPUT_BITS if name.rstrip("012345") in CODE_FIELDS] + ["det_en", "cmp_clk", "done", "oor"]
+
+# TRANSIENT SETTINGS
+# At a fixed step h the trapezoidal rule is the bilinear transform, so the synthesizer applies each
+# tone at atan(pi f h)/(pi h) and the filter answers as it would at f. The step only has to resolve
+# the waveform; tests/test_quarter_step.py holds the edge ratio against a run at a quarter of it.
+POINTS_PER_CYCLE = 12            # of the upper edge tone
+TRAN_OPTIONS = "method=trap reltol=1e-3 trtol=7"
+Q_AT_CODE_0 = 1.7                # the tone level of code 0 is 200 mV / Q peak differential
+LEVEL_STEP_DB = 3
+DRIVE_OHMS = 200
+POWER_UP_S = 0.2e-6
+START_S = 0.4e-6                 # start pulse of benches/lib/svf_ctrl_cosim.sv
+RUN_LIMIT_S = 40e-6
+RUSAGE = {"timepoints": "Transient timepoints", "rejected": "Rejected timepoints",
+          "iterations": "Transient iterations", "analysis_s": "Transient analysis time"}
 _ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"interrupted due to error|mismatched", re.I | re.M)
 
@@ -27,6 +48,24 @@ def edge_frequencies(f0, q):
     """The -3 dB edges of a target, geometrically symmetric about f0."""
     root = math.sqrt(1 + 1 / (4 * q * q))
     return f0 * (root - 1 / (2 * q)), f0 * (root + 1 / (2 * q))
+
+
+def tuning_step(f_target, q_target):
+    """Fixed transient step of the tuning run, from the upper edge tone."""
+    return 1 / (POINTS_PER_CYCLE * edge_frequencies(f_target, q_target)[1])
+
+
+def warped(frequency, step):
+    """Frequency to apply so that a trapezoidal transient at a fixed step answers at the one meant."""
+    if not (frequency > 0 and step > 0) or frequency * step >= 0.5:
+        raise ValueError(f"no pre-warp for {frequency} Hz at a step of {step} s")
+    return math.atan(math.pi * frequency * step) / (math.pi * step)
+
+
+def tone_frequencies(f_target, q_target, step):
+    """Applied frequency of the lower edge, centre and upper edge tones."""
+    low, high = edge_frequencies(f_target, q_target)
+    return tuple(warped(frequency, step) for frequency in (low, f_target, high))
 
 
 def error_pct(measured, target):
@@ -50,6 +89,12 @@ def read_values(text, names):
     return values
 
 
+def read_rusage(text):
+    """Run statistics of the transient from ngspice's 'rusage all'."""
+    values = read_values(text, RUSAGE.values())
+    return {key: values[label] for key, label in RUSAGE.items()}
+
+
 def codes_from_levels(levels, vdd):
     """Integer codes and flags from the bridge outputs' final voltages (bit names as in OUTPUT_BITS)."""
     def bit(name):
@@ -60,6 +105,76 @@ def codes_from_levels(levels, vdd):
     codes = {field: sum(bit(f"{field}{i}") << i for i in range(width)) for field, width in CODE_FIELDS.items()}
     codes.update({flag: bit(flag) for flag in FLAG_FIELDS})
     return codes
+
+
+def code_bits(codes):
+    """Controller output bits, by name, for fixed codes."""
+    bits = {}
+    for field, width in CODE_FIELDS.items():
+        if not 0 <= codes[field] < 1 << width:
+            raise ValueError(f"{field} {codes[field]} does not fit in {width} bits")
+        bits.update({f"{field}{i}": (codes[field] >> i) & 1 for i in range(width)})
+    return bits
+
+
+def fixed_code_sources(codes, detector, vdd):
+    """Sources that hold the macro's code and detector pins, for decks without the controller."""
+    bits = code_bits(codes) | {name: 0 for name in DETECTOR_PINS} | detector
+    if set(bits) != set(MACRO_PINS):
+        raise ValueError(f"no level for {sorted(set(MACRO_PINS) - set(bits))}")
+    return "\n".join(f"vpin_{pin} {pin} 0 {vdd * bits[name]:g}" for name, pin in MACRO_PINS.items())
+
+
+def count_rising(values, threshold):
+    """Rising crossings of a threshold, which counts the comparator strobes of a run."""
+    if not values:
+        raise ValueError("no samples to count edges in")
+    return sum(1 for before, after in zip(values, values[1:]) if before <= threshold < after)
+
+
+def read_raw(path):
+    """Vectors of an ngspice binary raw file with real data, by name."""
+    data = Path(path).read_bytes()
+    try:
+        split = data.index(b"Binary:\n") + len(b"Binary:\n")
+    except ValueError:
+        raise ValueError(f"{path} is not a binary raw file") from None
+    lines = data[:split].decode(errors="replace").splitlines()
+    header = {line.split(":", 1)[0]: line.split(":", 1)[1].strip() for line in lines if ":" in line}
+    if "real" not in header.get("Flags", ""):
+        raise ValueError(f"{path} holds no real data")
+    count, points = int(header["No. Variables"]), int(header["No. Points"])
+    first = lines.index("Variables:") + 1
+    names = [lines[first + index].split()[1] for index in range(count)]
+    if len(data) - split < 8 * count * points:
+        raise ValueError(f"{path} is shorter than its {points} points")
+    values = struct.unpack_from(f"<{count * points}d", data, split)
+    return {name: list(values[index::count]) for index, name in enumerate(names)}
+
+
+def tone_amplitude(times, values, frequency, start, stop):
+    """Peak amplitude of one tone by a least-squares fit of a sinusoid and an offset over [start, stop]."""
+    window = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
+    if len(window) < 8 or window[-1][0] - window[0][0] < 2 / frequency:
+        raise ValueError(f"too few samples between {start} and {stop} s for {frequency} Hz")
+    sums = [[0.0] * 4 for _ in range(3)]
+    for index, (t, v) in enumerate(window):
+        before = window[index - 1][0] if index else t
+        after = window[index + 1][0] if index + 1 < len(window) else t
+        weight = (after - before) / 2
+        basis = (math.cos(2 * math.pi * frequency * t), math.sin(2 * math.pi * frequency * t), 1.0)
+        for row in range(3):
+            for column in range(3):
+                sums[row][column] += weight * basis[row] * basis[column]
+            sums[row][3] += weight * basis[row] * v
+    for pivot in range(3):
+        for row in range(pivot + 1, 3):
+            ratio = sums[row][pivot] / sums[pivot][pivot]
+            sums[row] = [a - ratio * b for a, b in zip(sums[row], sums[pivot])]
+    solution = [0.0] * 3
+    for row in reversed(range(3)):
+        solution[row] = (sums[row][3] - sum(sums[row][k] * solution[k] for k in range(row + 1, 3))) / sums[row][row]
+    return math.hypot(solution[0], solution[1])
 
 
 def check_log(text, what):
@@ -79,7 +194,6 @@ def run_ngspice(deck_path, log_path, what):
 def fixture(header, netlist, supply):
     return f"""\
 .include {header}
-.options method=trap reltol=1e-3
 .include {netlist}
 .include {ROOT}/cells/dansvf.spice
 .include {ROOT}/benches/lib/mixer.sp
@@ -98,19 +212,34 @@ rsrcn srcn inn 50
 """
 
 
-def tran_deck(header, netlist, f_target, q_target, vdd, raw):
-    low, high = edge_frequencies(f_target, q_target)
-    level0 = 0.2 / Q_AT_CODE_0
-    step = 1 / (10 * high)
+def synthesizer(applied):
+    """Tone source that follows the controller's tone and tone_lvl bits (nodes a_tone*, a_lvl*)."""
+    low, centre, high = applied
+    high_bit = {name: f"(v(a_{name}) > {{vdd/2}})" for name in ("tone0", "tone1", "lvl0", "lvl1", "lvl2", "lvl3")}
+    level = " + ".join(f"{1 << i} * {high_bit[f'lvl{i}']}" for i in range(4))
+    return f"""\
+* SYNTHESIZER
+* tone 1 lower edge, 2 centre, 3 upper edge, {LEVEL_STEP_DB} dB a level step, pre-warped for the step
+btone tone 0 v = ({high_bit['tone0']} || {high_bit['tone1']}) *
++ {0.2 / Q_AT_CODE_0:.6g} * pow(10, {-LEVEL_STEP_DB / 20:g} * ({level})) *
++ sin(6.283185307 * time * ({high_bit['tone1']} ? ({high_bit['tone0']} ? {high:.9g} : {centre:.9g}) : {low:.9g}))
+"""
+
+
+def transient(step, stop):
+    """Options and command of every tuning-run transient: trapezoidal, at a fixed step."""
+    return f".options {TRAN_OPTIONS}", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"
+
+
+def tran_deck(header, netlist, f_target, q_target, vdd, raw, stop=RUN_LIMIT_S):
+    step = tuning_step(f_target, q_target)
+    options, command = transient(step, stop)
     bits = " ".join(f"d{i}" for i in reversed(range(len(OUTPUT_BITS))))
     analog = " ".join(f"a_{name}" for name in OUTPUT_BITS)
     digital = " ".join(f"d{i}" for i in range(len(OUTPUT_BITS)))
-    pins = {**{f"bank{i}": f"b{i}" for i in range(5)}, **{f"vtap{i}": f"t{i}" for i in range(5)},
-            **{f"qcode{i}": f"q{i}" for i in range(6)},
-            **{name: name for name in ("att_en", "det_en", "samp1", "samp2", "share")}, "cmp_clk": "cmp_clk"}
-    drives = "\n".join(f"rdrv_{name} a_{name} {pin} 200" for name, pin in pins.items())
+    drives = "\n".join(f"rdrv_{name} a_{name} {pin} {DRIVE_OHMS}" for name, pin in MACRO_PINS.items())
     return f"""dansvf whole circuit, tuning itself from power-up
-{fixture(header, netlist, f"pwl(0 0 {POWER_UP_S} {{vdd}})")}
+{fixture(header, netlist, f"pwl(0 0 {POWER_UP_S} {{vdd}})")}{options}
 iref vdd ibias pwl(0 0 {POWER_UP_S} 100u)
 
 * CONTROLLER
@@ -125,39 +254,30 @@ aout [{digital}] [{analog}] tolevels
 .model tolevels dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)
 {drives}
 
-* SYNTHESIZER
-* follows tone and tone_lvl: 1 lower edge, 2 centre, 3 upper edge, 3 dB a level step
-btone tone 0 v = (v(a_tone0) > {{vdd/2}} || v(a_tone1) > {{vdd/2}}) *
-+ {level0} * pow(10, -0.15 * ((v(a_lvl0) > {{vdd/2}}) + 2 * (v(a_lvl1) > {{vdd/2}}) + 4 * (v(a_lvl2) > {{vdd/2}}) + 8 * (v(a_lvl3) > {{vdd/2}}))) *
-+ sin(6.283185307 * time * ((v(a_tone1) > {{vdd/2}}) ? ((v(a_tone0) > {{vdd/2}}) ? {high} : {f_target}) : {low}))
-
+{synthesizer(tone_frequencies(f_target, q_target, step))}
 .control
-save v(outp) v(outn) {" ".join(f"v(a_{name})" for name in OUTPUT_BITS)} v(xdut.vdet) v(xdut.vstore) v(tone) v(cmp_out)
+save {" ".join(f"v(a_{name})" for name in SAVED_BITS)} v(xdut.vdet) v(xdut.vstore)
 stop when v(a_done) > {0.9 * vdd}
 stop when v(a_oor) > {0.9 * vdd}
-tran {step:.4g} {RUN_LIMIT_S} 0 {step:.4g}
+{command}
+rusage all
 write {raw}
 let last = length(time) - 1
 let t_end = time[last]
 print t_end
-{chr(10).join(f"let {name} = v(a_{name})[last]" for name in OUTPUT_BITS)}
-print {" ".join(OUTPUT_BITS)}
+{chr(10).join(f"let {name} = v(a_{name})[last]" for name in SAVED_BITS)}
+print {" ".join(SAVED_BITS)}
 .endc
 .end
 """
 
 
 def ac_deck(header, netlist, codes, f_target, vdd):
-    sources = []
-    for field, width in CODE_FIELDS.items():
-        pin = {"bank": "b", "vtap": "t", "qcode": "q"}[field]
-        sources += [f"v{pin}{i} {pin}{i} 0 {{vdd * {(codes[field] >> i) & 1}}}" for i in range(width)]
-    sources += [f"v{name} {name} 0 0" for name in ("att_en", "det_en", "samp1", "samp2", "share", "cmp_clk")]
     return f"""dansvf centre and Q by AC at the codes that the loop left
 {fixture(header, netlist, "{vdd}")}
 vtone tone 0 dc 0 ac 1
 iref vdd ibias 100u
-{chr(10).join(sources)}
+{fixed_code_sources(codes, {}, vdd)}
 .control
 ac lin 3000 {0.6 * f_target} {1.5 * f_target}
 meas ac m_pk max vdb(outd)
@@ -171,10 +291,10 @@ print f0m qm
 * attenuator step in place, detector on, at 150, 300 and 450 MHz
 setplot const
 let h_direct = vector(3)
-alter vdet_en dc = {vdd}
+alter vpin_{MACRO_PINS['det_en']} dc = {vdd}
 ac lin 3 150e6 450e6
 let const.h_direct = mag(v(xdut.attp) - v(xdut.attn))
-alter vatt_en dc = {vdd}
+alter vpin_{MACRO_PINS['att_en']} dc = {vdd}
 ac lin 3 150e6 450e6
 let h_att = mag(v(xdut.attp) - v(xdut.attn))
 let att_db = 20*log10(const.h_direct/h_att)
@@ -194,22 +314,31 @@ def main():
     if not CONTROLLER.exists():
         raise RuntimeError(f"{CONTROLLER} is missing: run make first")
 
+    # TUNING RUN
     vdd = float(os.environ["SIGNOFF_VDD"])
     deck = folder / "system_tran.sp"
-    deck.write_text(tran_deck(header, netlist, f_target, q_target, vdd, folder / "system_tran.raw"))
+    raw = folder / "system_tran.raw"
+    deck.write_text(tran_deck(header, netlist, f_target, q_target, vdd, raw))
     started = time.monotonic()
     text = run_ngspice(deck, folder / "system_tran.log", "the tuning run")
     run_time = time.monotonic() - started
-    levels = read_values(text, OUTPUT_BITS + ["t_end"])
+    levels = read_values(text, SAVED_BITS + ["t_end"])
     codes = codes_from_levels(levels, vdd)
+    statistics = read_rusage(text)
+    decisions = count_rising(read_raw(raw)["v(a_cmp_clk)"], vdd / 2)
     print(f"run_time_s = {run_time:.1f}")
-    print(f"tuned_at_us = {1e6 * (levels['t_end'] - START_S):.2f}")
+    print(f"tuning_time_us = {1e6 * (levels['t_end'] - START_S):.3f}")
+    print(f"decisions = {decisions}")
+    print(f"step_ps = {1e12 * tuning_step(f_target, q_target):.2f}")
+    for name, value in statistics.items():
+        print(f"{name} = {value:g}")
     for name, value in codes.items():
         print(f"final_{name} = {value}")
     if not codes["done"] or codes["oor"]:
         raise RuntimeError(f"the loop ended without done (done {codes['done']}, oor {codes['oor']}) at "
-                           f"{1e6 * levels['t_end']:.1f} us")
+                           f"{1e6 * levels['t_end']:.2f} us")
 
+    # CENTRE AND Q AT THE FINAL CODES
     deck = folder / "system_ac.sp"
     deck.write_text(ac_deck(header, netlist, codes, f_target, vdd))
     measured = read_values(run_ngspice(deck, folder / "system_ac.log", "the AC check"),
@@ -225,6 +354,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, KeyError) as problem:
-        print(f"system bench failed: {problem}", file=sys.stderr)
+    except (RuntimeError, ValueError, KeyError, OSError) as problem:
+        print(f"Error: system bench failed: {problem}")
         sys.exit(1)

@@ -1,9 +1,13 @@
+import math
+import struct
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import system  # noqa: E402
+import re  # noqa: E402
 
 
 class EdgeFrequencies(unittest.TestCase):
@@ -66,6 +70,147 @@ class Codes(unittest.TestCase):
         del levels["qcode5"]
         with self.assertRaises(KeyError):
             system.codes_from_levels(levels, 1.2)
+
+
+class Step(unittest.TestCase):
+    def test_points_per_cycle_of_the_upper_edge(self):
+        step = system.tuning_step(450e6, 5)
+        high = system.edge_frequencies(450e6, 5)[1]
+        self.assertAlmostEqual(step * high * system.POINTS_PER_CYCLE, 1.0, places=9)
+        self.assertGreater(system.tuning_step(300e6, 10), step)
+
+    def test_trapezoidal_and_fixed(self):
+        options, command = system.transient(2e-10, 1e-6)
+        self.assertIn("method=trap", options)
+        self.assertEqual(command.split(), ["tran", "2e-10", "1e-06", "0", "2e-10"])
+
+
+class Warp(unittest.TestCase):
+    def test_known_warp(self):
+        self.assertAlmostEqual(system.warped(1e9, 1e-10) / 1e6, 968.92, places=2)
+
+    def test_bilinear_round_trip(self):
+        step = system.tuning_step(300e6, 10)
+        for frequency in (285e6, 300e6, 315e6):
+            applied = system.warped(frequency, step)
+            self.assertLess(applied, frequency)
+            self.assertAlmostEqual(math.tan(math.pi * applied * step) / (math.pi * step), frequency, delta=1)
+
+    def test_tones_in_order(self):
+        step = system.tuning_step(450e6, 5)
+        low, centre, high = system.tone_frequencies(450e6, 5, step)
+        edges = system.edge_frequencies(450e6, 5)
+        self.assertAlmostEqual(low, system.warped(edges[0], step))
+        self.assertAlmostEqual(centre, system.warped(450e6, step))
+        self.assertAlmostEqual(high, system.warped(edges[1], step))
+
+    def test_step_too_coarse_fails(self):
+        with self.assertRaises(ValueError):
+            system.warped(300e6, 1 / 500e6)
+        with self.assertRaises(ValueError):
+            system.warped(-300e6, 1e-10)
+
+
+class Synthesizer(unittest.TestCase):
+    def test_tone_selection(self):
+        text = system.synthesizer((1.0e8, 2.0e8, 3.0e8))
+        selection = re.search(r"\? \((.*)\) \? (\S+) : (\S+)\) : (\S+)\)\)", text)
+        self.assertIn("v(a_tone0)", selection.group(1))
+        self.assertEqual([float(value) for value in selection.group(2, 3, 4)], [3.0e8, 2.0e8, 1.0e8])
+        self.assertIn(f"{0.2 / system.Q_AT_CODE_0:.6g} * pow(10, -0.15", text)
+
+
+class Rusage(unittest.TestCase):
+    TEXT = ("Transient iterations = 69543\nTransient timepoints = 21780\nAccepted timepoints = 19633\n"
+            "Rejected timepoints = 2147\nTransient analysis time = 279.921\n")
+
+    def test_known_figures(self):
+        self.assertEqual(system.read_rusage(self.TEXT),
+                         {"timepoints": 21780, "rejected": 2147, "iterations": 69543, "analysis_s": 279.921})
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(ValueError):
+            system.read_rusage(self.TEXT.replace("Rejected", "Refused"))
+
+
+class FixedCodes(unittest.TestCase):
+    def test_bits(self):
+        bits = system.code_bits({"bank": 6, "vtap": 17, "qcode": 40})
+        self.assertEqual([bits[f"bank{i}"] for i in range(5)], [0, 1, 1, 0, 0])
+        self.assertEqual([bits[f"vtap{i}"] for i in range(5)], [1, 0, 0, 0, 1])
+        self.assertEqual([bits[f"qcode{i}"] for i in range(6)], [0, 0, 0, 1, 0, 1])
+
+    def test_code_too_large_fails(self):
+        with self.assertRaises(ValueError):
+            system.code_bits({"bank": 32, "vtap": 0, "qcode": 0})
+        with self.assertRaises(KeyError):
+            system.code_bits({"bank": 1, "vtap": 0})
+
+    def test_sources_on_macro_pins(self):
+        lines = system.fixed_code_sources({"bank": 1, "vtap": 16, "qcode": 32}, {"det_en": 1}, 1.2).splitlines()
+        self.assertIn("vpin_b0 b0 0 1.2", lines)
+        self.assertIn("vpin_b1 b1 0 0", lines)
+        self.assertIn("vpin_t4 t4 0 1.2", lines)
+        self.assertIn("vpin_q5 q5 0 1.2", lines)
+        self.assertIn("vpin_det_en det_en 0 1.2", lines)
+        self.assertIn("vpin_att_en att_en 0 0", lines)
+        self.assertEqual(len(lines), len(system.MACRO_PINS))
+
+    def test_unknown_pin_fails(self):
+        with self.assertRaises(ValueError):
+            system.fixed_code_sources({"bank": 1, "vtap": 16, "qcode": 3}, {"det_enable": 1}, 1.2)
+
+
+class Edges(unittest.TestCase):
+    def test_known_count(self):
+        strobe = [0, 0, 1.2, 1.2, 0, 0.3, 0.7, 1.2, 0, 1.2]
+        self.assertEqual(system.count_rising(strobe, 0.6), 3)
+        self.assertEqual(system.count_rising([1.2, 0, 0], 0.6), 0)
+
+    def test_no_samples_fail(self):
+        with self.assertRaises(ValueError):
+            system.count_rising([], 0.6)
+
+
+def write_raw(path, names, rows, points=None):
+    header = (f"Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: {len(names)}\n"
+              f"No. Points: {len(rows) if points is None else points}\nVariables:\n"
+              + "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names)) + "Binary:\n")
+    path.write_bytes(header.encode() + b"".join(struct.pack(f"<{len(row)}d", *row) for row in rows))
+
+
+class Raw(unittest.TestCase):
+    def test_known_vectors(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "run.raw"
+            write_raw(path, ["time", "v(a_cmp_clk)"], [(0.0, 0.0), (1e-9, 1.2), (2e-9, 0.1)])
+            vectors = system.read_raw(path)
+        self.assertEqual(vectors["time"], [0.0, 1e-9, 2e-9])
+        self.assertEqual(vectors["v(a_cmp_clk)"], [0.0, 1.2, 0.1])
+
+    def test_short_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "run.raw"
+            write_raw(path, ["time", "v(outd)"], [(0.0, 0.0), (1e-9, 1.2)], points=3)
+            with self.assertRaises(ValueError):
+                system.read_raw(path)
+            path.write_text("Title: test\nNo. Variables: 2\n")
+            with self.assertRaises(ValueError):
+                system.read_raw(path)
+
+
+class ToneAmplitude(unittest.TestCase):
+    def test_known_amplitude(self):
+        times = [index * 1.1e-10 + (2e-11 if index % 3 == 0 else 0) for index in range(3000)]
+        values = [0.25 * math.sin(2 * math.pi * 4e8 * t + 0.4) + 0.1 + 0.02 * math.cos(2 * math.pi * 8e8 * t)
+                  for t in times]
+        self.assertAlmostEqual(system.tone_amplitude(times, values, 4e8, 50e-9, 250e-9), 0.25, places=4)
+        self.assertLess(system.tone_amplitude(times, values, 6e8, 50e-9, 250e-9), 0.005)
+
+    def test_window_without_samples_fails(self):
+        times = [index * 1e-10 for index in range(100)]
+        with self.assertRaises(ValueError):
+            system.tone_amplitude(times, [0.0] * 100, 4e8, 20e-9, 21e-9)
 
 
 if __name__ == "__main__":
