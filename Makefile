@@ -25,11 +25,13 @@ all: build/ctrl/svf_ctrl_cosim.vvp $(KIT_STAMP)
 $(KIT_STAMP): kit/copy_kit.sh kit/svaricap_tlevc.patch
 	kit/copy_kit.sh $(KIT_INSTALLED) $(KIT_COPY)
 
-# The system bench's counts, from the whole circuit at every corner (schematic, fixed codes): det_sq
-# settles within 0.01 mV 300 ns after det_en, and vdet settles to 2% of a tone step in 100 ns.
+# Settle counts of the system bench, from the whole circuit at fixed codes (schematic). det_sq settles
+# within 0.01 mV 300 ns after det_en at every corner. After a tone change vdet is still 2.4 mV off
+# at 100 ns and within 0.1 mV at 160 ns (tt, codes of 300 MHz and Q 10), and a Q decision read
+# 4.3 mV low at 100 ns and 0.24 mV at 160 ns.
 build/ctrl/svf_ctrl_cosim.vvp: rtl/svf_ctrl.sv benches/lib/svf_ctrl_cosim.sv Makefile
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -s svf_ctrl_cosim -Psvf_ctrl_cosim.TONE_SETTLE=5 -Psvf_ctrl_cosim.CODE_SETTLE=3 \
+	iverilog -g2012 -Wall -s svf_ctrl_cosim -Psvf_ctrl_cosim.TONE_SETTLE=8 -Psvf_ctrl_cosim.CODE_SETTLE=3 \
 	  -Psvf_ctrl_cosim.WARMUP=25 -o $@ benches/lib/svf_ctrl_cosim.sv rtl/svf_ctrl.sv
 
 sim: all

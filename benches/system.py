@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import resource
 import struct
 import subprocess
 import sys
@@ -30,7 +31,7 @@ SAVED_BITS = [name for name in OUTPUT_BITS if name.rstrip("012345") in CODE_FIEL
 # At a fixed step h the trapezoidal rule is the bilinear transform, so the synthesizer applies each
 # tone at atan(pi f h)/(pi h) and the filter answers as it would at f. The step only has to resolve
 # the waveform; tests/test_quarter_step.py holds the edge ratio against a run at a quarter of it.
-POINTS_PER_CYCLE = 12            # of the upper edge tone
+POINTS_PER_CYCLE = 10            # of the upper edge tone
 TRAN_OPTIONS = "method=trap reltol=1e-3 trtol=7"
 Q_AT_CODE_0 = 1.7                # the tone level of code 0 is 200 mV / Q peak differential
 LEVEL_STEP_DB = 3
@@ -132,6 +133,14 @@ def count_rising(values, threshold):
     return sum(1 for before, after in zip(values, values[1:]) if before <= threshold < after)
 
 
+def short_step_pct(times, step):
+    """Share of accepted steps that ngspice cut below the fixed step, where the pre-warp overcorrects."""
+    if len(times) < 2:
+        raise ValueError("no steps in the run")
+    steps = [after - before for before, after in zip(times, times[1:])]
+    return 100 * sum(1 for length in steps if length < 0.99 * step) / len(steps)
+
+
 def read_raw(path):
     """Vectors of an ngspice binary raw file with real data, by name."""
     data = Path(path).read_bytes()
@@ -226,6 +235,15 @@ btone tone 0 v = ({high_bit['tone0']} || {high_bit['tone1']}) *
 """
 
 
+def comparator_bridge():
+    """The comparator output into the event-driven side, as digital node dcmp."""
+    return """\
+rcmp cmp_out cmp_load 1k
+ccmp cmp_load 0 5f
+ain [cmp_load] [dcmp] tobits
+.model tobits adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})"""
+
+
 def transient(step, stop):
     """Options and command of every tuning-run transient: trapezoidal, at a fixed step."""
     return f".options {TRAN_OPTIONS}", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"
@@ -244,10 +262,7 @@ iref vdd ibias pwl(0 0 {POWER_UP_S} 100u)
 
 * CONTROLLER
 * Its 50 MHz clock, reset and start are made inside the co-simulation (benches/lib/svf_ctrl_cosim.sv).
-rcmp cmp_out cmp_load 1k
-ccmp cmp_load 0 5f
-ain [cmp_load] [dcmp] tobits
-.model tobits adc_bridge(in_low={{0.4*vdd}} in_high={{0.6*vdd}})
+{comparator_bridge()}
 actrl [dcmp] [{bits}] controller
 .model controller d_cosim simulation="ivlng" sim_args=["{CONTROLLER}"]
 aout [{digital}] [{analog}] tolevels
@@ -322,14 +337,18 @@ def main():
     started = time.monotonic()
     text = run_ngspice(deck, folder / "system_tran.log", "the tuning run")
     run_time = time.monotonic() - started
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
     levels = read_values(text, SAVED_BITS + ["t_end"])
     codes = codes_from_levels(levels, vdd)
     statistics = read_rusage(text)
-    decisions = count_rising(read_raw(raw)["v(a_cmp_clk)"], vdd / 2)
+    vectors = read_raw(raw)
+    decisions = count_rising(vectors["v(a_cmp_clk)"], vdd / 2)
     print(f"run_time_s = {run_time:.1f}")
+    print(f"cpu_time_s = {children.ru_utime + children.ru_stime:.1f}")
     print(f"tuning_time_us = {1e6 * (levels['t_end'] - START_S):.3f}")
     print(f"decisions = {decisions}")
     print(f"step_ps = {1e12 * tuning_step(f_target, q_target):.2f}")
+    print(f"short_step_pct = {short_step_pct(vectors['time'], tuning_step(f_target, q_target)):.1f}")
     for name, value in statistics.items():
         print(f"{name} = {value:g}")
     for name, value in codes.items():

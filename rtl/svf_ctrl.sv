@@ -79,12 +79,13 @@ module svf_ctrl #(
     end else begin
       dec_done <= 1'b0;
       case (dstate)
-        // After a bank or vtap change the lower edge window is longer by the code settle
-        // count. The tone starts with the code change, so the two settlings overlap.
+        // The lower edge tone starts with a bank or vtap change, so its window also serves as
+        // the code settle count and is stretched only when that count is the longer.
         D_IDLE:
           if (dec_req) begin
             dstate <= D_LOW;
-            dcount <= codes_moved ? COUNT_BITS'(CODE_SETTLE + TONE_SETTLE - 1) : COUNT_BITS'(TONE_SETTLE - 1);
+            dcount <= (codes_moved && CODE_SETTLE > TONE_SETTLE) ? COUNT_BITS'(CODE_SETTLE - 1)
+                                                                 : COUNT_BITS'(TONE_SETTLE - 1);
             tone <= TONE_LOW; att_en <= !dec_is_q; samp1 <= 1'b1; share <= 1'b0;
           end
         D_LOW:

@@ -86,6 +86,8 @@ va_tone0 a_tone0 0 {VDD:g}
 va_tone1 a_tone1 0 pwl(0 0 {switch:.6g} 0 {switch + 100e-12:.6g} {VDD:g})
 {bits}
 {system.synthesizer(applied)}
+* The event-driven bridge changes ngspice's step control, so the deck carries it as the bench does.
+{system.comparator_bridge()}
 .control
 save v(outd)
 {command}

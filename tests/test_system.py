@@ -172,6 +172,26 @@ class Edges(unittest.TestCase):
             system.count_rising([], 0.6)
 
 
+class ShortSteps(unittest.TestCase):
+    def test_known_share(self):
+        times = [0.0, 1.0, 2.0, 2.5, 3.0, 4.0]
+        self.assertAlmostEqual(system.short_step_pct(times, 1.0), 40.0)
+        self.assertAlmostEqual(system.short_step_pct([0.0, 1.0, 2.0], 1.0), 0.0)
+
+    def test_no_steps_fail(self):
+        with self.assertRaises(ValueError):
+            system.short_step_pct([0.0], 1.0)
+
+
+class ComparatorBridge(unittest.TestCase):
+    def test_bridge_feeds_the_controller(self):
+        lines = system.comparator_bridge().splitlines()
+        self.assertIn("ain [cmp_load] [dcmp] tobits", lines)
+        self.assertTrue(any(line.startswith("rcmp cmp_out cmp_load") for line in lines))
+        self.assertIn("[dcmp]", system.tran_deck("h", "n", 450e6, 5, 1.2, "r")
+                      .split("actrl", 1)[1].splitlines()[0])
+
+
 def write_raw(path, names, rows, points=None):
     header = (f"Title: test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: {len(names)}\n"
               f"No. Points: {len(rows) if points is None else points}\nVariables:\n"
