@@ -31,7 +31,7 @@ SAVED_BITS = [name for name in OUTPUT_BITS if name.rstrip("012345") in CODE_FIEL
 # At a fixed step h the trapezoidal rule is the bilinear transform, so the synthesizer applies each
 # tone at atan(pi f h)/(pi h) and the filter answers as it would at f. The step only has to resolve
 # the waveform; tests/test_quarter_step.py holds the edge ratio against a run at a quarter of it.
-POINTS_PER_CYCLE = 10            # of the upper edge tone
+POINTS_PER_CYCLE = 16            # of the upper edge tone
 TRAN_OPTIONS = "method=trap reltol=1e-3 trtol=7"
 Q_AT_CODE_0 = 1.7                # the tone level of code 0 is 200 mV / Q peak differential
 LEVEL_STEP_DB = 3
