@@ -29,8 +29,12 @@ SAVED_BITS = [name for name in OUTPUT_BITS if name.rstrip("012345") in CODE_FIEL
 
 # TRANSIENT SETTINGS
 # At a fixed step h the trapezoidal rule is the bilinear transform, so the synthesizer applies each
-# tone at atan(pi f h)/(pi h) and the filter answers as it would at f. The step only has to resolve
-# the waveform; tests/test_quarter_step.py holds the edge ratio against a run at a quarter of it.
+# tone at atan(pi f h)/(pi h) and the filter answers as it would at f. tests/test_quarter_step.py
+# holds the edge ratio against a run at a quarter of the step.
+# The step must also stay fixed. With the adc_bridge in the deck and the largest tones on the filter,
+# ngspice cut most steps to 0.6 to 0.9 h at 10 and 12 points a cycle (trtol has no effect on it),
+# and the pre-warp then overcorrects. At 16 points the step held (whole circuit at fixed codes, tt,
+# schematic).
 POINTS_PER_CYCLE = 16            # of the upper edge tone
 TRAN_OPTIONS = "method=trap reltol=1e-3 trtol=7"
 Q_AT_CODE_0 = 1.7                # the tone level of code 0 is 200 mV / Q peak differential

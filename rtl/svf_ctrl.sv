@@ -3,6 +3,7 @@
 
 module svf_ctrl #(
   parameter int TONE_SETTLE = 10,        // cycles from a tone change to a sample or compare
+  parameter int Q_SETTLE = 10,           // the same within a Q decision
   parameter int CODE_SETTLE = 8,         // cycles after any bank or vtap change
   parameter int WARMUP = 25,             // cycles from det_en to the first decision
   parameter logic [5:0] Q_START = 6'd0,  // first Q code, Q 1.7 or less
@@ -70,6 +71,7 @@ module svf_ctrl #(
   dstate_t                dstate;
   logic [COUNT_BITS-1:0]  dcount;
   logic                   dec_req, dec_is_q, dec_done, dec_result, codes_moved;
+  wire [COUNT_BITS-1:0]   settle = dec_is_q ? COUNT_BITS'(Q_SETTLE) : COUNT_BITS'(TONE_SETTLE);
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -84,21 +86,21 @@ module svf_ctrl #(
         D_IDLE:
           if (dec_req) begin
             dstate <= D_LOW;
-            dcount <= (codes_moved && CODE_SETTLE > TONE_SETTLE) ? COUNT_BITS'(CODE_SETTLE - 1)
-                                                                 : COUNT_BITS'(TONE_SETTLE - 1);
+            dcount <= (codes_moved && CODE_SETTLE > settle) ? COUNT_BITS'(CODE_SETTLE - 1)
+                                                            : COUNT_BITS'(settle - 1);
             tone <= TONE_LOW; att_en <= !dec_is_q; samp1 <= 1'b1; share <= 1'b0;
           end
         D_LOW:
           if (dcount == 0) begin
             samp1 <= 1'b0; tone <= TONE_HIGH; dstate <= D_HIGH;
-            dcount <= COUNT_BITS'(TONE_SETTLE - 1);
+            dcount <= COUNT_BITS'(settle - 1);
             samp2 <= dec_is_q;
           end else dcount <= dcount - 1'b1;
         D_HIGH:
           if (dcount == 0) begin
             if (dec_is_q) begin
               samp2 <= 1'b0; share <= 1'b1; tone <= TONE_MID; att_en <= 1'b1;
-              dstate <= D_MID; dcount <= COUNT_BITS'(TONE_SETTLE - 1);
+              dstate <= D_MID; dcount <= COUNT_BITS'(Q_SETTLE - 1);
             end else begin
               cmp_clk <= 1'b1; dstate <= D_STROBE;
             end
@@ -109,7 +111,7 @@ module svf_ctrl #(
           if (dcount == 0) begin
             cmp_clk <= 1'b1; dstate <= D_STROBE;
           end else begin
-            if (dcount == COUNT_BITS'(TONE_SETTLE - 3)) share <= 1'b0;
+            if (dcount == COUNT_BITS'(Q_SETTLE - 3)) share <= 1'b0;
             dcount <= dcount - 1'b1;
           end
         D_STROBE: begin

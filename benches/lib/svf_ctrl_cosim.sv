@@ -3,6 +3,7 @@
 
 module svf_ctrl_cosim #(
   parameter int TONE_SETTLE = 10,
+  parameter int Q_SETTLE = 10,
   parameter int CODE_SETTLE = 8,
   parameter int WARMUP = 25
 ) (
@@ -26,7 +27,7 @@ module svf_ctrl_cosim #(
     #60 start = 1'b0;
   end
 
-  svf_ctrl #(.TONE_SETTLE(TONE_SETTLE), .CODE_SETTLE(CODE_SETTLE), .WARMUP(WARMUP)) ctrl (
+  svf_ctrl #(.TONE_SETTLE(TONE_SETTLE), .Q_SETTLE(Q_SETTLE), .CODE_SETTLE(CODE_SETTLE), .WARMUP(WARMUP)) ctrl (
     .clk(clk), .rst_n(rst_n), .start(start), .cmp_out(din[0]),
     .bank(dout[4:0]), .vtap(dout[9:5]), .qcode(dout[15:10]), .tone(dout[17:16]),
     .tone_lvl(dout[21:18]), .att_en(dout[22]), .det_en(dout[23]), .samp1(dout[24]),
