@@ -346,7 +346,9 @@ def main():
     codes = codes_from_levels(levels, vdd)
     statistics = read_rusage(text)
     vectors = read_raw(raw)
-    decisions = count_rising(vectors["v(a_cmp_clk)"], vdd / 2)
+    # Bridge outputs sit at vdd/2 until the controller's first event, so strobes count from start on.
+    running = [index for index, moment in enumerate(vectors["time"]) if moment >= START_S]
+    decisions = count_rising([vectors["v(a_cmp_clk)"][index] for index in running], vdd / 2)
     print(f"run_time_s = {run_time:.1f}")
     print(f"cpu_time_s = {children.ru_utime + children.ru_stime:.1f}")
     print(f"tuning_time_us = {1e6 * (levels['t_end'] - START_S):.3f}")

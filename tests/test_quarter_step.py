@@ -17,6 +17,7 @@ import system  # noqa: E402
 
 VDD = 1.2
 JOBS = 4
+RUN_LIMIT_S = 300                # each ngspice run; the four take about 130 s side by side
 # Codes near each target at tt, from an AC search of the codes (benches/lib/tune.ctl), schematic:
 # bank 1, vtap 23, qcode 5 gave 450.8 MHz at Q 4.55, and bank 5, vtap 17, qcode 16 gave 301.2 MHz at Q 9.66.
 # Tone levels are those that the controller's level table gives at these Q codes.
@@ -108,7 +109,8 @@ def edge_ratio_db(case, step, folder, kit):
     deck, windows = edge_deck(case, step, folder)
     (folder / "edges.sp").write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", "edges.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    done = subprocess.run(["ngspice", "-b", "edges.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+                          timeout=RUN_LIMIT_S)
     (folder / "edges.log").write_text(done.stdout + done.stderr)
     system.check_log(done.stdout + done.stderr, f"edge run at {step:.4g} s")
     if done.returncode != 0:
