@@ -72,6 +72,7 @@ module svf_ctrl #(
   logic [COUNT_BITS-1:0]  dcount;
   logic                   dec_req, dec_is_q, dec_done, dec_result, codes_moved;
   wire [COUNT_BITS-1:0]   settle = dec_is_q ? COUNT_BITS'(Q_SETTLE) : COUNT_BITS'(TONE_SETTLE);
+  logic                   warming;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -83,12 +84,16 @@ module svf_ctrl #(
       case (dstate)
         // The lower edge tone starts with a bank or vtap change, so its window also serves as
         // the code settle count and is stretched only when that count is the longer.
+        // Both store halves track vdet through the warm-up, so the first samples do not have to
+        // charge them up from 0 V through the sampling switches.
         D_IDLE:
           if (dec_req) begin
             dstate <= D_LOW;
             dcount <= (codes_moved && CODE_SETTLE > settle) ? COUNT_BITS'(CODE_SETTLE - 1)
                                                             : COUNT_BITS'(settle - 1);
-            tone <= TONE_LOW; att_en <= !dec_is_q; samp1 <= 1'b1; share <= 1'b0;
+            tone <= TONE_LOW; att_en <= !dec_is_q; samp1 <= 1'b1; samp2 <= 1'b0; share <= 1'b0;
+          end else if (warming) begin
+            samp1 <= 1'b1; samp2 <= 1'b1;
           end
         D_LOW:
           if (dcount == 0) begin
@@ -152,6 +157,7 @@ module svf_ctrl #(
 
   assign busy = (state != S_IDLE) && (state != S_END);
   assign det_en = busy;
+  assign warming = state == S_WARMUP;
 
   // A decision is requested once and its result taken when dec_done pulses.
   task automatic ask(input logic is_q);
