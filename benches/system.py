@@ -16,13 +16,16 @@ FLAG_FIELDS = ("done", "oor")
 # Output bits of the d_cosim wrapper, lowest first (benches/lib/svf_ctrl_cosim.sv)
 OUTPUT_BITS = ([f"bank{i}" for i in range(5)] + [f"vtap{i}" for i in range(5)] + [f"qcode{i}" for i in range(6)]
                + ["tone0", "tone1"] + [f"lvl{i}" for i in range(4)]
-               + ["att_en", "det_en", "samp1", "samp2", "share", "cmp_clk", "done", "oor", "busy"])
+               + ["att_en", "det_en", "samp1", "samp2", "share", "cmp_clk", "done", "oor", "busy"]
+               + [f"qtap{i}" for i in range(16)])
 
 # CONTROLLER OUTPUTS TO MACRO PINS
-# The only place that knows how the controller's bits reach the pins of cells/dansvf.spice.
+# The only place that knows how the controller's bits reach the pins of cells/dansvf.spice. The Q
+# pad takes a one-hot tap from qcode's upper four bits and its two lower bits as they are.
 MACRO_PINS = {**{f"bank{i}": f"b{i}" for i in range(5)},
               **{f"vtap{i}": f"t{i}" for i in range(5)},
-              **{f"qcode{i}": f"q{i}" for i in range(6)},
+              **{f"qtap{i}": f"qt{i}" for i in range(16)},
+              "qcode0": "qs0", "qcode1": "qs1",
               **{name: name for name in ("att_en", "det_en", "samp1", "samp2", "share", "cmp_clk")}}
 DETECTOR_PINS = ("att_en", "det_en", "samp1", "samp2", "share", "cmp_clk")
 SAVED_BITS = [name for name in OUTPUT_BITS if name.rstrip("012345") in CODE_FIELDS] + ["det_en", "cmp_clk", "done", "oor"]
@@ -113,20 +116,21 @@ def codes_from_levels(levels, vdd):
 
 
 def code_bits(codes):
-    """Controller output bits, by name, for fixed codes."""
+    """Controller output bits, by name, for fixed codes, with the Q pad's tap decoded as rtl/svf_ctrl.sv does."""
     bits = {}
     for field, width in CODE_FIELDS.items():
         if not 0 <= codes[field] < 1 << width:
             raise ValueError(f"{field} {codes[field]} does not fit in {width} bits")
         bits.update({f"{field}{i}": (codes[field] >> i) & 1 for i in range(width)})
+    bits.update({f"qtap{i}": int(codes["qcode"] >> 2 == i) for i in range(16)})
     return bits
 
 
 def fixed_code_sources(codes, detector, vdd):
     """Sources that hold the macro's code and detector pins, for decks without the controller."""
+    if unknown := set(detector) - set(DETECTOR_PINS):
+        raise ValueError(f"no detector pin {sorted(unknown)}")
     bits = code_bits(codes) | {name: 0 for name in DETECTOR_PINS} | detector
-    if set(bits) != set(MACRO_PINS):
-        raise ValueError(f"no level for {sorted(set(MACRO_PINS) - set(bits))}")
     return "\n".join(f"vpin_{pin} {pin} 0 {vdd * bits[name]:g}" for name, pin in MACRO_PINS.items())
 
 
@@ -212,7 +216,8 @@ def fixture(header, netlist, supply):
 .include {ROOT}/benches/lib/mixer.sp
 vvdd vdd 0 {supply}
 vvss vss 0 0
-xdut inp inn outp outn ibias b0 b1 b2 b3 b4 t0 t1 t2 t3 t4 q0 q1 q2 q3 q4 q5
+xdut inp inn outp outn ibias b0 b1 b2 b3 b4 t0 t1 t2 t3 t4
++ qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13 qt14 qt15 qs0 qs1
 + att_en det_en samp1 samp2 share cmp_clk cmp_out vdd vss dansvf
 xmix outp outn vddmix vss mixer
 eout outd 0 outp outn 1

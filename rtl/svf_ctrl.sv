@@ -8,10 +8,11 @@ module svf_ctrl #(
   parameter int WARMUP = 25,             // cycles from det_en to the first decision
   parameter logic [5:0] Q_START = 6'd0,  // first Q code, Q 1.7 or less
   parameter int MAX_RESTEPS = 4,         // bank steps one vtap search may take
-  // First Q code of tone levels 1 to 15, level 1 in the lowest six bits. Each level is 3 dB
-  // lower, so that node A stays near 100 mV at the centre tone along the pad's Q law.
-  parameter logic [89:0] LEVEL_EDGES = {6'd63, 6'd63, 6'd63, 6'd63, 6'd63, 6'd63, 6'd63, 6'd63,
-                                        6'd42, 6'd26, 6'd16, 6'd10, 6'd6, 6'd3, 6'd1}
+  // First Q code of tone levels 1 to 15, level 1 in the lowest six bits, 0 for a level not used.
+  // Each level is 3 dB lower, so that node A stays near 100 mV at the centre tone along the
+  // pad's Q law: level k starts where Q passes 1.7 * 2^((k - 0.5)/2) (qrange, tt, schematic).
+  parameter logic [89:0] LEVEL_EDGES = {6'd0, 6'd0, 6'd0, 6'd0, 6'd0, 6'd0, 6'd0,
+                                        6'd55, 6'd46, 6'd37, 6'd29, 6'd22, 6'd16, 6'd8, 6'd1}
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -19,6 +20,7 @@ module svf_ctrl #(
   output logic [4:0] bank,
   output logic [4:0] vtap,
   output logic [5:0] qcode,
+  output logic [15:0] qtap,              // Q pad tap, one-hot at qcode[5:2]
   output logic [1:0] tone,
   output logic [3:0] tone_lvl,
   output logic       att_en,
@@ -56,11 +58,16 @@ module svf_ctrl #(
   // Test mode is not built yet: its inputs are ignored and sdo stays low.
   assign sdo = 1'b0;
 
+  // Q PAD DECODE
+  // The pad takes the upper four bits as a one-hot tap of its degeneration strings and the two
+  // lower bits as steering (qcode[1:0] directly).
+  assign qtap = 16'd1 << qcode[5:2];
+
   // TONE LEVEL
   always_comb begin
     tone_lvl = 4'd0;
     for (int k = 0; k < 15; k++)
-      if (qcode >= LEVEL_EDGES[6*k +: 6]) tone_lvl = 4'(k + 1);
+      if (LEVEL_EDGES[6*k +: 6] != 6'd0 && qcode >= LEVEL_EDGES[6*k +: 6]) tone_lvl = 4'(k + 1);
   end
 
   // DECISION SEQUENCER

@@ -19,11 +19,11 @@ VDD = 1.2
 JOBS = 4
 RUN_LIMIT_S = 300                # each ngspice run; the four take about 130 s side by side
 # Codes near each target at tt, from an AC search of the codes (benches/lib/tune.ctl), schematic:
-# bank 1, vtap 23, qcode 5 gave 450.8 MHz at Q 4.55, and bank 5, vtap 17, qcode 16 gave 301.2 MHz at Q 9.66.
+# bank 1, vtap 14, qcode 14 gave 450.0 MHz at Q 4.85, and bank 6, vtap 16, qcode 33 gave 300.2 MHz at Q 9.97.
 # Tone levels are those that the controller's level table gives at these Q codes.
 CASES = {
-    "450 MHz, Q 5": {"f0": 450e6, "q": 5, "codes": {"bank": 1, "vtap": 23, "qcode": 5}, "level": 2},
-    "300 MHz, Q 10": {"f0": 300e6, "q": 10, "codes": {"bank": 5, "vtap": 17, "qcode": 16}, "level": 5},
+    "450 MHz, Q 5": {"f0": 450e6, "q": 5, "codes": {"bank": 1, "vtap": 14, "qcode": 14}, "level": 2},
+    "300 MHz, Q 10": {"f0": 300e6, "q": 10, "codes": {"bank": 6, "vtap": 16, "qcode": 33}, "level": 5},
 }
 F0_TOLERANCE = 0.003             # share of f0 that the step may cost
 SETTLE_TIME_CONSTANTS = 12       # of the filter's envelope, Q / (pi f0), before each fit

@@ -139,6 +139,15 @@ class FixedCodes(unittest.TestCase):
         self.assertEqual([bits[f"bank{i}"] for i in range(5)], [0, 1, 1, 0, 0])
         self.assertEqual([bits[f"vtap{i}"] for i in range(5)], [1, 0, 0, 0, 1])
         self.assertEqual([bits[f"qcode{i}"] for i in range(6)], [0, 0, 0, 1, 0, 1])
+        self.assertEqual([i for i in range(16) if bits[f"qtap{i}"]], [10])
+
+    def test_pad_decode(self):
+        low = system.code_bits({"bank": 0, "vtap": 0, "qcode": 3})
+        high = system.code_bits({"bank": 0, "vtap": 0, "qcode": 61})
+        self.assertEqual([i for i in range(16) if low[f"qtap{i}"]], [0])
+        self.assertEqual((low["qcode0"], low["qcode1"]), (1, 1))
+        self.assertEqual([i for i in range(16) if high[f"qtap{i}"]], [15])
+        self.assertEqual((high["qcode0"], high["qcode1"]), (1, 0))
 
     def test_code_too_large_fails(self):
         with self.assertRaises(ValueError):
@@ -151,7 +160,9 @@ class FixedCodes(unittest.TestCase):
         self.assertIn("vpin_b0 b0 0 1.2", lines)
         self.assertIn("vpin_b1 b1 0 0", lines)
         self.assertIn("vpin_t4 t4 0 1.2", lines)
-        self.assertIn("vpin_q5 q5 0 1.2", lines)
+        self.assertIn("vpin_qt8 qt8 0 1.2", lines)
+        self.assertIn("vpin_qt0 qt0 0 0", lines)
+        self.assertIn("vpin_qs0 qs0 0 0", lines)
         self.assertIn("vpin_det_en det_en 0 1.2", lines)
         self.assertIn("vpin_att_en att_en 0 0", lines)
         self.assertEqual(len(lines), len(system.MACRO_PINS))

@@ -8,7 +8,7 @@ module svf_ctrl_cosim #(
   parameter int WARMUP = 25
 ) (
   input  logic [0:0]  din,   // cmp_out
-  output logic [30:0] dout   // {busy, oor, done, cmp_clk, share, samp2, samp1, det_en, att_en,
+  output logic [46:0] dout   // {qtap, busy, oor, done, cmp_clk, share, samp2, samp1, det_en, att_en,
                              //  tone_lvl, tone, qcode, vtap, bank}
 );
 
@@ -32,7 +32,7 @@ module svf_ctrl_cosim #(
     .bank(dout[4:0]), .vtap(dout[9:5]), .qcode(dout[15:10]), .tone(dout[17:16]),
     .tone_lvl(dout[21:18]), .att_en(dout[22]), .det_en(dout[23]), .samp1(dout[24]),
     .samp2(dout[25]), .share(dout[26]), .cmp_clk(dout[27]), .done(dout[28]), .oor(dout[29]),
-    .busy(dout[30]), .tm_en(1'b0), .sclk(1'b0), .sdi(1'b0), .sdo()
+    .busy(dout[30]), .qtap(dout[46:31]), .tm_en(1'b0), .sclk(1'b0), .sdi(1'b0), .sdo()
   );
 
 endmodule

@@ -15,6 +15,7 @@ if qt > 0
   let qc = 0
 end
 let stage = 1
+let resteps = 0
 let k = 4
 let f0m = 0
 let qm = 0
@@ -24,6 +25,7 @@ let thr = 0
 
 * STAGES
 * 1 bank, 2 vtap, 3 qcode, 4 vtap again at the final qcode, 5 measure the result
+* (and back to 4 with the bank stepped, twice at most, where vtap ended at a limit)
 while stage <= 5
   if stage = 1
     let const.bankc = bankc + 2^k
@@ -91,6 +93,18 @@ while stage <= 5
   let const.k = k - 1
   if stage = 5
     let const.stage = 6
+
+    * a vtap search that ends at a limit with f0 still beyond the target steps the bank
+    if resteps < 2 and ((vtapc = 31 and f0m > ft and bankc < 31) or (vtapc = 0 and f0m < ft and bankc > 0))
+      if vtapc = 31
+        let const.bankc = bankc + 1
+      else
+        let const.bankc = bankc - 1
+      end
+      let const.resteps = resteps + 1
+      let const.stage = 4
+      let const.k = 4
+    end
   end
   if k < 0
     let const.stage = stage + 1
