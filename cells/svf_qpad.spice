@@ -1,73 +1,145 @@
-.subckt svf_qpad inp inn outp outn q0 q1 q2 q3 q4 q5 vcm vdd vss
+.subckt svf_qpad inp inn outp outn qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13 qt14 qt15 qs0 qs1 vpg vcp vdd vss
 
-* DAMPING PAIR
-xmp outp inp sp vss sg13_lv_nmos w=80u l=0.26u ng=40 ; 0.2 mA, L=0.26u has the lower threshold
-xmn outn inn sn vss sg13_lv_nmos w=80u l=0.26u ng=40
+* CODE
+* The controller decodes the 6-bit Q code: qt[k] is high for k = qcode/4 (integer division)
+* and low for every other k, qs0 = qcode bit 0 and qs1 = qcode bit 1. Q rises with the code.
+* Taps 0 to 4 ground the low-Q pair's strings, taps 5 to 15 the high-Q pair's, and a pair
+* with no tap closed carries no current.
 
-* SPLIT TAILS
-xtp sp gtp vss vss sg13_lv_nmos w=60u l=1u ng=12
-xtn sn gtn vss vss sg13_lv_nmos w=60u l=1u ng=12
-xrgp nb gtp vss rppd w=0.5u l=40u
-xrgn nb gtn vss rppd w=0.5u l=40u
+* INPUT COUPLING
+xccp inp gp cap_cmim w=20u l=20u
+xccn inn gn cap_cmim w=20u l=20u
+xrbp vpg gp vss rppd w=0.5u l=200u
+xrbn vpg gn vss rppd w=0.5u l=200u
 
-* TAIL CROSS-COUPLING
-* Each tail gate is driven from the opposite source through a small MIM cap. Above 30 MHz this cancels the tail's own
-* drain-gate feedback and its output conductance, which at 0.2 V of headroom would otherwise shunt the degeneration.
-xccp sn gtp cap_cmim w=5.5u l=5.5u
-xccn sp gtn cap_cmim w=5.5u l=5.5u
+* LOW-Q PAIR
+* Weak inversion. Each side's source returns to ground through its own string, so the source
+* drop, not a tail, sets the current, and the degeneration is close to the string's value.
+xmlp outp gp slp vss sg13_lv_nmos w=59.6u l=0.26u ng=41
+xmln outn gn sln vss sg13_lv_nmos w=59.6u l=0.26u ng=41
+xalp0 outp gp0 slp vss sg13_lv_nmos w=1.45u l=0.26u ng=1
+xaln0 outn gn0 sln vss sg13_lv_nmos w=1.45u l=0.26u ng=1
+xalp1 outp gp1 slp vss sg13_lv_nmos w=2.91u l=0.26u ng=2
+xaln1 outn gn1 sln vss sg13_lv_nmos w=2.91u l=0.26u ng=2
+xslsp psen gp slp vss sg13_lv_nmos w=1.6u l=0.26u ng=1
+xslsn psen gn sln vss sg13_lv_nmos w=1.6u l=0.26u ng=1
 
-* PMOS SOURCES
-xpp outp pb vdd vdd sg13_lv_pmos w=32u l=1u ng=8 ; four units, long L for low gds on node A
-xpn outn pb vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+* HIGH-Q PAIR
+* Weak inversion. Each side's source returns to ground through its own string, so the source
+* drop, not a tail, sets the current, and the degeneration is close to the string's value.
+xmhp outp gp shp vss sg13_lv_nmos w=48.1u l=0.26u ng=37
+xmhn outn gn shn vss sg13_lv_nmos w=48.1u l=0.26u ng=37
+xahp0 outp gp0 shp vss sg13_lv_nmos w=1.3u l=0.26u ng=1
+xahn0 outn gn0 shn vss sg13_lv_nmos w=1.3u l=0.26u ng=1
+xahp1 outp gp1 shp vss sg13_lv_nmos w=2.6u l=0.26u ng=2
+xahn1 outn gn1 shn vss sg13_lv_nmos w=2.6u l=0.26u ng=2
+xshsp psen gp shp vss sg13_lv_nmos w=1.3u l=0.26u ng=1
+xshsn psen gn shn vss sg13_lv_nmos w=1.3u l=0.26u ng=1
 
-* LOCAL BIAS
-* The tail replica sits under a replica input device so that its drain voltage, and so its current, follows the pad tails.
-xrep pb vcm vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 50 uA, integrator current density
-xpd pb pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xpr nb pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xir nb vcm sr vss sg13_lv_nmos w=20u l=0.26u ng=10
-xtr sr nb vss vss sg13_lv_nmos w=15u l=1u ng=3
+* GATE STEERING
+* A steered finger takes its gate from the other input. The shared source then follows the
+* mean gate signal, so the whole side scales by (40 - 2s)/40 at every tap, with the DC unchanged.
+xt0pa gp0 qsb0 gp vss sg13_lv_nmos w=4u l=0.13u ng=2
+xt0pb gp0 qs0 gp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xt0pc gp0 qs0 gn vss sg13_lv_nmos w=4u l=0.13u ng=2
+xt0pd gp0 qsb0 gn vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xt0na gn0 qsb0 gn vss sg13_lv_nmos w=4u l=0.13u ng=2
+xt0nb gn0 qs0 gn vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xt0nc gn0 qs0 gp vss sg13_lv_nmos w=4u l=0.13u ng=2
+xt0nd gn0 qsb0 gp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xt1pa gp1 qsb1 gp vss sg13_lv_nmos w=4u l=0.13u ng=2
+xt1pb gp1 qs1 gp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xt1pc gp1 qs1 gn vss sg13_lv_nmos w=4u l=0.13u ng=2
+xt1pd gp1 qsb1 gn vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xt1na gn1 qsb1 gn vss sg13_lv_nmos w=4u l=0.13u ng=2
+xt1nb gn1 qs1 gn vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xt1nc gn1 qs1 gp vss sg13_lv_nmos w=4u l=0.13u ng=2
+xt1nd gn1 qsb1 gp vdd sg13_lv_pmos w=8u l=0.13u ng=2
 
-* DEGENERATION STRING
-* Each bit is split into equal halves on either side of mid, LSB innermost, so that the chain of closed
-* low-bit switches always hangs on the virtual ground and the two sides see the same capacitance at every code.
-* Switches widen towards mid, where their capacitance costs little, to keep the series on-resistance down.
-xrp5 sp p5 vss rppd w=2u l=23.69u ; 95 Ohm a half per LSB, lengths corrected for switch on-resistance
-xsp5 sp q5b p5 vss sg13_lv_nmos w=24u l=0.13u ng=8
-xrp4 p5 p4 vss rppd w=2u l=11.80u
-xsp4 p5 q4b p4 vss sg13_lv_nmos w=32u l=0.13u ng=8
-xrp3 p4 p3 vss rppd w=2u l=5.81u
-xsp3 p4 q3b p3 vss sg13_lv_nmos w=48u l=0.13u ng=16
-xrp2 p3 p2 vss rppd w=2u l=2.82u
-xsp2 p3 q2b p2 vss sg13_lv_nmos w=64u l=0.13u ng=16
-xrp1 p2 p1 vss rppd w=2u l=1.30u
-xsp1 p2 q1b p1 vss sg13_lv_nmos w=96u l=0.13u ng=32
-xrp0 p1 mid vss rppd w=2u l=0.55u
-xsp0 p1 q0b mid vss sg13_lv_nmos w=96u l=0.13u ng=32
-xrn5 sn n5 vss rppd w=2u l=23.69u
-xsn5 sn q5b n5 vss sg13_lv_nmos w=24u l=0.13u ng=8
-xrn4 n5 n4 vss rppd w=2u l=11.80u
-xsn4 n5 q4b n4 vss sg13_lv_nmos w=32u l=0.13u ng=8
-xrn3 n4 n3 vss rppd w=2u l=5.81u
-xsn3 n4 q3b n3 vss sg13_lv_nmos w=48u l=0.13u ng=16
-xrn2 n3 n2 vss rppd w=2u l=2.82u
-xsn2 n3 q2b n2 vss sg13_lv_nmos w=64u l=0.13u ng=16
-xrn1 n2 n1 vss rppd w=2u l=1.30u
-xsn1 n2 q1b n1 vss sg13_lv_nmos w=96u l=0.13u ng=32
-xrn0 n1 mid vss rppd w=2u l=0.55u
-xsn0 n1 q0b mid vss sg13_lv_nmos w=96u l=0.13u ng=32
+* DC SUPPLY
+* One extra finger a side carries a forty-first of the active pair's current into a PMOS mirror, whose
+* outputs return 97% of the pad's current to node A at every tap. The two sense fingers' signals
+* cancel at psen. The integrator's CMFB on node A adds the rest. The cap holds psen still above
+* a few MHz, so the pad keeps damping node A's CM at the frequencies where the CM loops cross.
+xpq psen vcp yd vdd sg13_lv_pmos w=8u l=0.26u ng=2
+xcpd vdd psen cap_cmim w=26u l=26u
+xpd yd psen vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
+xpop yp psen vdd vdd sg13_lv_pmos w=39.8u l=0.26u ng=19
+xpon yn psen vdd vdd sg13_lv_pmos w=39.8u l=0.26u ng=19
+xpcp outp vcp yp vdd sg13_lv_pmos w=20u l=0.26u ng=5
+xpcn outn vcp yn vdd sg13_lv_pmos w=20u l=0.26u ng=5
 
-* CODE INVERTERS
-xi0p q0b q0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xi0n q0b q0 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xi1p q1b q1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xi1n q1b q1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xi2p q2b q2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xi2n q2b q2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xi3p q3b q3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xi3n q3b q3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xi4p q4b q4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xi4n q4b q4 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xi5p q5b q5 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xi5n q5b q5 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* STEERING INVERTERS
+xi0p qsb0 qs0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi0n qsb0 qs0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xi1p qsb1 qs1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi1n qsb1 qs1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* DEGENERATION STRINGS
+* One string a side and pair, tapped to ground. The tap switches scale with the tap's
+* resistance, so their share of it is the same at every tap.
+xrp0 slp p0 vss rppd w=2u l=1.247u
+xsp0 p0 qt0 vss vss sg13_lv_nmos w=60u l=0.13u ng=15
+xrp1 p0 p1 vss rppd w=4u l=0.7558u
+xsp1 p1 qt1 vss vss sg13_lv_nmos w=44.8u l=0.13u ng=11
+xrp2 p1 p2 vss rppd w=4u l=1.025u
+xsp2 p2 qt2 vss vss sg13_lv_nmos w=34u l=0.13u ng=8
+xrp3 p2 p3 vss rppd w=4u l=1.37u
+xsp3 p3 qt3 vss vss sg13_lv_nmos w=26u l=0.13u ng=7
+xrp4 p3 p4 vss rppd w=4u l=1.798u
+xsp4 p4 qt4 vss vss sg13_lv_nmos w=20.1u l=0.13u ng=5
+xrp5 shp p5 vss rppd w=1u l=2.536u
+xsp5 p5 qt5 vss vss sg13_lv_nmos w=16.2u l=0.13u ng=4
+xrp6 p5 p6 vss rppd w=2u l=1.412u
+xsp6 p6 qt6 vss vss sg13_lv_nmos w=12.5u l=0.13u ng=3
+xrp7 p6 p7 vss rppd w=2u l=1.85u
+xsp7 p7 qt7 vss vss sg13_lv_nmos w=9.67u l=0.13u ng=2
+xrp8 p7 p8 vss rppd w=1u l=1.059u
+xsp8 p8 qt8 vss vss sg13_lv_nmos w=7.54u l=0.13u ng=2
+xrp9 p8 p9 vss rppd w=1u l=1.403u
+xsp9 p9 qt9 vss vss sg13_lv_nmos w=5.9u l=0.13u ng=1
+xrp10 p9 p10 vss rppd w=1u l=1.802u
+xsp10 p10 qt10 vss vss sg13_lv_nmos w=4.65u l=0.13u ng=1
+xrp11 p10 p11 vss rppd w=1u l=2.315u
+xsp11 p11 qt11 vss vss sg13_lv_nmos w=3.68u l=0.13u ng=1
+xrp12 p11 p12 vss rppd w=1u l=2.972u
+xsp12 p12 qt12 vss vss sg13_lv_nmos w=2.92u l=0.13u ng=1
+xrp13 p12 p13 vss rppd w=1u l=3.84u
+xsp13 p13 qt13 vss vss sg13_lv_nmos w=2.31u l=0.13u ng=1
+xrp14 p13 p14 vss rppd w=1u l=5.042u
+xsp14 p14 qt14 vss vss sg13_lv_nmos w=1.82u l=0.13u ng=1
+xrp15 p14 p15 vss rppd w=1u l=6.818u
+xsp15 p15 qt15 vss vss sg13_lv_nmos w=1.42u l=0.13u ng=1
+xrn0 sln n0 vss rppd w=2u l=1.247u
+xsn0 n0 qt0 vss vss sg13_lv_nmos w=60u l=0.13u ng=15
+xrn1 n0 n1 vss rppd w=4u l=0.7558u
+xsn1 n1 qt1 vss vss sg13_lv_nmos w=44.8u l=0.13u ng=11
+xrn2 n1 n2 vss rppd w=4u l=1.025u
+xsn2 n2 qt2 vss vss sg13_lv_nmos w=34u l=0.13u ng=8
+xrn3 n2 n3 vss rppd w=4u l=1.37u
+xsn3 n3 qt3 vss vss sg13_lv_nmos w=26u l=0.13u ng=7
+xrn4 n3 n4 vss rppd w=4u l=1.798u
+xsn4 n4 qt4 vss vss sg13_lv_nmos w=20.1u l=0.13u ng=5
+xrn5 shn n5 vss rppd w=1u l=2.536u
+xsn5 n5 qt5 vss vss sg13_lv_nmos w=16.2u l=0.13u ng=4
+xrn6 n5 n6 vss rppd w=2u l=1.412u
+xsn6 n6 qt6 vss vss sg13_lv_nmos w=12.5u l=0.13u ng=3
+xrn7 n6 n7 vss rppd w=2u l=1.85u
+xsn7 n7 qt7 vss vss sg13_lv_nmos w=9.67u l=0.13u ng=2
+xrn8 n7 n8 vss rppd w=1u l=1.059u
+xsn8 n8 qt8 vss vss sg13_lv_nmos w=7.54u l=0.13u ng=2
+xrn9 n8 n9 vss rppd w=1u l=1.403u
+xsn9 n9 qt9 vss vss sg13_lv_nmos w=5.9u l=0.13u ng=1
+xrn10 n9 n10 vss rppd w=1u l=1.802u
+xsn10 n10 qt10 vss vss sg13_lv_nmos w=4.65u l=0.13u ng=1
+xrn11 n10 n11 vss rppd w=1u l=2.315u
+xsn11 n11 qt11 vss vss sg13_lv_nmos w=3.68u l=0.13u ng=1
+xrn12 n11 n12 vss rppd w=1u l=2.972u
+xsn12 n12 qt12 vss vss sg13_lv_nmos w=2.92u l=0.13u ng=1
+xrn13 n12 n13 vss rppd w=1u l=3.84u
+xsn13 n13 qt13 vss vss sg13_lv_nmos w=2.31u l=0.13u ng=1
+xrn14 n13 n14 vss rppd w=1u l=5.042u
+xsn14 n14 qt14 vss vss sg13_lv_nmos w=1.82u l=0.13u ng=1
+xrn15 n14 n15 vss rppd w=1u l=6.818u
+xsn15 n15 qt15 vss vss sg13_lv_nmos w=1.42u l=0.13u ng=1
 .ends svf_qpad
