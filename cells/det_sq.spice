@@ -6,13 +6,19 @@ xinvp en_b det_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * PREAMP, FIRST STAGE
 * rsil loads rise with temperature about as fast as the pair's gm falls, so the preamp gain
-* stays near flat from -40 to 105 C
-xpa1 p1n inp pt1 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xpa2 p1p inn pt1 vss sg13_lv_nmos w=20u l=0.13u ng=4
+* stays near flat from -40 to 105 C. The capacitive degeneration puts a zero near 600 MHz that
+* cancels the roll-off of both stages between the edge tones. Its resistor is rsil too, so
+* the zero moves with temperature as the load poles do.
+xpa1 p1n inp pt1a vss sg13_lv_nmos w=20u l=0.13u ng=4
+xpa2 p1p inn pt1b vss sg13_lv_nmos w=20u l=0.13u ng=4
 xrl1p vdd p1p vss rsil w=0.5u l=100u
 xrl1n vdd p1n vss rsil w=0.5u l=100u
-xpt1s pt1 det_en pt1n vss sg13_lv_nmos w=40u l=0.13u ng=8
-xpt1m pt1n nbias vss vss sg13_lv_nmos w=16u l=0.5u ng=8   ; 8 units, 400 uA
+xrs1 pt1a pt1b vss rsil w=1u l=75u
+xcs1 pt1a pt1b cap_cmim w=18u l=18u
+xpt1sa pt1a det_en pt1na vss sg13_lv_nmos w=20u l=0.13u ng=4
+xpt1ma pt1na nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=4   ; 4 units, 200 uA
+xpt1sb pt1b det_en pt1nb vss sg13_lv_nmos w=20u l=0.13u ng=4
+xpt1mb pt1nb nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=4
 
 * INTERSTAGE COUPLING
 * The second stage takes only the first stage's common mode, so the first stage's offset
@@ -27,17 +33,18 @@ xrb2n c1 g2n vss rppd w=0.5u l=60u
 * PREAMP, SECOND STAGE
 xpb1 pan g2p pt2 vss sg13_lv_nmos w=20u l=0.13u ng=4
 xpb2 pap g2n pt2 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xrl2p vdd pap vss rsil w=0.5u l=90u
-xrl2n vdd pan vss rsil w=0.5u l=90u
+xrl2p vdd pap vss rsil w=0.5u l=110u
+xrl2n vdd pan vss rsil w=0.5u l=110u
 xpt2s pt2 det_en pt2n vss sg13_lv_nmos w=40u l=0.13u ng=8
 xpt2m pt2n nbias vss vss sg13_lv_nmos w=16u l=0.5u ng=8   ; 8 units, 400 uA
 
 * LEVEL SHIFT FOR THE LOWER PAIR
-* compensated dividers, so the lower pair sees the full swing at three quarters of the CM
+* Dividers to three quarters of the CM. The capacitor is sized with the lower pair's gate
+* load to give the same ratio as the resistors, so that the divider stays flat over both bands.
 xr1p pap g3p vss rppd w=0.5u l=60u
 xr1n pan g3n vss rppd w=0.5u l=60u
-xc1p pap g3p cap_cmim w=6.6u l=6.6u
-xc1n pan g3n cap_cmim w=6.6u l=6.6u
+xc1p pap g3p cap_cmim w=9.3u l=9.3u
+xc1n pan g3n cap_cmim w=9.3u l=9.3u
 xr2p g3p lsb vss rppd w=0.5u l=180u
 xr2n g3n lsb vss rppd w=0.5u l=180u
 xlsw lsb det_en vss vss sg13_lv_nmos w=2u l=0.13u
@@ -45,14 +52,17 @@ xlsw lsb det_en vss vss sg13_lv_nmos w=2u l=0.13u
 * GILBERT SQUARER
 * Both factors carry the same signal, so sq takes I(1 + tanh^2)/2 and rdiode the rest. The
 * output saturates at the tail current, so large tones compress instead of clipping a rail.
-xla xa g3p gtail vss sg13_lv_nmos w=10u l=0.5u
-xlb xb g3n gtail vss sg13_lv_nmos w=10u l=0.5u
-xua sq pap xa vss sg13_lv_nmos w=10u l=0.5u
-xub rdiode pan xa vss sg13_lv_nmos w=10u l=0.5u
-xuc rdiode pap xb vss sg13_lv_nmos w=10u l=0.5u
-xud sq pan xb vss sg13_lv_nmos w=10u l=0.5u
+* Short devices in weak inversion keep the pole at the quad's sources well above 500 MHz. The
+* first squarer, 10/0.5 um devices at 25 uA, lost about 0.33 dB from 405 to 495 MHz on its own
+* (det_flat against the preamp's AC response, tt, schematic).
+xla xa g3p gtail vss sg13_lv_nmos w=8u l=0.13u
+xlb xb g3n gtail vss sg13_lv_nmos w=8u l=0.13u
+xua sq pap xa vss sg13_lv_nmos w=8u l=0.13u
+xub rdiode pan xa vss sg13_lv_nmos w=8u l=0.13u
+xuc rdiode pap xb vss sg13_lv_nmos w=8u l=0.13u
+xud sq pan xb vss sg13_lv_nmos w=8u l=0.13u
 xsts gtail det_en sten vss sg13_lv_nmos w=4u l=0.13u
-xstm sten nbias vss vss sg13_lv_nmos w=1u l=0.5u
+xstm sten nbias vss vss sg13_lv_nmos w=2u l=0.5u   ; 50 uA
 
 * REST-CURRENT MIRROR, 3 TO 4
 * Four thirds of the rest current into the summing node put quiescent vdet under the

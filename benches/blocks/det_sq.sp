@@ -9,7 +9,7 @@ vsq vsq 0 {vdd}
 ven en 0 {enable*vdd}
 rden en det_en 200
 iref vdd ibias 100u
-xbias ibias vcm nbias det_en vdd 0 svf_bias
+xbias ibias vcm nbias vmid vcn vcp vpg det_en vdd 0 svf_bias
 
 * TONE INTO THE OUTPUT STAGE
 * Node A is driven through 1 kOhm a side, about the filter's impedance at its peak.
@@ -38,8 +38,6 @@ let vddv = 0
 let r10 = 0
 let r18 = 0
 let top = 0
-let rlow = 0
-let rhigh = 0
 let tset = 0
 let ta = 0
 let tb = 0
@@ -117,31 +115,6 @@ meas tran vr avg v(vdet) from=240n to=300n
 meas tran rpp pp v(vdet) from=240n to=300n
 let ripple_pct = 100*rpp/(vr - vq)
 print ripple_pct
-
-* TILT BETWEEN THE EDGES OF 450 MHZ, Q 5
-* 5 mV keeps the squarer near square law, so the rise ratio is the chain's power-gain ratio
-alterparam freq = 405e6
-reset
-ac lin 1 405e6 405e6
-let ratio = mag(v(outp)-v(outn))
-let asrc = 0.005/ratio
-alterparam amp = $&asrc
-reset
-tran 50p 250n 0 50p
-meas tran vlow avg v(vdet) from=220n to=250n
-let rlow = vlow - vq
-alterparam freq = 495e6
-reset
-ac lin 1 495e6 495e6
-let ratio = mag(v(outp)-v(outn))
-let asrc = 0.005/ratio
-alterparam amp = $&asrc
-reset
-tran 50p 250n 0 50p
-meas tran vhigh avg v(vdet) from=220n to=250n
-let rhigh = vhigh - vq
-let tilt_db = 10*log10(rhigh/rlow)
-print tilt_db
 
 * POWERED DOWN
 alterparam amp = 0
