@@ -99,8 +99,8 @@ xcp sq vss cap_cmim w=32u l=32u
 * alone and sum sits at the reference. A resistor from sum to fb with a capacitor on sum
 * (the first cut's second pole) loaded the amplifier's input and gave a slow third pole.
 * fbtop is tied to vdet at the top level, so that a probe can break the loop there.
-xrf fbtop sum vss rppd w=1u l=157u
+xrf fbtop sum vss rppd w=1u l=113u
 xr2 sum fb vss rppd w=1u l=10u
 xc1 sum vss cap_cmim w=20u l=20u
-xcf fbtop fb cap_cmim w=16u l=16u
+xcf fbtop fb cap_cmim w=19u l=19u
 .ends det_sq

@@ -5,13 +5,14 @@ det_sq transimpedance loop gain by a Middlebrook probe
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 iref vdd ibias 100u
-xbias ibias vcm nbias vdd vdd vss svf_bias
+xbias ibias vcm nbias vmid vcn vcp vpg vdd vdd vss svf_bias
 
 * DETECTOR TIA LOOP
 * The probe sits between the amplifier's output (vdet, low impedance) and the feedback
 * network (fbtop, high impedance), which the top level ties together. The output stage and
-* mixer drive det_att as in the filter, with no tone. Store half 1 samples while the
-* probe runs, the heavier of its two loads; pm_det_idle_deg repeats it with the store open.
+* mixer drive det_att as in the filter, with no tone. Both store halves sample while the
+* probe runs, as through the warm-up, the heaviest load; pm_det_idle_deg repeats it with the
+* store open.
 xdout vcm vcm dsq_outp dsq_outn nbias vdd vss svf_out
 xdmix dsq_outp dsq_outn vdd vss mixer
 xdatt dsq_outp dsq_outn dsq_attp dsq_attn vss vdd vss det_att
@@ -19,7 +20,7 @@ xdsq dsq_attp dsq_attn dsq_vdet dsq_fbtop nbias vdd vdd vss det_sq
 vdsq_probe dsq_fbtop dsq_vdet dc 0 ac 1
 idsq_probe 0 dsq_fbtop dc 0 ac 0
 vdsq_samp dsq_samp1 0 {vdd}
-xdst dsq_vdet dsq_samp1 vss vss dsq_vstore vdd vss det_store
+xdst dsq_vdet dsq_samp1 dsq_samp1 vss dsq_vstore vdd vss det_store
 xdcmp dsq_vdet dsq_vstore vss dsq_cmp nbias vdd vdd vss det_cmp
 cdsq_w1 dsq_attp dsq_attn 5f
 cdsq_w2 dsq_vdet vss 10f
@@ -33,9 +34,10 @@ let pm_det_idle_deg = 0
 let fc_det_mhz = 0
 let dsq_case = 0
 
-* det_sq: Middlebrook's double injection across the probe, voltage then current,
-* T = (Tv Ti - 1)/(Tv + Ti + 2). Case 0 with store half 1 sampling, case 1 with it open.
-while dsq_case < 2
+* DETECTOR TRANSIMPEDANCE AMPLIFIER LOOP
+* Middlebrook's double injection across the probe, voltage then current,
+* T = (Tv Ti - 1)/(Tv + Ti + 2). Case 0 with both store halves sampling, case 1 with them open.
+while const.dsq_case < 2
   alter @vdsq_probe[acmag] = 1
   alter @idsq_probe[acmag] = 0
   ac dec 50 1e4 1e10
@@ -50,20 +52,29 @@ while dsq_case < 2
   let m_t = (m_tv*m_ti - 1)/(m_tv + m_ti + 2)
   let m_tmag = abs(m_t)
   let m_ph = 180/pi*cph(m_t)
-  meas ac m_fc when m_tmag=1 fall=last
-  meas ac m_phc find m_ph at=m_fc
-  if dsq_case = 0
-    let pm_det_deg = 180 + m_phc
-    let fc_det_mhz = m_fc/1e6
+  let m_tdc = m_tmag[0]
+  if m_tdc > 1
+    meas ac m_fc when m_tmag=1 fall=last
+    meas ac m_phc find m_ph at=m_fc
+    let m_pm = 180 + m_phc
+    let m_fcm = m_fc/1e6
+    echo "loop of det_sq, case $&const.dsq_case: dc gain $&m_tdc, crossover $&m_fcm MHz, margin $&m_pm deg"
+    if const.dsq_case = 0
+      let const.pm_det_deg = m_pm
+      let const.fc_det_mhz = m_fcm
+    else
+      let const.pm_det_idle_deg = m_pm
+    end
+    if m_pm < const.pm_min_deg
+      let const.pm_min_deg = m_pm
+    end
   else
-    let pm_det_idle_deg = 180 + m_phc
-  end
-  if 180 + m_phc < pm_min_deg
-    let pm_min_deg = 180 + m_phc
+    echo "Error: det_sq loop gain $&m_tdc at dc, no crossover"
   end
   alter vdsq_samp dc = 0
-  let dsq_case = dsq_case + 1
+  let const.dsq_case = const.dsq_case + 1
 end
+
 print pm_det_deg pm_det_idle_deg fc_det_mhz pm_min_deg
 .endc
 .end
