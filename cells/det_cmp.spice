@@ -24,7 +24,7 @@ xcbc vbc vss cap_cmim w=20u l=20u
 * followed the input level, and the offset at 0.75 V reached 5.7 mV (det_cmp block bench, tt,
 * sample 7, schematic).
 xtail tail ck ts vss sg13_lv_nmos w=40u l=0.13u ng=8
-xtcs ts vbc vss vss sg13_lv_nmos w=24u l=0.5u ng=12   ; 12 units, 600 uA while deciding
+xtcs ts vbc vss vss sg13_lv_nmos w=36u l=0.5u ng=18   ; 18 units, 900 uA while deciding
 xin1 dp vdc tail vss sg13_lv_nmos w=40u l=0.5u ng=8
 xin2 dn vstore tail vss sg13_lv_nmos w=40u l=0.5u ng=8
 xln1 lp ln dp vss sg13_lv_nmos w=24u l=0.5u ng=4

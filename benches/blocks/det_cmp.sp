@@ -6,6 +6,8 @@ det_cmp offset, kickback on a store half and decision time
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 rden en det_en 200
+iref vdd ibias 100u
+xbias ibias vcm nbias vmid vcn vcp vpg det_en vdd 0 svf_bias
 vs1 s1 0 pwl(0 {vdd} 15n {vdd} 15.1n 0)
 rds1 s1 samp1 200
 vck ck 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 70n 0 70.1n {vdd} 110n {vdd} 110.1n 0)
@@ -20,7 +22,7 @@ cwsq vdet 0 10f
 
 * STORE AND COMPARATOR
 xst vdet samp1 0 0 vstore vdd 0 det_store
-xcmp vdet vstore clk out det_en vdd 0 det_cmp
+xcmp vdet vstore clk out nbias det_en vdd 0 det_cmp
 cwst vstore 0 5f
 cout out 0 10f
 
@@ -42,12 +44,13 @@ let tdec_low_ns = 0
 let tdec_high_ns = 0
 let idd_clocked_ua = 0
 let first = 1
+let searchfail = 0
 let k = 0
 op
 let half = v(vdd)/2
 
 * offset search at the bottom and the top of the input range
-foreach vc 0.35 0.75
+foreach vc 0.45 0.9
   alterparam vcm = $vc
   let lo = -0.01
   let hi = 0.01
@@ -70,6 +73,9 @@ foreach vc 0.35 0.75
 
   * the flip point again, for the offset between the input nodes and the kick
   let flip = (lo + hi)/2
+  if abs(flip) > 0.0099
+    let searchfail = 1
+  end
   let pv = 0.05 - 0.1*(flip >= 0)
   alterparam dv = $&flip
   alterparam pre = $&pv
@@ -88,13 +94,26 @@ foreach vc 0.35 0.75
     let kick_residual_mv = 1000*(vs_after - vs_flip)
   end
 
-  * decision time 1 mV past the flip, against the preset state
+  * decision time 1 mV past the flip, from the preset state that the search used there
+  let pv = -0.05
   let dtest = flip + 0.001
+  if flip < 0
+    let pv = 0.05
+    let dtest = flip - 0.001
+  end
   alterparam dv = $&dtest
-  alterparam pre = -0.05
+  alterparam pre = $&pv
   reset
   tran 50p 120n
-  meas tran tdec trig v(clk) val=$&half rise=2 targ v(out) val=$&half rise=1
+  let tdec = -1
+  if flip >= 0
+    meas tran tdec trig v(clk) val=$&half rise=2 targ v(out) val=$&half rise=1
+  else
+    meas tran tdec trig v(clk) val=$&half rise=2 targ v(out) val=$&half fall=1
+  end
+  if tdec <= 0
+    let searchfail = 1
+  end
   if first > 0
     let tdec_low_ns = 1e9*tdec
   else
@@ -104,12 +123,16 @@ foreach vc 0.35 0.75
 end
 
 * supply current, clocked
-alterparam vcm = 0.75
+alterparam vcm = 0.9
 alterparam dv = 0.005
 reset
 tran 50p 120n
 meas tran i_avg avg vdd#branch from=20n to=100n
 let idd_clocked_ua = -1e6*i_avg
-print offset_low_mv offset_high_mv kick_low_mv kick_high_mv kick_residual_mv tdec_low_ns tdec_high_ns idd_clocked_ua
+if searchfail > 0
+  echo "Error: the offset search ended at its bound or the comparator did not decide"
+else
+  print offset_low_mv offset_high_mv kick_low_mv kick_high_mv kick_residual_mv tdec_low_ns tdec_high_ns idd_clocked_ua
+end
 .endc
 .end
