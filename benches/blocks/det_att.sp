@@ -1,47 +1,45 @@
-det_att ratio over frequency
+det_att step over frequency in place
 .include ../lib/mixer.sp
 
-* SUPPLY AND SOURCE
+* SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vatt att_en 0 0
-vcm cm 0 {vdd-0.3}
-vsp sp cm dc 0 ac 0.5
-vsn sn cm dc 0 ac 0.5 180
-rsp sp inp 300
-rsn sn inn 300
+iref vdd ibias 100u
+xbias ibias vcm nbias vmid vcn vcp vpg vdd vdd 0 svf_bias
 
-* LOADS
-xmix inp inn vdd 0 mixer
-xatt inp inn outp outn att_en vdd 0 det_att
-cldp outp 0 25f
-cldn outn 0 25f
+* OUTPUT STAGE DRIVEN THROUGH 1 KOHM A SIDE
+vtp tp vcm dc 0 ac 0.5
+vtn tn vcm dc 0 ac -0.5
+rtp tp ap 1k
+rtn tn an 1k
+xout ap an outp outn nbias vdd 0 svf_out
+xmix outp outn vdd 0 mixer
+
+* ATTENUATOR WITH THE SQUARER ON ITS OUTPUT
+xatt outp outn attp attn att_en vdd 0 det_att
+xsq attp attn vdet vdet nbias vdd vdd 0 det_sq
+xst vdet 0 0 0 vstore vdd 0 det_store
+xcmp vdet vstore 0 cmp_out nbias vdd vdd 0 det_cmp
+cwatt attp attn 5f
+cwsq vdet 0 10f
 
 .control
+let vddv = 0
 op
-print v(outp) v(outn) v(xatt.tapp)
-ac lin 3 150e6 450e6
-let vddv = op1.v(vdd)
+let vddv = v(vdd)
+ac lin 73 135e6 495e6
+let through = mag(v(attp)-v(attn))/mag(v(outp)-v(outn))
 alter vatt dc = $&vddv
-op
-ac lin 3 150e6 450e6
-let a0 = mag(ac1.v(outp)-ac1.v(outn))
-let a1 = mag(ac2.v(outp)-ac2.v(outn))
-let r = a1/a0
-let rdb = db(r)
-let off150 = db(a0[0])
-let off300 = db(a0[1])
-let off450 = db(a0[2])
-let on150 = db(a1[0])
-let on300 = db(a1[1])
-let on450 = db(a1[2])
-let ratio150 = r[0]
-let ratio300 = r[1]
-let ratio450 = r[2]
-let step150 = -rdb[0]
-let step300 = -rdb[1]
-let step450 = -rdb[2]
-let tilt = vecmax(rdb) - vecmin(rdb)
-print off150 off300 off450 on150 on300 on450
-print ratio150 ratio300 ratio450 step150 step300 step450 tilt
+ac lin 73 135e6 495e6
+let tapped = mag(v(attp)-v(attn))/mag(v(outp)-v(outn))
+let step_db = db(ac1.through) - db(tapped)
+let step_135_db = step_db[0]
+let step_150_db = step_db[3]
+let step_300_db = step_db[33]
+let step_450_db = step_db[63]
+let step_495_db = step_db[72]
+let step_spread_db = vecmax(step_db) - vecmin(step_db)
+let through_spread_db = vecmax(db(ac1.through)) - vecmin(db(ac1.through))
+print step_135_db step_150_db step_300_db step_450_db step_495_db step_spread_db through_spread_db
 .endc
 .end

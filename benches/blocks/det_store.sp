@@ -1,11 +1,21 @@
 det_store pedestal, droop and share
+* vdet comes through 100 Ohm, about the squarer's output impedance, and the controls through
+* 200 Ohm with 100 ps edges, as from the controller's drivers.
 vdd vdd 0 {vdd}
-vdt vdet 0 pwl(0 0.6 250n 0.6 260n 0.9 2300n 0.9 2310n 0.8)
-vs1 samp1 0 pwl(0 0 10n 0 10.1n {vdd} 200n {vdd} 200.1n 0)
-vs2 samp2 0 pwl(0 0 2320n 0 2320.1n {vdd} 2500n {vdd} 2500.1n 0)
-vsh share 0 pwl(0 0 2600n 0 2600.1n {vdd} 2800n {vdd} 2800.1n 0)
+vdt src 0 pwl(0 0.6 250n 0.6 260n 0.9 2300n 0.9 2310n 0.8)
+rdt src vdet 100
+vs1 s1 0 pwl(0 0 10n 0 10.1n {vdd} 200n {vdd} 200.1n 0)
+rs1 s1 samp1 200
+vs2 s2 0 pwl(0 0 2320n 0 2320.1n {vdd} 2500n {vdd} 2500.1n 0)
+rs2 s2 samp2 200
+vsh sh 0 pwl(0 0 2600n 0 2600.1n {vdd} 2800n {vdd} 2800.1n 0)
+rsh sh share 200
+iref vdd ibias 100u
+xbias ibias vcm nbias vmid vcn vcp vpg vdd vdd 0 svf_bias
 xst vdet samp1 samp2 share vstore vdd 0 det_store
-ccmp vstore 0 30f
+xcmp vdet vstore 0 cmp_out nbias vdd vdd 0 det_cmp
+cwst vstore 0 5f
+cwsq vdet 0 10f
 
 .control
 save vstore xst.h2 vdet
