@@ -33,6 +33,7 @@ xs2p vdet s2b h2 vdd sg13_lv_pmos w=4u l=0.13u
 xd2n h2 s2b h2 vss sg13_lv_nmos w=4u l=0.13u
 xd2p h2 s2d h2 vdd sg13_lv_pmos w=2u l=0.13u
 xc2 h2 vss cap_cmim w=30u l=30u
+xc2t h2 vss cap_cmim w=6.6u l=6.6u   ; the comparator's input and the vstore wire on half 1
 
 * SHARE
 xshn vstore shd h2 vss sg13_lv_nmos w=1u l=0.13u
