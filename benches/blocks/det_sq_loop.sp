@@ -41,35 +41,35 @@ while const.dsq_case < 2
   alter @vdsq_probe[acmag] = 1
   alter @idsq_probe[acmag] = 0
   ac dec 50 1e4 1e10
-  let m_tv = -v(dsq_vdet)/v(dsq_fbtop)
+  let dsq_tv = -v(dsq_vdet)/v(dsq_fbtop)
   set dsq_vplot = $curplot
   alter @vdsq_probe[acmag] = 0
   alter @idsq_probe[acmag] = 1
   ac dec 50 1e4 1e10
-  let m_ix = -i(vdsq_probe)
-  let m_ti = -m_ix/(m_ix + 1)
-  let m_tv = {$dsq_vplot}.m_tv
-  let m_t = (m_tv*m_ti - 1)/(m_tv + m_ti + 2)
-  let m_tmag = abs(m_t)
-  let m_ph = 180/pi*cph(m_t)
-  let m_tdc = m_tmag[0]
-  if m_tdc > 1
-    meas ac m_fc when m_tmag=1 fall=last
-    meas ac m_phc find m_ph at=m_fc
-    let m_pm = 180 + m_phc
-    let m_fcm = m_fc/1e6
-    echo "loop of det_sq, case $&const.dsq_case: dc gain $&m_tdc, crossover $&m_fcm MHz, margin $&m_pm deg"
+  let dsq_ix = -i(vdsq_probe)
+  let dsq_ti = -dsq_ix/(dsq_ix + 1)
+  let dsq_tv = {$dsq_vplot}.dsq_tv
+  let dsq_t = (dsq_tv*dsq_ti - 1)/(dsq_tv + dsq_ti + 2)
+  let dsq_tmag = abs(dsq_t)
+  let dsq_ph = 180/pi*cph(dsq_t)
+  let dsq_tdc = dsq_tmag[0]
+  if dsq_tdc > 1
+    meas ac dsq_fc when dsq_tmag=1 fall=last
+    meas ac dsq_phc find dsq_ph at=dsq_fc
+    let dsq_pm = 180 + dsq_phc
+    let dsq_fcm = dsq_fc/1e6
+    echo "loop of det_sq, case $&const.dsq_case: dc gain $&dsq_tdc, crossover $&dsq_fcm MHz, margin $&dsq_pm deg"
     if const.dsq_case = 0
-      let const.pm_det_deg = m_pm
-      let const.fc_det_mhz = m_fcm
+      let const.pm_det_deg = dsq_pm
+      let const.fc_det_mhz = dsq_fcm
     else
-      let const.pm_det_idle_deg = m_pm
+      let const.pm_det_idle_deg = dsq_pm
     end
-    if m_pm < const.pm_min_deg
-      let const.pm_min_deg = m_pm
+    if dsq_pm < const.pm_min_deg
+      let const.pm_min_deg = dsq_pm
     end
   else
-    echo "Error: det_sq loop gain $&m_tdc at dc, no crossover"
+    echo "Error: det_sq loop gain $&dsq_tdc at dc, no crossover"
   end
   alter vdsq_samp dc = 0
   let const.dsq_case = const.dsq_case + 1

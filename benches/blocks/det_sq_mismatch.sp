@@ -29,7 +29,7 @@ cwst vstore 0 5f
 cwcmp cmp_out 0 5f
 
 .control
-save vdet outp outn
+save vdet outp outn vdd xsq.pap xsq.pan
 let vq = 0
 let vddv = 0
 let ratio = 0
