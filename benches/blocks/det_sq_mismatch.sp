@@ -38,6 +38,9 @@ let lvl = 0
 let last = 0
 let steps = 0
 let least_step_mv = 1e9
+let vdet_q_mv = 0
+let preamp_offset_mv = 0
+let headroom_25_mv = 0
 let top = 0
 
 op
