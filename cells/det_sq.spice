@@ -92,7 +92,7 @@ xrz zero vdet vss rppd w=1u l=1.5u
 
 * RIPPLE POLE
 xrp sq sum vss rppd w=1u l=9u
-xcp sq vss cap_cmim w=32u l=32u
+xcp sq vss cap_cmim w=35u l=35u
 
 * LOWPASS
 * Multiple feedback around the amplifier, so that the squarer's DC current flows through xrf
