@@ -18,7 +18,7 @@ KIT_COPY := $(CURDIR)/build/pdk
 KIT_STAMP := $(KIT_COPY)/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_svaricaphv_mod.lib
 SIGNOFF := PDK_ROOT=$(KIT_COPY) signoff
 
-.PHONY: all sim test tune layout drc lvs pex flow tester clean
+.PHONY: all sim test crossed tune layout drc lvs pex flow tester clean
 
 all: build/ctrl/svf_ctrl_cosim.vvp $(KIT_STAMP)
 
@@ -48,6 +48,12 @@ test: all
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Crossed corners, outside CI (the table in doc/design_notes.md comes from this run)
+CROSSED_BENCHES = core_int tune_cv tune_dac out_ac det_att det_sq det_store det_cmp range qrange stability idd
+JOBS ?= 2
+crossed: all
+	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/crossed 2>&1 | tee build/crossed.log
 
 tune layout drc lvs pex flow tester:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -13,7 +13,8 @@ its capacitor bank, varactor tap and Q pad against tones from the receiver's syn
 | ibias | in | 100 uA reference current, sunk |
 | b0..b4 | in | Capacitor bank code, up means more capacitance |
 | t0..t4 | in | Varactor tap, up means more capacitance |
-| q0..q5 | in | Q pad code, up means higher Q |
+| qt0..qt15 | in | Q pad tap, one-hot: qt[k] high for k = qcode/4 (integer division) |
+| qs0, qs1 | in | Q pad gate steering, the two low bits of qcode |
 | att_en | in | Detector attenuator, 2.89 dB when high |
 | det_en | in | Detector power |
 | samp1, samp2, share | in | Store half 1 and half 2 track while high; share joins them |
@@ -29,7 +30,9 @@ them and reads cmp_out.
 | Port | Dir | Function |
 |---|---|---|
 | clk, rst_n, start | in | 50 MHz clock, asynchronous reset with synchronous release, start of a tuning run |
-| bank[4:0], vtap[4:0], qcode[5:0] | out | Codes to the macro |
+| bank[4:0], vtap[4:0] | out | Codes to the macro (b0..b4, t0..t4) |
+| qcode[5:0] | out | Q code; qcode[1:0] drives qs0 and qs1 |
+| qtap[15:0] | out | One-hot Q pad tap, 1 << qcode[5:2], drives qt0..qt15 |
 | tone[1:0], tone_lvl[3:0] | out | Synthesizer request: 0 off, 1 lower edge, 2 centre, 3 upper edge, 3 dB a level |
 | att_en, det_en, samp1, samp2, share, cmp_clk | out | Detector controls |
 | cmp_out | in | Comparator decision, through a two-flop synchroniser |

@@ -53,14 +53,13 @@ schematic simulation at the corner named, in the block testbenches under `benche
   0.38 pF cannot be had. Two 10-finger devices per node give a minimum of 0.45 to 0.50 pF and
   a span of 0.26 to 0.39 pF, so code 0 carries about 0.18 pF more than its allowance and the
   overlap at ss_hot is 1.04 bank steps rather than 1.5.
-- **No transient with the varactor above about 80 C.** The SVaricap model's substrate diode
-  (`dsubw`, vj of 0.1 V) makes ngspice stop at the first timepoint of any transient at 80 C
-  and above ("timestep too small, trouble with dsubw"), as a lone diode with that model shows
-  too. AC and operating points are unaffected. So the transient benches (ring-down of
-  `qrange`, `p1db`, `dr`, `system`) cannot run at ss_hot while the varactor is the kit's
-  SVaricap. An inversion-mode lv NMOS varactor was measured as the alternative (59 to 15 fF
-  for 10/0.5 um, tt), but its whole swing lies within 0.2 V of vtune and moves with VT, so it
-  was not taken. Open.
+- **No transient with the varactor above 52.5 C.** The SVaricap model's substrate diode
+  (`dsubw`, vj of 0.1 V, no `tlevc`) takes its junction potential through zero at 52.47 C under
+  ngspice's default temperature law, so every transient with the varactor stopped at its first
+  timepoint at ss_hot and AC gave NaN capacitance. We first measured an inversion-mode lv NMOS
+  varactor as the alternative (59 to 15 fF for 10/0.5 um, tt), but its whole swing lies within
+  0.2 V of vtune and moves with VT. The kit's own published fix (`tlevc = 1` on `dsubw`) is now
+  applied to a build copy of the kit (`kit/`), and every simulation runs on that copy.
 - **Bank off capacitance 0.57 pF.** The switches had been sized for ss_hot's on-resistance at
   ff_cold's frequencies. Sizing each bit for the highest frequency at which it is on, corner by
   corner, halved the switch width and gives 0.31 to 0.33 pF.
@@ -126,15 +125,41 @@ schematic simulation at the corner named, in the block testbenches under `benche
   rejects a step, which a small deck with few rejections does not show. The clock, reset and
   start are now made inside the co-simulation wrapper, and only the comparator output
   crosses from ngspice to Icarus.
-- **First decision taken before the detector settles (open).** det_en rises with start, and
-  the first lower-edge sample is taken one tone settle later (120 ns in the system bench),
-  while det_sq is still coming up from power-down. At ss_cold the stored lower edge sat
-  17 mV under the settled level, so the first frequency decision (bank 16) said the upper edge
-  was larger, the bank search ran to 28, and the output was then too small (1.5 mV) for any
-  later decision: the run stepped the bank down four times and ended out of range at bank 24
-  (system bench, ss_cold, 450 MHz, Q 5). At tt the first decision came out right by a 1.3 mV
-  margin. The controller needs a detector warm-up time between det_en and the first sample.
+- **First decision taken before the detector settles.** det_en rose with start, and the first
+  lower-edge sample was taken one tone settle later (120 ns), while det_sq was still coming up
+  from power-down. At ss_cold the stored lower edge sat 17 mV under the settled level, the first
+  frequency decision went the wrong way, the bank search ran to 28 and the run ended out of
+  range (system bench, ss_cold, 450 MHz, Q 5). A warm-up alone did not cure it: both store
+  halves started at 0 V and the first samples had to charge them through the sample switch.
+  The controller now waits WARMUP cycles (25, 500 ns) after det_en with both halves tracking
+  vdet. det_sq settles within 0.01 mV 300 ns after det_en (whole circuit at fixed codes, tt).
 - **Simulation time.** The lv MOS model costs about 12 us per device per iteration in
-  ngspice, and the whole circuit has about 360 transistors, so the whole-circuit transient
-  runs near 5 ms an iteration. The system bench uses trapezoidal integration at 14 points per
-  cycle of the upper edge tone and reltol 1e-3, and settles 8 clock cycles a tone and 4 a code.
+  ngspice, and the first cut had about 360 transistors, so its whole-circuit transient ran near
+  5 ms an iteration. The first cut's bench ran trapezoidal integration at 10 points per cycle
+  of the upper edge tone (an earlier note here said 14, which was wrong).
+
+## Tuning run
+
+- **The transient measured a filter 3% lower than the real one.** The first cut's system bench
+  ran trapezoidal integration at 10 points a cycle of the upper edge. At a fixed step that is
+  the bilinear transform, which moves every tone up by about (pi/10)^2/3, so the loop
+  balanced the edges of a shifted filter. The bench now runs a fixed step of 16 points a cycle
+  of the upper edge and pre-warps each tone to atan(pi f h)/(pi h). With only the step changed
+  (first core and detector, tt) the errors fell from 3.22% to 0.22% in f0 and 17.6% to 9.35%
+  in Q at 300 MHz, Q 10, and from 2.35% to 1.08% in f0 at 450 MHz, Q 5 (Q 0.05% and 0.02%).
+  So the step accounted for nearly all of the f0 error and about half of the Q error.
+- **Pre-warp overcorrected at 10 to 12 points a cycle.** ngspice cut most steps to 0.6 to
+  0.9 h around the comparator's adc_bridge events, and the pre-warp assumes exactly h. At 16
+  points a cycle the share of shortened steps is small, and the quarter-step test bounds what
+  is left.
+- **Tone hops need 160 ns.** After a tone change vdet is still 2.4 mV off at 100 ns and within
+  0.1 mV at 160 ns (whole circuit at fixed codes, tt), so the tone and Q settle counts are 8
+  cycles of the 50 MHz clock.
+- **Gear integration damped the filter.** `p1db` and `dr` ran with gear, which lowered the
+  in-band gain by 1.2 dB and overstated the compression point (first core, tt: 61.2 mV with
+  gear against 37.6 mV with trapezoidal integration, whose gain of -4.90 dB matches AC's
+  -4.82 dB). Both decks now set trapezoidal integration.
+- **Out of range at ss_cold and ss_hot from detector tilt.** With the first detector the
+  preamp lost 0.83 dB from 405 to 495 MHz at ss_cold (0.56 dB at tt), as much as the decision
+  it serves, so the frequency search balanced the wrong edges and ran to a code limit
+  (system bench, 450 MHz, Q 5).
