@@ -14,6 +14,7 @@ iref vdd ibias 100u
 * one in place.
 xbias ibias vcm nbias vmid vcn vcp vpg vss vdd vss svf_bias
 vi1 cmb cmsb dc 0 ac 0 pulse(0 20m 5n 100p 100p 2n 1)
+ikick ap an dc 0 pulse(0 20u 6n 100p 100p 1n 1)
 ii1 0 cmsb dc 0 ac 0
 vi2 cma cmsa dc 0 ac 0
 ii2 0 cmsa dc 0 ac 0
@@ -21,7 +22,7 @@ xgin inp inn ap an vcm vcn vcp vdd vss svf_gin
 xint1 ap an bp bn cmb cmsb vcm vmid vcn vcp vdd vss svf_int
 xint2 bp bn an ap cma cmsa vcm vmid vcn vcp vdd vss svf_int
 xqpad ap an ap an qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13 qt14 qt15
-+ qs0 qs1 vpg vcp vdd vss svf_qpad
++ qs0 qs1 vpg vcn vcp vdd vss svf_qpad
 xbanka ap an b0 b1 b2 b3 b4 vdd vss svf_bank
 xbankb bp bn b0 b1 b2 b3 b4 vdd vss svf_bank
 xvara ap an vtune vss svf_var
@@ -30,8 +31,9 @@ xvdac t0 t1 t2 t3 t4 vtune vdd vss svf_vdac
 xout ap an outp outn nbias vdd vss svf_out
 xmix outp outn vddmix vss mixer
 vvddmix vddmix 0 {vdd}
-rinp inp vmid 50
-rinn inn vmid 50
+vincm incm 0 {vdd/2}
+rinp inp incm 50
+rinn inn incm 50
 
 * ESTIMATED WIRE LOADS
 cwgin inp inn 5f
@@ -85,6 +87,7 @@ let pm = 0
 let fc = 0
 let case = 0
 let m_tv = 0
+let crossed = 0
 
 * CMFB LOOPS OF BOTH INTEGRATORS
 * Bank code 0 and 31 against Q code 0 and 63.
@@ -129,17 +132,20 @@ while case < 4
     let m_tmag = abs(m_t)
     let m_ph = 180/pi*ph(m_t)
     let tdc = m_tmag[0]
-    if vecmax(m_tmag) > 1
+    let m_idx = vector(length(m_tmag))
+    let m_last = vecmax((m_tmag ge 1)*m_idx)
+    if m_last > 0
       meas ac m_fc when m_tmag=1 fall=last
       meas ac m_phc find m_ph at=m_fc
       let pmc = 180 + m_phc
       let fcm = m_fc/1e6
       echo "loop of integrator $probe, case $&const.case: dc gain $&tdc, crossover $&fcm MHz, margin $&pmc deg"
+      let const.crossed = 1
       if pmc < const.pm_min_deg
         let const.pm_min_deg = pmc
       end
     else
-      echo "loop of integrator $probe, case $&const.case: loop gain $&tdc at dc, under 1 at every frequency"
+      echo "loop of integrator $probe, case $&const.case: loop gain $&tdc at dc, no crossover (under 1 above the lowest frequency)"
     end
   end
   let const.case = case + 1
@@ -149,25 +155,39 @@ end
 * Reserved for the loop gain of det_sq's transimpedance amplifier. Its margin joins
 * pm_min_deg here, before the kick below, so that pm_min_deg stays the least of every loop.
 
-* COMMON-MODE KICK
-* A 20 mV, 2 ns step on integrator 1's sensed CM at bank 0 and Q code 63. The CM swing of
-* both nodes 100 ns later must be under half of its first swing, or the run is void.
+* KICKS
+* A 20 mV, 2 ns step on integrator 1's sensed CM and a 1 ns, 20 uA current pulse across
+* node A, at bank 0 and Q code 63, where the damping is least and the frequency highest.
+* The CM swing of both nodes 270 ns on must be under half of its first swing, and the
+* differential ring at node A must be smaller late than early, or the run is void.
 alter vb dc = 0
 alter vq0 dc = 0
 alter vq15 dc = $&vsup
 alter vqs dc = $&vsup
-tran 0.02n 150n 0 0.02n
+tran 0.04n 340n 0 0.04n
 let m_cma = (v(ap) + v(an))/2
 let m_cmb = (v(bp) + v(bn))/2
+let m_dma = v(ap) - v(an)
 meas tran m_ea pp m_cma from=10n to=40n
-meas tran m_la pp m_cma from=110n to=140n
+meas tran m_la pp m_cma from=280n to=310n
 meas tran m_eb pp m_cmb from=10n to=40n
-meas tran m_lb pp m_cmb from=110n to=140n
+meas tran m_lb pp m_cmb from=280n to=310n
+meas tran m_ed pp m_dma from=40n to=90n
+meas tran m_ld pp m_dma from=290n to=340n
 let cm_decay = max(m_la/m_ea, m_lb/m_eb)
-if cm_decay < 0.5
-  print pm_min_deg cm_decay
+let dm_decay = m_ld/m_ed
+if crossed = 0
+  echo "Error: no loop reached a loop gain of 1, so no phase margin was measured"
 else
-  echo "Error: the common-mode kick does not decay (late/early ratio $&cm_decay)"
+  if cm_decay >= 0.5
+    echo "Error: the common-mode kick does not decay (late/early ratio $&cm_decay)"
+  else
+    if dm_decay >= 1
+      echo "Error: the differential ring at bank 0, Q code 63 grows (late/early ratio $&dm_decay)"
+    else
+      print pm_min_deg cm_decay dm_decay
+    end
+  end
 end
 .endc
 .end

@@ -12,7 +12,7 @@ xgin inp inn ap an vcm vcn vcp vdd vss svf_gin
 xint1 ap an bp bn cmb cmb vcm vmid vcn vcp vdd vss svf_int
 xint2 bp bn an ap cma cma vcm vmid vcn vcp vdd vss svf_int
 xqpad ap an ap an qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13 qt14 qt15
-+ qs0 qs1 vpg vcp vdd vss svf_qpad
++ qs0 qs1 vpg vcn vcp vdd vss svf_qpad
 
 * TUNING
 xbanka ap an b0 b1 b2 b3 b4 vdd vss svf_bank

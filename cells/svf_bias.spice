@@ -14,15 +14,17 @@ xpo nbias pmir vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xnb nbias nbias vss vss sg13_lv_nmos w=2u l=0.5u
 
 * NODE COMMON MODE
-xrm1 vdd vmid vss rppd w=0.5u l=40u
+* vmid sits at 2/3 vdd. Each integrator's CMFB compares it with (outp + outn + vdd)/3, which
+* holds the filter nodes at vdd/2.
+xrm1 vdd vmid vss rppd w=0.5u l=20u
 xrm2 vmid vss vss rppd w=0.5u l=40u
 xcm vmid vss cap_cmim w=20u l=20u
 
 * NMOS CASCODE BIAS
-* A pair replica at vcm under a narrow cascode replica sets vcn, so that the pair drains sit
-* one overdrive above the edge of saturation at every corner.
+* A pair replica at vcm under a narrow cascode replica. At ss_hot the replica sinks less than
+* xpn delivers, so xpn sits at the edge of triode and its width, not the replica, sets vcn.
 xpn vcn pmir vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
-xnc vcn vcn xr vss sg13_lv_nmos w=1u l=0.26u
+xnc vcn vcn xr vss sg13_lv_nmos w=0.5u l=0.13u
 xna xr vcm vss vss sg13_lv_nmos w=2.4u l=0.13u
 
 * PMOS CASCODE BIAS

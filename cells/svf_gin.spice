@@ -10,8 +10,8 @@ xrbn vcm gn vss rppd w=0.5u l=60u
 * INPUT PAIR
 xmp xn gp vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ; half an integrator half
 xmn xp gn vss vss sg13_lv_nmos w=10u l=0.13u ng=5
-xcp outn vcn xn vss sg13_lv_nmos w=20u l=0.26u ng=5
-xcn outp vcn xp vss sg13_lv_nmos w=20u l=0.26u ng=5
+xcp outn vcn xn vss sg13_lv_nmos w=10u l=0.26u ng=2
+xcn outp vcn xp vss sg13_lv_nmos w=10u l=0.26u ng=2
 
 * PMOS SOURCES
 * A cascoded copy of one input device at vcm sets the sources, a little short of the pair's

@@ -2,7 +2,7 @@ svf_int block bench
 vdd vdd 0 {vdd}
 iref vdd ibias 100u
 xbias ibias vcm nbias vmid vcn vcp vpg 0 vdd 0 svf_bias
-emid midb 0 vmid 0 1
+emid midb 0 vdd 0 0.5
 
 * FREE-RUNNING INTEGRATOR
 vddf vddf 0 {vdd}

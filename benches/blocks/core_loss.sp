@@ -52,12 +52,15 @@ ian 0 xdut.an dc 0 ac -0.5
 emid midb 0 xdut.ap 0 1
 vrp rpp midb dc 0 ac 0.5
 vrn rpn midb dc 0 ac -0.5
-xpadr rpp rpn rpp rpn qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13 qt14 qt15 qs0 qs1 xdut.vpg xdut.vcp vdd 0 svf_qpad
+xpadr rpp rpn rpp rpn qt0 qt1 qt2 qt3 qt4 qt5 qt6 qt7 qt8 qt9 qt10 qt11 qt12 qt13 qt14 qt15 qs0 qs1 xdut.vpg xdut.vcn xdut.vcp vdd 0 svf_qpad
 vgp gp midb dc 0 ac 0.5
 vgn gn midb dc 0 ac -0.5
 xgr gp gn hp hn gcm gcm xdut.vcm xdut.vmid xdut.vcn xdut.vcp vdd 0 svf_int
 vhp hp midb 0
 vhn hn midb 0
+vop op midb dc 0 ac 0.5
+von on midb dc 0 ac -0.5
+xor midb midb op on ocm ocm xdut.vcm xdut.vmid xdut.vcn xdut.vcp vdd 0 svf_int
 .control
 let volt = 0
 set qcode = 63
@@ -127,6 +130,10 @@ let gv = real(i(vhp)-i(vhn))*1e3
 meas ac gq find gqv at=fr
 meas ac g find gv at=fr
 let gl = gtot - gq
+let goutv = -real(i(vop)-i(von))*1e3
+let gphv = 180/pi*cph(i(vhp)-i(vhn))
+meas ac gout find goutv at=fr
+meas ac gph find gphv at=fr
 let q = g/gtot
 let glg = gl/g*150
 let frm = fr/1e6
@@ -137,8 +144,10 @@ let gtot_ms = gtot
 let gq_ms = gq
 let g_ms = g
 let gl_ms = gl
+let gout_ms = gout
+let g_phase_deg = gph
 let gl_in_g150 = glg
 let q63 = q
-print bank vtap f_mhz g_ms gq_ms gtot_ms gl_ms gl_in_g150 q63
+print bank vtap f_mhz g_ms g_phase_deg gout_ms gq_ms gtot_ms gl_ms gl_in_g150 q63
 .endc
 .end
