@@ -36,6 +36,14 @@ xldn gn yn cap_cmim w=2.7u l=2.7u
 xnfp outp gp cap_cmim w=2.5u l=2.5u
 xnfn outn gn cap_cmim w=2.5u l=2.5u
 
+* HIGH-FREQUENCY DAMPING
+* A series RC across the outputs adds differential loss that grows as f squared, so it costs
+* little Q at 300 MHz and damps bank code 0, where the phase of the loop leaves the nodes
+* with negative loss and Q code 63 rang up at ff_cold.
+xdcp outp dr1 cap_cmim w=4.2u l=4.2u
+xdr dr1 dr2 vss rppd w=0.5u l=7.2u
+xdcn dr2 outn cap_cmim w=4.2u l=4.2u
+
 * LOADS
 xfa yp cf vdd vdd sg13_lv_pmos w=32u l=0.26u ng=8
 xfb yn cf vdd vdd sg13_lv_pmos w=32u l=0.26u ng=8
