@@ -31,8 +31,8 @@ $(KIT_STAMP): kit/copy_kit.sh kit/svaricap_tlevc.patch
 # 4.3 mV low at 100 ns and 0.24 mV at 160 ns.
 build/ctrl/svf_ctrl_cosim.vvp: rtl/svf_ctrl.sv benches/lib/svf_ctrl_cosim.sv Makefile
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -s svf_ctrl_cosim -Psvf_ctrl_cosim.TONE_SETTLE=8 -Psvf_ctrl_cosim.Q_SETTLE=8 -Psvf_ctrl_cosim.CODE_SETTLE=3 \
-	  -Psvf_ctrl_cosim.WARMUP=25 -o $@ benches/lib/svf_ctrl_cosim.sv rtl/svf_ctrl.sv
+	iverilog -g2012 -Wall -s svf_ctrl_cosim -Psvf_ctrl_cosim.TONE_SETTLE=5 -Psvf_ctrl_cosim.Q_LOW_SETTLE=8 -Psvf_ctrl_cosim.Q_SETTLE=5 \
+	  -Psvf_ctrl_cosim.CODE_SETTLE=3 -Psvf_ctrl_cosim.WARMUP=20 -o $@ benches/lib/svf_ctrl_cosim.sv rtl/svf_ctrl.sv
 
 sim: all
 	@test -n "$(SIGNOFF_CORNER)" || { echo "no corner for CORNER=$(CORNER) TEMP=$(TEMP): tt 27, ss 105, ss -40, ff -40"; exit 1; }

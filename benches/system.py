@@ -13,11 +13,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CONTROLLER = ROOT / "build" / "ctrl" / "svf_ctrl_cosim.vvp"
 CODE_FIELDS = {"bank": 5, "vtap": 5, "qcode": 6}
 FLAG_FIELDS = ("done", "oor")
-# Output bits of the d_cosim wrapper, lowest first (benches/lib/svf_ctrl_cosim.sv)
-OUTPUT_BITS = ([f"bank{i}" for i in range(5)] + [f"vtap{i}" for i in range(5)] + [f"qcode{i}" for i in range(6)]
-               + ["tone0", "tone1"] + [f"lvl{i}" for i in range(4)]
-               + ["att_en", "det_en", "samp1", "samp2", "share", "cmp_clk", "done", "oor", "busy"]
-               + [f"qtap{i}" for i in range(16)])
+# Output ports of the d_cosim wrapper in declaration order, each lowest bit first
+# (benches/lib/svf_ctrl_cosim.sv)
+OUTPUT_PORTS = (([f"bank{i}" for i in range(5)] + [f"vtap{i}" for i in range(5)] + [f"qcode{i}" for i in range(6)]
+                 + ["tone0", "tone1"] + [f"lvl{i}" for i in range(4)]
+                 + ["att_en", "det_en", "samp1", "samp2", "share", "cmp_clk", "done", "oor", "busy"]),
+                [f"qtap{i}" for i in range(16)])
+OUTPUT_BITS = [name for port in OUTPUT_PORTS for name in port]
 
 # CONTROLLER OUTPUTS TO MACRO PINS
 # The only place that knows how the controller's bits reach the pins of cells/dansvf.spice. The Q
@@ -34,12 +36,14 @@ SAVED_BITS = [name for name in OUTPUT_BITS if name.rstrip("012345") in CODE_FIEL
 # At a fixed step h the trapezoidal rule is the bilinear transform, so the synthesizer applies each
 # tone at atan(pi f h)/(pi h) and the filter answers as it would at f. tests/test_quarter_step.py
 # holds the edge ratio against a run at a quarter of the step.
-# The step must also stay fixed. With the adc_bridge in the deck and the largest tones on the filter,
-# ngspice cut most steps to 0.6 to 0.9 h at 10 and 12 points a cycle (trtol has no effect on it),
-# and the pre-warp then overcorrects. At 16 points the step held (whole circuit at fixed codes, tt,
-# schematic).
-POINTS_PER_CYCLE = 16            # of the upper edge tone
-TRAN_OPTIONS = "method=trap reltol=1e-3 trtol=7"
+# The step must also stay fixed. ngspice's truncation-error control cut most steps to 0.6 to 0.9 h
+# at 10 points a cycle, and the pre-warp then overcorrected (trtol has no effect on it). A charge
+# floor of 10 pC takes the small device charges out of that control, so the step holds and the
+# quarter-step test bounds what the coarse step costs. Edge ratio against a quarter of the step at
+# 8 points (whole circuit at fixed codes, tt, schematic): -0.057 dB at 450 MHz, Q 5 and +0.007 dB at
+# 300 MHz, Q 10, with 2% of steps cut short.
+POINTS_PER_CYCLE = 8             # of the upper edge tone
+TRAN_OPTIONS = "method=trap reltol=1e-3 chgtol=1e-11 abstol=1e-10 vntol=1e-5"
 Q_AT_CODE_0 = 1.7                # the tone level of code 0 is 200 mV / Q peak differential
 LEVEL_STEP_DB = 3
 DRIVE_OHMS = 200
@@ -253,6 +257,13 @@ ain [cmp_load] [dcmp] tobits
 .model tobits adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd})"""
 
 
+def cosim_outputs(ports):
+    """Output bit names in d_cosim's vector order, which takes each port in turn from its top bit down."""
+    if any(len(port) > 32 for port in ports):
+        raise ValueError("an output port of more than 32 bits hangs the Icarus shim")
+    return [name for port in ports for name in reversed(port)]
+
+
 def transient(step, stop):
     """Options and command of every tuning-run transient: trapezoidal, at a fixed step."""
     return f".options {TRAN_OPTIONS}", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"
@@ -261,9 +272,9 @@ def transient(step, stop):
 def tran_deck(header, netlist, f_target, q_target, vdd, raw, stop=RUN_LIMIT_S):
     step = tuning_step(f_target, q_target)
     options, command = transient(step, stop)
-    bits = " ".join(f"d{i}" for i in reversed(range(len(OUTPUT_BITS))))
+    bits = " ".join(f"d_{name}" for name in cosim_outputs(OUTPUT_PORTS))
     analog = " ".join(f"a_{name}" for name in OUTPUT_BITS)
-    digital = " ".join(f"d{i}" for i in range(len(OUTPUT_BITS)))
+    digital = " ".join(f"d_{name}" for name in OUTPUT_BITS)
     drives = "\n".join(f"rdrv_{name} a_{name} {pin} {DRIVE_OHMS}" for name, pin in MACRO_PINS.items())
     return f"""dansvf whole circuit, tuning itself from power-up
 {fixture(header, netlist, f"pwl(0 0 {POWER_UP_S} {{vdd}})")}{options}

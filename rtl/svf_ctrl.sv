@@ -3,7 +3,8 @@
 
 module svf_ctrl #(
   parameter int TONE_SETTLE = 10,        // cycles from a tone change to a sample or compare
-  parameter int Q_SETTLE = 10,           // the same within a Q decision
+  parameter int Q_LOW_SETTLE = 10,       // lower edge window of a Q decision
+  parameter int Q_SETTLE = 10,           // its upper edge and centre windows, 3 or more
   parameter int CODE_SETTLE = 8,         // cycles after any bank or vtap change
   parameter int WARMUP = 25,             // cycles from det_en to the first decision
   parameter logic [5:0] Q_START = 6'd0,  // first Q code, Q 1.7 or less
@@ -78,7 +79,8 @@ module svf_ctrl #(
   dstate_t                dstate;
   logic [COUNT_BITS-1:0]  dcount;
   logic                   dec_req, dec_is_q, dec_done, dec_result, codes_moved;
-  wire [COUNT_BITS-1:0]   settle = dec_is_q ? COUNT_BITS'(Q_SETTLE) : COUNT_BITS'(TONE_SETTLE);
+  wire [COUNT_BITS-1:0]   settle = dec_is_q ? COUNT_BITS'(Q_LOW_SETTLE) : COUNT_BITS'(TONE_SETTLE);
+  wire [COUNT_BITS-1:0]   settle_high = dec_is_q ? COUNT_BITS'(Q_SETTLE) : COUNT_BITS'(TONE_SETTLE);
   logic                   warming;
 
   always_ff @(posedge clk or negedge reset_n) begin
@@ -93,6 +95,9 @@ module svf_ctrl #(
         // the code settle count and is stretched only when that count is the longer.
         // Both store halves track vdet through the warm-up, so the first samples do not have to
         // charge them up from 0 V through the sampling switches.
+        // A Q decision follows an attenuated tone, so vdet must double in its lower edge window.
+        // Its later windows start near their final level once f0 is tracked, and any residual
+        // of a window that ends in a compare shrinks the difference without changing its sign.
         D_IDLE:
           if (dec_req) begin
             dstate <= D_LOW;
@@ -105,7 +110,7 @@ module svf_ctrl #(
         D_LOW:
           if (dcount == 0) begin
             samp1 <= 1'b0; tone <= TONE_HIGH; dstate <= D_HIGH;
-            dcount <= COUNT_BITS'(settle - 1);
+            dcount <= COUNT_BITS'(settle_high - 1);
             samp2 <= dec_is_q;
           end else dcount <= dcount - 1'b1;
         D_HIGH:
@@ -161,8 +166,15 @@ module svf_ctrl #(
   logic         track_first;             // next tracking decision is the one at the present code
   logic         track_up;                // tracking moves vtap up (f0 high)
   logic         run_oor;
+  logic [5:0]   q_floor;                 // highest Q code found too low
+  logic         q_floor_valid;
+  logic [5:0]   q_ceiling;               // lowest Q code found high enough
 
   assign busy = (state != S_IDLE) && (state != S_END);
+
+  // FINE Q BOUNDS AFTER A DECISION
+  wire [5:0] fine_floor = dec_result ? q_floor : qcode;
+  wire [5:0] fine_ceiling = dec_result ? qcode : q_ceiling;
   assign det_en = busy;
   assign warming = state == S_WARMUP;
 
@@ -185,7 +197,7 @@ module svf_ctrl #(
       state <= S_IDLE; phase <= P_COARSE; bit_index <= 3'd4; resteps <= '0; warm_count <= '0;
       bank <= 5'd0; vtap <= 5'd16; qcode <= Q_START; dec_req <= 1'b0; dec_is_q <= 1'b0;
       waiting <= 1'b0; codes_moved <= 1'b0; track_first <= 1'b0; track_up <= 1'b0;
-      done <= 1'b0; run_oor <= 1'b0;
+      done <= 1'b0; run_oor <= 1'b0; q_floor <= '0; q_floor_valid <= 1'b0; q_ceiling <= '0;
     end else begin
       if (dec_req && dstate == D_IDLE) begin
         dec_req <= 1'b0;
@@ -198,7 +210,7 @@ module svf_ctrl #(
             state <= S_WARMUP; phase <= P_COARSE; bit_index <= 3'd4; resteps <= '0;
             warm_count <= 10'(WARMUP - 1);
             bank <= 5'd0; vtap <= 5'd16; qcode <= Q_START; done <= 1'b0; run_oor <= 1'b0;
-            codes_moved <= 1'b1;
+            codes_moved <= 1'b1; q_floor_valid <= 1'b0;
           end
 
         // DETECTOR WARM-UP
@@ -282,31 +294,36 @@ module svf_ctrl #(
         end
 
         // COARSE Q, STEPS OF 8
+        // A first code already high enough needs no fine search.
         S_COARSE_Q:
           if (!waiting) ask(1'b1);
           else if (dec_done) begin
             waiting <= 1'b0;
             if (dec_result) begin
-              qcode <= (qcode >= Q_START + 6'd8) ? qcode - 6'd8 : Q_START;
-              phase <= P_FINE_F; state <= S_TRACK_START;
+              q_ceiling <= qcode;
+              if (q_floor_valid && qcode - q_floor > 6'd1) begin
+                qcode <= q_floor + ((qcode - q_floor) >> 1); phase <= P_FINE_F;
+              end else phase <= P_FINAL;
+              state <= S_TRACK_START;
             end else if (qcode == 6'd63) begin
               run_oor <= 1'b1; state <= S_END;
             end else begin
+              q_floor <= qcode; q_floor_valid <= 1'b1;
               qcode <= (qcode > 6'd55) ? 6'd63 : qcode + 6'd8;
               state <= S_TRACK_START;
             end
           end
 
-        // FINE Q, STEPS OF 1
+        // FINE Q, BINARY BETWEEN THE COARSE BOUNDS
+        // f0 is tracked once, at the first fine code, and again at the result.
         S_FINE_Q:
           if (!waiting) ask(1'b1);
           else if (dec_done) begin
-            waiting <= 1'b0;
-            if (dec_result) begin
-              phase <= P_FINAL; state <= S_TRACK_START;
-            end else if (qcode == 6'd63) begin
-              run_oor <= 1'b1; state <= S_END;
-            end else qcode <= qcode + 1'b1;
+            waiting <= 1'b0; q_floor <= fine_floor; q_ceiling <= fine_ceiling;
+            if (fine_ceiling - fine_floor > 6'd1) qcode <= fine_floor + ((fine_ceiling - fine_floor) >> 1);
+            else begin
+              qcode <= fine_ceiling; phase <= P_FINAL; state <= S_TRACK_START;
+            end
           end
 
         // LAST Q CHECK AT THE FINAL CODE AND ONE BELOW

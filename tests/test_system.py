@@ -244,5 +244,21 @@ class ToneAmplitude(unittest.TestCase):
             system.tone_amplitude(times, [0.0] * 100, 4e8, 20e-9, 21e-9)
 
 
+class CosimOutputs(unittest.TestCase):
+    def test_ports_in_turn_from_the_top_bit(self):
+        order = system.cosim_outputs((["a0", "a1"], ["b0", "b1", "b2"]))
+        self.assertEqual(order, ["a1", "a0", "b2", "b1", "b0"])
+
+    def test_wide_port_fails(self):
+        with self.assertRaises(ValueError):
+            system.cosim_outputs(([f"x{i}" for i in range(33)],))
+
+    def test_ports_match_the_wrapper(self):
+        text = (Path(system.ROOT) / "benches" / "lib" / "svf_ctrl_cosim.sv").read_text()
+        widths = [int(top) + 1 for top in re.findall(r"output\s+logic\s+\[(\d+):0\]", text)]
+        self.assertEqual(widths, [len(port) for port in system.OUTPUT_PORTS])
+        self.assertEqual(len(set(system.OUTPUT_BITS)), sum(widths))
+
+
 if __name__ == "__main__":
     unittest.main()
