@@ -42,8 +42,15 @@ SAVED_BITS = [name for name in OUTPUT_BITS if name.rstrip("012345") in CODE_FIEL
 # quarter-step test bounds what the coarse step costs. Edge ratio against a quarter of the step at
 # 8 points (whole circuit at fixed codes, tt, schematic): -0.057 dB at 450 MHz, Q 5 and +0.007 dB at
 # 300 MHz, Q 10, with 2% of steps cut short.
+# The floor also takes the comparator's regeneration out of step control, and at the fixed step it
+# read a 6 mV difference the wrong way. Delayed copies of cmp_clk, each bridged into a dummy load,
+# set a breakpoint every 40 ps for 320 ps after each strobe edge, and ngspice steps finely after
+# every breakpoint. The first three decisions of the tuning run then read within 0.07 mV of a run
+# at 16 points a cycle under ngspice's own step control (tt, 450 MHz, Q 5, schematic).
 POINTS_PER_CYCLE = 8             # of the upper edge tone
 TRAN_OPTIONS = "method=trap reltol=1e-3 chgtol=1e-11 abstol=1e-10 vntol=1e-5"
+STROBE_BREAKPOINTS = 8
+STROBE_BREAKPOINT_S = 40e-12
 Q_AT_CODE_0 = 1.7                # the tone level of code 0 is 200 mV / Q peak differential
 LEVEL_STEP_DB = 3
 DRIVE_OHMS = 200
@@ -264,6 +271,20 @@ def cosim_outputs(ports):
     return [name for port in ports for name in reversed(port)]
 
 
+def strobe_breakpoints(count, spacing):
+    """Delay chain on the controller's cmp_clk whose bridges set analog breakpoints after each edge."""
+    if count < 1 or not spacing > 0:
+        raise ValueError(f"no breakpoint chain of {count} at {spacing} s")
+    lines = []
+    for index in range(1, count + 1):
+        before = "d_cmp_clk" if index == 1 else f"d_strobe{index - 1}"
+        lines += [f"astrobe{index} {before} d_strobe{index} strobedelay",
+                  f"astrobeout{index} [d_strobe{index}] [a_strobe{index}] tolevels",
+                  f"rstrobe{index} a_strobe{index} 0 1k"]
+    lines.append(f".model strobedelay d_buffer(rise_delay={spacing:g} fall_delay={spacing:g})")
+    return "\n".join(lines)
+
+
 def transient(step, stop):
     """Options and command of every tuning-run transient: trapezoidal, at a fixed step."""
     return f".options {TRAN_OPTIONS}", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}"
@@ -288,6 +309,7 @@ actrl [dcmp] [{bits}] controller
 aout [{digital}] [{analog}] tolevels
 .model tolevels dac_bridge(out_low=0 out_high={{vdd}} t_rise=100p t_fall=100p)
 {drives}
+{strobe_breakpoints(STROBE_BREAKPOINTS, STROBE_BREAKPOINT_S)}
 
 {synthesizer(tone_frequencies(f_target, q_target, step))}
 .control

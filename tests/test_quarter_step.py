@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import system  # noqa: E402
 
 VDD = 1.2
-JOBS = 4
+JOBS = 2
 RUN_LIMIT_S = 300                # each ngspice run; the four take about 130 s side by side
 # Codes near each target at tt, from an AC search of the codes (benches/lib/tune.ctl), schematic:
 # bank 1, vtap 14, qcode 14 gave 450.0 MHz at Q 4.85, and bank 6, vtap 16, qcode 33 gave 300.2 MHz at Q 9.97.

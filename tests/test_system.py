@@ -260,5 +260,21 @@ class CosimOutputs(unittest.TestCase):
         self.assertEqual(len(set(system.OUTPUT_BITS)), sum(widths))
 
 
+class StrobeBreakpoints(unittest.TestCase):
+    def test_chain_from_cmp_clk(self):
+        text = system.strobe_breakpoints(3, 40e-12)
+        self.assertIn("astrobe1 d_cmp_clk d_strobe1 strobedelay", text)
+        self.assertIn("astrobe3 d_strobe2 d_strobe3 strobedelay", text)
+        self.assertEqual(len(re.findall(r"(?m)^rstrobe\d+ a_strobe\d+ 0 ", text)), 3)
+        self.assertIn("rise_delay=4e-11 fall_delay=4e-11", text)
+        self.assertNotIn("d_strobe4", text)
+
+    def test_empty_chain_fails(self):
+        with self.assertRaises(ValueError):
+            system.strobe_breakpoints(0, 40e-12)
+        with self.assertRaises(ValueError):
+            system.strobe_breakpoints(4, 0)
+
+
 if __name__ == "__main__":
     unittest.main()
