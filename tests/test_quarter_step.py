@@ -17,7 +17,7 @@ import system  # noqa: E402
 
 VDD = 1.2
 JOBS = 2
-RUN_LIMIT_S = 300                # each ngspice run; the four take about 130 s side by side
+RUN_LIMIT_S = 300                # each ngspice run; the four took 74 s two at a time (tt)
 # Codes near each target at tt, from an AC search of the codes (benches/lib/tune.ctl), schematic:
 # bank 1, vtap 14, qcode 14 gave 450.0 MHz at Q 4.85, and bank 6, vtap 16, qcode 33 gave 300.2 MHz at Q 9.97.
 # Tone levels are those that the controller's level table gives at these Q codes.
