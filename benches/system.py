@@ -37,13 +37,13 @@ SAVED_BITS = [name for name in OUTPUT_BITS if name.rstrip("012345") in CODE_FIEL
 # tone at atan(pi f h)/(pi h) and the filter answers as it would at f. tests/test_quarter_step.py
 # holds the edge ratio against a run at a quarter of the step.
 # The step must also stay fixed. ngspice's truncation-error control cut most steps to 0.6 to 0.9 h
-# at 10 points a cycle, and the pre-warp then overcorrected (trtol has no effect on it). A charge
-# floor of 10 pC takes the small device charges out of that control, so the step holds and the
-# quarter-step test bounds what the coarse step costs. Edge ratio against a quarter of the step at
-# 8 points (whole circuit at fixed codes, tt, schematic): -0.057 dB at 450 MHz, Q 5 and +0.007 dB at
-# 300 MHz, Q 10, with 2% of steps cut short.
+# at 10 points a cycle, and the pre-warp then overcorrected. trtol cannot relax it, because ngspice
+# sets trtol to 1 whenever XSPICE devices are in the deck. A charge floor of 10 pC takes the small
+# device charges out of that control, so the step holds (2% of steps cut short) and the
+# quarter-step test bounds what the coarse step costs. At 8 points it read -0.055 dB at 450 MHz,
+# Q 5 and +0.006 dB at 300 MHz, Q 10 (whole circuit at fixed codes, tt, schematic).
 # The floor also takes the comparator's regeneration out of step control, and at the fixed step it
-# read a 6 mV difference the wrong way. Delayed copies of cmp_clk, each bridged into a dummy load,
+# read differences of 6 to 8 mV the wrong way. Delayed copies of cmp_clk, each bridged into a dummy load,
 # set a breakpoint every 40 ps for 320 ps after each strobe edge, and ngspice steps finely after
 # every breakpoint. The first three decisions of the tuning run then read within 0.07 mV of a run
 # at 16 points a cycle under ngspice's own step control (tt, 450 MHz, Q 5, schematic).
