@@ -25,17 +25,14 @@ all: build/ctrl/svf_ctrl_cosim.vvp $(KIT_STAMP)
 $(KIT_STAMP): kit/copy_kit.sh kit/svaricap_tlevc.patch
 	kit/copy_kit.sh $(KIT_INSTALLED) $(KIT_COPY)
 
-# Settle counts of the system bench, from the whole circuit at fixed codes (schematic). det_sq settles
-# within 0.01 mV 300 ns after det_en at every corner, and the warm-up is 400 ns. After a tone change
-# vdet is still 2.4 mV off at 100 ns and within 0.1 mV at 160 ns (tt, codes of 300 MHz and Q 10).
-# The upper edge window of a frequency decision starts from the level that the store has just taken,
-# so its residual shrinks the difference without changing its sign. The lower edge window follows the
-# last upper edge, which is a tap or less away once the search narrows, so 100 ns will do for both.
-# A Q decision's lower edge window follows an attenuated tone and must double vdet, so it keeps
-# 160 ns. A Q decision read 4.3 mV low at 100 ns and 0.24 mV at 160 ns.
+# Settle counts of the system bench (cycles of 20 ns). det_sq comes within 1 mV 88 to 178 ns after
+# det_en and settles to 0.1% 93 to 147 ns after a tone change with the store as its load (det_warm and
+# det_sq block benches, every corner, schematic), so the warm-up is 400 ns and every tone window
+# 160 ns. Windows of 100 ns tuned at tt, but at ss_cold the store was still 4.4 mV short of the lower
+# edge and the first frequency decision went the wrong way (system bench, first detector).
 build/ctrl/svf_ctrl_cosim.vvp: rtl/svf_ctrl.sv benches/lib/svf_ctrl_cosim.sv Makefile
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -s svf_ctrl_cosim -Psvf_ctrl_cosim.TONE_SETTLE=5 -Psvf_ctrl_cosim.Q_LOW_SETTLE=8 -Psvf_ctrl_cosim.Q_SETTLE=5 \
+	iverilog -g2012 -Wall -s svf_ctrl_cosim -Psvf_ctrl_cosim.TONE_SETTLE=8 -Psvf_ctrl_cosim.Q_LOW_SETTLE=8 -Psvf_ctrl_cosim.Q_SETTLE=8 \
 	  -Psvf_ctrl_cosim.CODE_SETTLE=3 -Psvf_ctrl_cosim.WARMUP=20 -o $@ benches/lib/svf_ctrl_cosim.sv rtl/svf_ctrl.sv
 
 sim: all

@@ -12,8 +12,8 @@ module svf_ctrl #(
   // First Q code of tone levels 1 to 15, level 1 in the lowest six bits, 0 for a level not used.
   // Each level is 3 dB lower, so that node A stays near 100 mV at the centre tone along the
   // pad's Q law: level k starts where Q passes 1.7 * 2^((k - 0.5)/2) (qrange, tt, schematic).
-  parameter logic [89:0] LEVEL_EDGES = {6'd0, 6'd0, 6'd0, 6'd0, 6'd0, 6'd0, 6'd0,
-                                        6'd55, 6'd46, 6'd37, 6'd29, 6'd22, 6'd16, 6'd8, 6'd1}
+  parameter logic [89:0] LEVEL_EDGES = {6'd0, 6'd0, 6'd0, 6'd0, 6'd0, 6'd0,
+                                        6'd61, 6'd52, 6'd45, 6'd37, 6'd30, 6'd23, 6'd16, 6'd9, 6'd2}
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -19,10 +19,10 @@ VDD = 1.2
 JOBS = 2
 RUN_LIMIT_S = 300                # each ngspice run; the four took 74 s two at a time (tt)
 # Codes near each target at tt, from an AC search of the codes (benches/lib/tune.ctl), schematic:
-# bank 1, vtap 14, qcode 14 gave 450.0 MHz at Q 4.85, and bank 6, vtap 16, qcode 33 gave 300.2 MHz at Q 9.97.
+# bank 1, vtap 14, qcode 17 gave 452.7 MHz at Q 4.82, and bank 6, vtap 16, qcode 33 gave 301.0 MHz at Q 9.63.
 # Tone levels are those that the controller's level table gives at these Q codes.
 CASES = {
-    "450 MHz, Q 5": {"f0": 450e6, "q": 5, "codes": {"bank": 1, "vtap": 14, "qcode": 14}, "level": 2},
+    "450 MHz, Q 5": {"f0": 450e6, "q": 5, "codes": {"bank": 1, "vtap": 14, "qcode": 17}, "level": 3},
     "300 MHz, Q 10": {"f0": 300e6, "q": 10, "codes": {"bank": 6, "vtap": 16, "qcode": 33}, "level": 5},
 }
 F0_TOLERANCE = 0.003             # share of f0 that the step may cost
