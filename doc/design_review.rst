@@ -101,9 +101,13 @@ Second review
      - At qcode 0 the unattenuated edge tones clip the squarer, so the first bank decisions
        are left to the comparator offset.
      - high
-     - The controller asserts att_en for both edges of every frequency decision, which
-       halves vdet there, and the squarer compresses monotonically above full scale.
-     - `system` bench. The model's clipping is not built yet.
+     - The first detector clipped, so the controller asserted att_en for both edges of every
+       frequency decision. The second detector leaves 0.32 to 0.42 V of headroom at 14 mV in at
+       every corner (det_sq block bench), and with attenuated edges the first decision at
+       ff_cold
+       rested on a 2.6 mV difference that the comparator read the wrong way, so frequency
+       decisions are unattenuated again.
+     - `system` bench at every corner (first decisions at bank 16 read from its transient).
    * - S3
      - The controller gives the synthesizer no time to hop between tones, and bench tones
        that hop at once hide it.
@@ -125,3 +129,145 @@ Second review
      - To be built with the test mode: a write takes effect after the idle gap, frames must be
        separated by it, and a minimum sclk rate keeps the idle time longer than its period.
      - Not built yet (signoff/pending).
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The whole-circuit transient ran trapezoidal integration at 10 points a cycle, so it
+       measured a filter about 3% lower than the real one and the loop left f0 high.
+     - critical
+     - Trapezoidal integration at a fixed step of 8 points a cycle of the upper edge, held by
+       a charge floor, with the synthesizer's tones pre-warped for that step
+       (atan(pi f h)/(pi h)).
+     - `tests/test_quarter_step.py` (`make test`): upper/lower edge ratio at the bench's step
+       against a quarter of it, at tt, at fixed codes near each target. It read -0.053 dB
+       and +0.041 dB
+       (limits 0.26 and 0.52) on the tree of commit 5504759.
+   * - F2
+     - No transient with the SVaricap ran above 52.5 C, so ten rows had no figure at ss_hot.
+     - critical
+     - `make` builds a copy of the kit under `build/pdk` with the kit's own `tlevc = 1` fix
+       on `dsubw` applied by `kit/svaricap_tlevc.patch`; every simulation runs on it.
+     - `tests/test_kit.py` (the copy differs from the kit only by the fix), and every row's
+       figure at ss_hot in the CI run.
+   * - F3
+     - The whole-circuit run cost 41 to 52 minutes on one thread, and CI 109 of its 120.
+     - critical
+     - Fewer decisions (vtap tracks from the present code after the first search), a fixed
+       step with pre-warp instead of 33 points a cycle, an R-2R DAC of 10 transistors in
+       place of a 134-transistor tree, settle counts from the detector's measured settling.
+       The step is 8 points a cycle of the upper edge, held by a charge floor, with
+       breakpoints after each comparator strobe; the fine Q search is binary.
+     - `system` prints run_time_s, tuning_time_us and decisions; `.ci/run` prints its
+       elapsed time. 909 to 1179 s a run at the four corners in the signoff run of commit
+       5504759 (schematic), all five in parallel on 8 cores.
+   * - F4
+     - Node-loss cancellation ran the wrong way over corners (+0.18 mS at ss_hot, Q near 12
+       at code 63; Q 1426 at ff_cold).
+     - high
+     - The cross-coupled cancellation was removed. The pad's high-Q pair reaches past the
+       node losses with a weak-inversion pair whose gm follows the integrators' bias.
+       Node loss at Q code 63 is held near zero at ff_cold by phase-trim caps, and a
+       series RC across each integrator's outputs damps the ring above the band.
+     - `qrange` q_low and q_high at every corner. q_low 1.87 to 1.93 and q_high 20.9
+       (ss_hot) to 42.0 (ff_cold) in the signoff run of commit 5504759 (schematic).
+       q_high at ss_hot is met with little margin, and the stretch Q of 40 is missed
+       there (signoff/pending).
+   * - F5
+     - The Q code was linear, with steps of 8 to 11% near Q 5.
+     - high
+     - The pad decodes its 6-bit code into a one-hot tap of a 16-tap rppd string (qcode/4)
+       and two steering bits (the low bits), which gives a logarithmic law. The controller's
+       tone-level table follows the new law.
+     - `qrange` q_step_max_pct and its monotonic check at every corner. Largest step 5.43
+       to 5.83%, monotonic at every corner, in the signoff run of commit 5504759
+       (schematic).
+   * - F6
+     - The first sample came 120 ns after det_en, before det_sq settled, and the ss_cold run
+       ended out of range.
+     - high
+     - The controller waits WARMUP (25 cycles, 500 ns) after det_en, with both store halves
+       tracking vdet, before its first sample.
+     - `system` at ss_cold. The run at ss_cold ended with done at 1.21% and 0.57% in the
+       signoff run of commit 5504759 (schematic).
+   * - F7
+     - A failed search printed a figure (noise 0 or 104.7 uV at 319 MHz, p1db at its cap,
+       qrange 0).
+     - high
+     - The shared search (`benches/lib/tune.ctl`) prints a line starting with `Error:` when it
+       finds no peak or ends more than 1.5% from its f0 or 10% from its Q. `p1db` prints a
+       bound with a note only when its largest amplitude ran without compression. `qrange`
+       voids a run whose Q is not monotonic in the code.
+     - Every bench that uses the search. The qrange run at ss_cold was voided this way
+       in the CI run of commit be1b7ce.
+   * - F8
+     - det_sq's transimpedance amplifier had no stability figure, and the CMFB loops were
+       measured on an isolated integrator.
+     - medium
+     - `stability` probes each CMFB loop in the assembled core at bank codes 0 and 31 and pad
+       codes 0 and 63, and voids a common-mode kick that does not decay. det_sq's
+       transimpedance loop is probed at its fbtop port, with the store halves sampling
+       and open.
+     - `stability` pm_min_deg at every corner. pm_min_deg 58.9 (ff_cold, det_sq with the
+       store open) to 72.1 (ss_hot); the CMFB loops alone 72.1 to 87.2, in the signoff
+       run of commit 5504759 (schematic).
+   * - F9
+     - Squarer and comparator offsets were not shown on the design as built.
+     - medium
+     - A two-stage preamp ahead of the squarer, a comparator tail of 900 uA behind a
+       current source, the kick matched by an RC on the vdet input; both spreads measured
+       on seeds 1 to 10 in the detector's block benches.
+     - det_cmp: -1.78 to +2.87 mV at ff_cold, the worst corner, with the kick on the
+       store printed. det_sq_mismatch at ss_hot: quiescent vdet 599 to 728 mV and every
+       level inside the supply on every seed (block benches, schematic). Recorded in
+       doc/design_notes.md.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - 0.3% of f0, 45 minutes a run and all-transistor blocks did not close together.
+     - critical
+     - Pre-warped tones at a fixed trapezoidal step (F1), and the cheaper run of F3.
+     - `tests/test_quarter_step.py` and run_time_s of `system` (F1, F3).
+   * - G2
+     - The CI budget had no table, and the model's runs alone could fill it.
+     - high
+     - The core-minute table of the plan's CI section. `noise`, `p1db` and `dr` use one
+       tuning search each, and `p1db` stops at compression.
+     - `.ci/run` prints its elapsed time. The model's runs are not built yet.
+   * - G3
+     - A realistic tone hop in the tuning run would reopen its time budget.
+     - high
+     - Not built yet: tone_ready and the longest supported hop come with the model.
+     - Listed in signoff/pending.
+   * - G4
+     - pm_min_deg measured an isolated integrator, not the core's common-mode loop.
+     - high
+     - As F8: each CMFB loop probed in place, in the assembled core.
+     - `stability` at every corner (F8).
+   * - G5
+     - The suggested model fault would be absorbed by the model and the loop.
+     - medium
+     - Not built yet: the model fault (two bank bits crossed on one node of the top
+       netlist, caught by `model_fpeak`) comes with the model and the drawn core.
+     - Listed in signoff/pending.

@@ -72,7 +72,8 @@ module svf_ctrl #(
   end
 
   // DECISION SEQUENCER
-  // A frequency decision stores the lower edge and compares the upper edge (both attenuated).
+  // A frequency decision stores the lower edge and compares the upper edge, both unattenuated,
+  // because far from the target their difference is only a few mV at the fast corner.
   // A Q decision stores both edges unattenuated on the two halves, shares them and compares
   // the attenuated centre with their mean.
   typedef enum logic [2:0] {D_IDLE, D_LOW, D_HIGH, D_MID, D_STROBE, D_READ} dstate_t;
@@ -95,7 +96,8 @@ module svf_ctrl #(
         // the code settle count and is stretched only when that count is the longer.
         // Both store halves track vdet through the warm-up, so the first samples do not have to
         // charge them up from 0 V through the sampling switches.
-        // A Q decision follows an attenuated tone, so vdet must double in its lower edge window.
+        // A Q decision may follow an attenuated centre tone, so vdet must double in its lower edge
+        // window.
         // Its later windows start near their final level once f0 is tracked, and any residual
         // of a window that ends in a compare shrinks the difference without changing its sign.
         D_IDLE:
@@ -103,7 +105,7 @@ module svf_ctrl #(
             dstate <= D_LOW;
             dcount <= (codes_moved && CODE_SETTLE > settle) ? COUNT_BITS'(CODE_SETTLE - 1)
                                                             : COUNT_BITS'(settle - 1);
-            tone <= TONE_LOW; att_en <= !dec_is_q; samp1 <= 1'b1; samp2 <= 1'b0; share <= 1'b0;
+            tone <= TONE_LOW; att_en <= 1'b0; samp1 <= 1'b1; samp2 <= 1'b0; share <= 1'b0;
           end else if (warming) begin
             samp1 <= 1'b1; samp2 <= 1'b1;
           end

@@ -28,16 +28,16 @@ centre tone, attenuated by 3 dB, matches the mean of the two edges.
 
 | Block | File | Function |
 |---|---|---|
-| svf_bias | cells/svf_bias.spice | Replica diode at the 100 uA reference (vcm), NMOS mirror bias (nbias) |
-| svf_int | cells/svf_int.spice | Pseudo-differential NMOS transconductor, CMFB, cross-coupled loss cancellation |
-| svf_gin | cells/svf_gin.spice | Input transconductor, gin = g/2, AC-coupled |
-| svf_qpad | cells/svf_qpad.spice | Damping transconductor, split rppd degeneration, 6-bit code |
+| svf_bias | cells/svf_bias.spice | Replica bias from the 100 uA reference: pair gate bias (vcm), CMFB reference (vmid), cascode biases (vcn, vcp), Q pad gate bias (vpg), mirror bias (nbias) |
+| svf_int | cells/svf_int.spice | AC-coupled, cascoded NMOS transconductor with common-mode feedforward and CMFB, node common mode at vdd/2 |
+| svf_gin | cells/svf_gin.spice | Cascoded input transconductor, gin = g/2, AC-coupled |
+| svf_qpad | cells/svf_qpad.spice | Damping transconductor: two weak-inversion pairs on 16-tap rppd strings (one-hot tap) with drain steering for the two low bits, a logarithmic 6-bit law |
 | svf_bank | cells/svf_bank.spice | 5-bit binary MIM bank with per-bit switches |
 | svf_var | cells/svf_var.spice | SVaricap pair on each node |
-| svf_vdac | cells/svf_vdac.spice | 32-tap rppd string and transmission-gate tree for vtune |
+| svf_vdac | cells/svf_vdac.spice | 5-bit R-2R ladder with inverter leg drivers for vtune |
 | svf_out | cells/svf_out.spice | Degenerated pair with rppd loads, gain about 0.2 |
 | det_att | cells/det_att.spice | rppd ladder, 0 dB or 2.89 dB |
-| det_sq | cells/det_sq.spice | Preamp, squarer with replica, two-pole lowpass |
+| det_sq | cells/det_sq.spice | Two-stage preamp flat across the edge tones, Gilbert squarer, transimpedance amplifier with a multiple-feedback lowpass |
 | det_store | cells/det_store.spice | Two 1.35 pF store halves with samplers and a share switch |
 | det_cmp | cells/det_cmp.spice | StrongARM comparator with SR latch |
 | svf_ctrl | rtl/svf_ctrl.sv | Tuning controller (SystemVerilog) |
@@ -93,9 +93,10 @@ run at 300 MHz.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the controller for the whole-circuit bench (Icarus) |
+| `make` | Builds the controller for the whole-circuit bench (Icarus) and the kit copy under `build/pdk` |
 | `make sim CORNER=ss TEMP=-40` | Runs every bench at one corner (tt 27, ss 105, ss -40, ff -40) |
-| `make test` | The test command: the unit tests of the measurement script, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | The test command: the unit tests (measurement script, kit copy, quarter-step check), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make crossed` | Each block's shortest bench at the crossed corners (`benches/crossed.toml`), outside CI |
 | `make tune`, `make layout drc lvs pex`, `make flow`, `make tester` | Not built yet, listed in `signoff/pending` |
 
 The benches are plain ngspice decks in `benches/`. Each tunes the filter to its target by AC
@@ -104,6 +105,28 @@ and loads the output with the mixer fixture of `benches/lib/mixer.sp`. The `syst
 a script (`benches/system.py`) that powers the whole circuit up from 0 V with the controller
 running in ngspice's d_cosim (Icarus), lets it tune, and then measures f0 and Q by AC at the
 codes it left. Block testbenches are in `benches/blocks/`.
+
+The tuning transient uses trapezoidal integration at a fixed step of 8 points a cycle of the
+upper edge tone, and the synthesizer's tones are pre-warped for that step: a tone meant at f
+is applied at atan(pi f h)/(pi h), because at a fixed step the trapezoidal rule is the
+bilinear transform. A charge floor keeps ngspice from cutting the step, and breakpoints after
+each comparator strobe let the latch resolve. What ngspice's step control still leaves is
+bounded by `tests/test_quarter_step.py`: at fixed codes near each target (tt), the ratio of
+the upper to the lower edge at the bench's step agrees with a run at a quarter of it within
+the equivalent of 0.3% of f0 (0.26 dB at 450 MHz and Q 5, 0.52 dB at 300 MHz and Q 10).
+
+## Kit copy
+
+Every simulation runs on a copy of the kit that `make` builds under `build/pdk`. It links to
+the installed IHP SG13G2 files and differs from them only in the SVaricap model cards
+(`sg13g2_svaricaphv_mod.lib` and `sg13g2_svaricaphv_mod_mismatch.lib`), where
+`kit/svaricap_tlevc.patch` adds `tlevc = 1` to the `dsubw` diode. Without it the diode's
+junction potential goes through zero at 52.47 C under ngspice's default temperature law, so
+no transient with the varactor runs at 105 C. The fix is the one published with the kit's
+issue "sg13_hv_svaricap: ngspice transient fails above 52.47 C with positive control bias";
+the kit's maintainers later merged a change of vj instead, which the installed kit does not
+carry yet. `tests/test_kit.py` fails if the copy differs from the installed kit by anything
+else.
 
 ## Sign-off
 

@@ -39,25 +39,36 @@ them and reads cmp_out.
 | done, oor, busy | out | Tuned, out of range, running |
 | tm_en, sclk, sdi, sdo | in, out | Test mode, not built yet (inputs ignored, sdo low) |
 
-| Parameter | Default | Meaning |
-|---|---|---|
-| TONE_SETTLE | 10 | Cycles from a tone change to a sample or a compare |
-| CODE_SETTLE | 8 | Cycles after a bank or vtap change |
-| Q_START | 0 | First Q code |
-| LEVEL_EDGES | 1, 3, 6, 10, 16, 26, 42 | First Q code of each 3 dB tone level, matched to the pad's Q law |
+| Parameter | Default | Bench | Meaning |
+|---|---|---|---|
+| TONE_SETTLE | 10 | 8 | Cycles from a tone change to a sample or a compare |
+| Q_LOW_SETTLE | 10 | 8 | Lower edge window of a Q decision |
+| Q_SETTLE | 10 | 8 | Upper edge and centre windows of a Q decision |
+| CODE_SETTLE | 8 | 3 | Cycles after a bank or vtap change |
+| WARMUP | 25 | 20 | Cycles from det_en to the first sample, both store halves tracking |
+| Q_START | 0 | 0 | First Q code |
+| MAX_RESTEPS | 4 | 4 | Bank steps that one vtap search may take |
+| LEVEL_EDGES | 2, 9, 16, 23, 30, 37, 45, 52, 61 | same | First Q code of each 3 dB tone level, on the pad's Q law at tt |
+
+The bench column gives the values that the system bench builds with (Makefile).
 
 ## Tuning run
 
-1. Coarse frequency: binary search of the bank with vtap at 16, then of vtap. A vtap search
-   that ends at 0 or 31 with the decision pointing outward steps the bank by one (four times
-   at most) and searches again.
-2. Coarse Q: from the start code in steps of 8, a vtap search at each step, until the Q
+1. Warm-up: det_en rises and both store halves track vdet for WARMUP cycles.
+2. Coarse frequency: binary search of the bank with vtap at 16, then of vtap. A vtap search
+   that ends at 0 or 31 with the decision pointing outward steps the bank by one (MAX_RESTEPS
+   times at most) and searches again.
+3. Coarse Q: from the start code in steps of 8, with f0 tracked at each step, until the Q
    decision says the mean edge has fallen below the attenuated centre.
-3. Fine frequency 8 codes below, fine Q in steps of 1 to the first code past the crossing.
-4. A last vtap search, the Q decision at the final code and one below, then done.
+4. Fine Q: a binary search between the coarse bounds, with f0 tracked at the first fine code
+   and again at the result.
+5. A last vtap search, the Q decision at the final code and one below, then done.
 
-A frequency decision stores the lower edge and compares the upper edge, both through the
-attenuator. A Q decision stores both edges unattenuated on the two store halves, shares
+After the first search, vtap is tracked from the present tap one step a decision while f0
+stays on the same side, which ends on the same tap as a binary search.
+
+A frequency decision stores the lower edge and compares the upper edge, both
+unattenuated. A Q decision stores both edges unattenuated on the two store halves, shares
 them, and compares the attenuated centre with their mean. A search that ends at a code
 limit with the decision still pointing outward sets oor.
 

@@ -31,7 +31,7 @@ schematic simulation at the corner named, in the block testbenches under `benche
   Longer PMOS loads (L 0.26 um) and doubled sense resistors cut the sum, and the spread of
   the net node loss fell from 0.35 to 0.30 mS, but it is still +0.18 mS at ss_hot. Longer L or
   higher current density on the cross-coupled pair made tracking worse. Q at code 63 at
-  ss_hot stays near 12 (open, see signoff/pending).
+  ss_hot stayed near 12. The second core (below) has no cross-coupled cancellation.
 - **Phase margin after the load change.** Doubling the sense resistors moved the sense
   divider's pole and zero toward crossover (41 deg). Larger bypass caps brought it back above
   45 deg.
@@ -101,12 +101,13 @@ schematic simulation at the corner named, in the block testbenches under `benche
   gives 159 mV at 14 mV at tt, 105 mV at ss_hot and 373 mV at ss_cold (clipping above 20 mV).
   The comparator's 3 mV offset is then 3% of the ss_hot level, which still fits the Q budget.
 - **Squarer-replica mismatch.** Over 10 seeds at tt the quiescent vdet moved -227 to +360 mV
-  with the 145 kOhm resistor (about a third of that now). The shift is common to both values
-  that the loop compares, but it eats the range. Open.
+  with the 145 kOhm resistor (about a third of that with 50 kOhm). The shift is common to both
+  values that the loop compares, but it eats the range. The second detector (below) puts a
+  two-stage preamp ahead of the squarer.
 - **Comparator offset.** The latch NMOS (8u/0.2u) gave most of the worst sample's offset. The
   kit's 2 nm length mismatch does not shrink with area, so the latch and input devices got
-  long channels. Worst sample over seeds 1 to 10 was then 3.21 mV against 3 mV (open). The
-  pair was later halved against kickback (below), and its offset has not been run since.
+  long channels. Worst sample over seeds 1 to 10 was then 3.21 mV against 3 mV. The pair was
+  later halved against kickback, and the second detector's offset is given below.
 
 ## Whole circuit
 
@@ -148,13 +149,26 @@ schematic simulation at the corner named, in the block testbenches under `benche
   (first core and detector, tt) the errors fell from 3.22% to 0.22% in f0 and 17.6% to 9.35%
   in Q at 300 MHz, Q 10, and from 2.35% to 1.08% in f0 at 450 MHz, Q 5 (Q 0.05% and 0.02%).
   So the step accounted for nearly all of the f0 error and about half of the Q error.
-- **Pre-warp overcorrected at 10 to 12 points a cycle.** ngspice cut most steps to 0.6 to
-  0.9 h around the comparator's adc_bridge events, and the pre-warp assumes exactly h. At 16
-  points a cycle the share of shortened steps is small, and the quarter-step test bounds what
-  is left.
-- **Tone hops need 160 ns.** After a tone change vdet is still 2.4 mV off at 100 ns and within
-  0.1 mV at 160 ns (whole circuit at fixed codes, tt), so the tone and Q settle counts are 8
-  cycles of the 50 MHz clock.
+- **ngspice cut the fixed step.** At 10 points a cycle ngspice's truncation-error control cut
+  99.5% of the steps below h (658 rejected at fixed codes, tt), the pre-warp then overcorrected
+  and the edge ratio read 1.27 dB off. trtol has no effect here, because ngspice resets it to 1
+  when XSPICE devices are present. A charge floor (chgtol of 10 pC) leaves the step to h: at 8
+  points a cycle 2.4% of steps are short, none is rejected, and the edge ratio is within
+  0.06 dB of a run at 64 points.
+- **The comparator resolved wrongly at the fixed step.** With the step held at 251 ps, the
+  latch's regeneration was integrated too coarsely and -6 to -8 mV read as a positive decision.
+  The bench adds a chain of 40 ps delayed copies of cmp_clk into dummy loads, which places
+  breakpoints for 320 ps after each strobe edge. The first three decisions then read -1.61,
+  -8.31 and -25.75 mV, against -1.62, -8.26 and -25.68 mV with ngspice's own step control.
+- **The run hung in the co-simulation.** After the Q pad's decode the controller wrapper had one
+  47-bit output port. The Icarus shim of ngspice loops forever on a change above bit 31 of a
+  port, so the run hung at its first decision and the CI run of commit be1b7ce timed out after
+  100 minutes. The outputs now leave on two ports of 31 and 16 bits, and a test fails on any
+  port wider than 32 bits.
+- **Tone windows.** After a tone change vdet was still 2.4 mV off at 100 ns and within 0.1 mV
+  at 160 ns (first detector, whole circuit at fixed codes, tt). Windows of 100 ns tuned at tt
+  in 756 s and 546 s, but at ss_cold the store was 4.4 mV short of the lower edge and the first
+  frequency decision went the wrong way, so every window is back at 160 ns.
 - **Gear integration damped the filter.** `p1db` and `dr` ran with gear, which lowered the
   in-band gain by 1.2 dB and overstated the compression point (first core, tt: 61.2 mV with
   gear against 37.6 mV with trapezoidal integration, whose gain of -4.90 dB matches AC's
@@ -163,3 +177,116 @@ schematic simulation at the corner named, in the block testbenches under `benche
   preamp lost 0.83 dB from 405 to 495 MHz at ss_cold (0.56 dB at tt), as much as the decision
   it serves, so the frequency search balanced the wrong edges and ran to a code limit
   (system bench, 450 MHz, Q 5).
+
+## Filter core, second version
+
+The second core has AC-coupled, cascoded integrators with their node common mode at vdd/2, a
+cascoded input stage, common-mode feedforward, and a Q pad of two weak-inversion pairs on
+tapped rppd strings. These were the failures on the way, with figures from the core's block
+benches and the assembled-core benches (schematic, kit copy, seed 1).
+
+- **Loss cancellation needs high output resistance first.** The cross-coupled cancellation of
+  the first core could not track the drain conductances that it cancelled. Cascoding both sides
+  of each integrator made the uncancelled node loss small enough for the pad to cover it.
+- **Split tails are poor sources.** The pad's sources now return to ground through their own
+  strings, so the source drop, not a tail, sets the current.
+- **Steering the two low bits.** Drain steering without cascodes moved Q too little, so the
+  first round steered at the gates, whose switches had to be widened for ss_cold. The final pad
+  steers at the drains behind wide cascodes on vcn: at ss_cold a 12 um cascode left the pair 0.14 V of drain voltage and q_low rose to 2.30;
+  46 um cascodes and a pad scaled by 1.15 give q_low 1.87 to 1.93 at the four corners.
+- **Tap steps depend on the corner.** At the cold corners gm R is larger, so a tap change
+  follows the resistor ratio and the steps reached 6.8 to 7.7%. The taps were respaced (low-Q
+  ratios 1.27 to 1.31, high-Q taps trimmed one by one), and every step is 5.82% or less.
+- **The loop-gain formula T = H/(1 - H) was invalid** for the common-mode loop, whose two
+  sides load each other. Each CMFB loop is now opened at cm/cms and measured by a voltage and a
+  current injection (Middlebrook).
+- **A mirror-loaded CMFB amplifier had 3 deg of margin.** Diode loads keep its gain low and its
+  output pole high.
+- **Common-mode ring at bank code 0.** With the least node capacitance the common-mode loops
+  crossed over where the CMFB had little gain left. A CM damping pair on each output fixed the
+  ring, but its differential loss held q_high at 23 to 29. It was replaced by a CMFB that also
+  steers the feedforward mirror, with a third sense resistor to vdd so that the nodes settle at
+  vdd/2 with vmid at 2/3 vdd. pm_min_deg went from 14.0 at ss_cold and 18.0 at ss_hot to 74.9
+  and 72.0.
+- **Too much phase lead.** The lead caps that cancel the integrator's excess phase made the
+  node loss negative at ff_cold and cost q_high at ss_hot (14.7 with 5 um caps). At 2.7 um the
+  in-place loss at Q code 63 is near zero at ff_cold.
+- **Differential ring at bank 0, Q code 63, ff_cold.** The node loss goes negative near
+  700 MHz, and a kick grew from 0.050 to 0.789 V pp in 250 ns. A series RC across each
+  integrator's outputs damps it (its damping grows as f squared), at the cost of q_high at
+  ss_hot (22.99 to 20.93) and f_high at ss_hot (490.7 to 476.3 MHz).
+- **Node loss is 0.06 mS higher at ss_hot than at the cold corners** (open). The integrator's
+  NMOS-side output conductance rises from -0.0105 to +0.0068 mS between ss_cold and ss_hot.
+  Longer cascodes (0.26 um) over-cancelled at ff_cold, 0.18 um shifted every corner alike,
+  wider PMOS sources lowered the node CM, and moving vcn put the cascodes in triode. This is
+  what holds q_high at ss_hot near 21.
+- **vcn is set by the width of its PMOS source, not by the replica.** At ss_hot the replica
+  sinks less than xpn delivers, so xpn sits at the edge of triode (open, noted in the cell).
+- **The DAC's law is linear in voltage, the varactor's is not.** The 10-transistor R-2R DAC
+  replaced the 134-transistor tree; its largest step is 1.23% of f0 at bank 0, against about
+  0.75% for equal capacitance steps.
+
+## Detector, second version
+
+- **The detector tilted between the edge tones.** The first preamp lost 0.56 dB (tt) to
+  0.83 dB (ss_cold) from 405 to 495 MHz, which sent the whole-circuit runs at ss_cold and
+  ss_hot out of range. Three causes were found and fixed: the Gilbert squarer's 10/0.5 um
+  devices at 25 uA put a slow pole at the quad's sources (-0.357 dB alone at tt; now 8/0.13 um
+  at 50 uA), the preamp's load poles at 1.6 and 2.5 GHz (-0.24 dB; now cancelled by a zero
+  near 600 MHz from capacitive degeneration), and the level-shift divider's transition inside
+  the band (its cap now matches the resistor ratio). The degeneration resistor must be rsil
+  like the loads: with rppd the tilt moved 0.25 dB between ss_hot and ss_cold. The gain now
+  changes by 0.010 to 0.052 dB from 405 to 495 MHz and 0.024 to 0.073 dB from 135 to 165 MHz
+  (det_flat, four corners).
+- **vdet would clip at ss_hot** at 25 mV in. The feedback resistor is 29 kOhm (was 50), with
+  the feedback cap scaled. The signal is 66 to 110 mV at 14 mV in, so the plan's 400 mV at the
+  attenuated centre is out of reach inside the supply, and the comparator's 3 mV is 3 to 5% of
+  the smallest level compared rather than 0.9%.
+- **Ripple of 0.319% at ff_cold.** A larger ripple-pole cap gives 0.18 to 0.27%.
+- **Decision time of 2.12 ns at 0.45 V at ss_cold.** The comparator tail is 900 uA, which
+  gives 1.95 to 2.06 ns over seeds 1 to 10.
+- **Store halves 4 to 5% apart.** A trim MIM on half 2 balances the comparator input and the
+  vstore wire on half 1: 0.107% at tt, but 0.43 to 0.65% at the other corners, because the trim
+  cannot follow the comparator's gate capacitance (open).
+- **Store droop of 0.75 to 2.29 mV over 2 us** (open). Gate tunnelling into the comparator's
+  input device, whose drain is precharged to vdd, draws it; without the comparator the droop
+  is -0.165 mV at ff_cold. The loop holds a stored edge 160 to 350 ns, about 0.2 to 0.4 mV.
+- **Offsets as built (seeds 1 to 10).** Comparator: -1.78 to +2.87 mV at 0.45 V and -1.94 to
+  +2.62 mV at 0.9 V at ff_cold, the worst corner, and -1.82 to +1.26 mV at ss_cold, with a kick
+  of 20 to 100 mV on a 1.35 pF store half and -0.45 to +0.02 mV left after the compare. Squarer
+  (ss_hot, the corner with least headroom): quiescent vdet 599 to 728 mV, rise at 14 mV 83 to
+  120 mV, headroom to vdd at 25 mV 126 to 182 mV, and every level step raised vdet by at least
+  1.82 mV.
+
+## Supply rejection
+
+- **psr misses on mismatch samples** (open). At tt the supply gain peaks at the filter's centre,
+  and psr was 15.7 to 43.8 dB over samples 1 to 5 of the second core. Feeding one block at a time
+  from a clean supply on sample 1 (with the vtune cap of the second attempt below in place) found the path in the integrators (31.1 dB with their supply
+  clean, 16.0 to 17.7 dB for every other block). No single group of their devices carries it:
+  a clean supply on the PMOS loads and cascodes gave 21.3 dB, on the feedforward mirror
+  18.8 dB. Three fixes failed: 1.35 pF on vcn (17.5 and 16.7 dB on samples 1 and 2), 2.5 pF on
+  vtune (16.2 and 18.3 dB), and 1 pF from each PMOS gate line (cf, pg, vcp) to vdd (9.1 dB on
+  sample 1).
+
+## Whole circuit at the four corners
+
+- **Out of range at ff_cold from attenuated frequency decisions.** At bank 16 the edges of a
+  450 MHz target lie far above f0, and through the attenuator they raised vdet only 2.6 and
+  5.2 mV above its quiescent 857 mV. The comparator read the -2.56 mV difference as "upper
+  larger", the bank search ran to 31 and the run ended out of range after 10 decisions
+  (system bench, ff_cold, commit 5504759). The attenuated edges had been a fix against the
+  first detector's clipping (second review S2), which the second detector no longer needs, so
+  frequency decisions are unattenuated. The same run then ended at 0.855% and 4.40%.
+- **Q 92% high at 300 MHz, Q 10 (open).** At tt the loop tuned f0 within 0.23% but ended at Q
+  code 48 (Q about 19). At the Q decisions vdet rose only 16 to 36 mV above quiescent, so the
+  difference between the attenuated centre and the mean edge was 5 to 10 mV between Q codes 32
+  and 56, and the comparator's decisions there did not follow its sign: the coarse search read
+  +4.5 mV at code 40 as "not yet" and -5.7 mV at code 56 as "high enough". Two attempts
+  failed: a 1.5 times larger transimpedance (43.6 kOhm, det_sq rise at 14 mV 99 to 164 mV over
+  corners) ended at Q code 2 with a failed AC check after 75 decisions, and with frequency
+  decisions unattenuated as well the tuning run stopped with "timestep too small" at 2.05 us.
+  Shorter windows (100 ns) failed at ff_cold (14 decisions, Q code 0, a failed AC check). With
+  frequency decisions unattenuated alone the run ends at Q code 40, 34.1% high, with f0 within
+  0.85% (system bench, tt, schematic). The Q decision needs more vdet signal at the levels that
+  the loop applies, or a comparator whose in-place error is well under 5 mV.
