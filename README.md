@@ -49,45 +49,41 @@ block until it is drawn.
 
 The figures below come from the schematic (every block as hand-written SPICE with estimated
 wire loads; nothing is drawn or extracted yet), run by `signoff run signoff/dansvf.toml` in
-the `.ci/run` of commit 9a1a653 in a clean clone with an empty HOME (2026-12-20). That run
-ended SIGNOFF FAIL, only because the two rows at 300 MHz and Q 10 were not yet on the pending
-list; they are now. "Worst" is the worst corner that printed a figure. At ss_hot the kit's
-SVaricap model stops ngspice (see `doc/design_notes.md`), so no row with the varactor in its
-bench has a figure there, and each such row stays open.
+the `.ci/run` of commit e8da0c4 in a clean clone with an empty HOME (2026-12-20), which ended
+SIGNOFF OPEN (every failed row is on the pending list) in 28 min 15 s. Every corner runs on
+the kit copy (below). "Worst" is the worst corner.
 
 | Row | Limit | Worst figure (corner) | Other corners | Status |
 |---|---|---|---|---|
-| Centre frequency, low end | at most 150 MHz | 125.5 MHz (ff_cold) | tt 88.1, ss_cold 64.4 | open: ss_hot unmeasured |
-| Centre frequency, high end | at least 450 MHz | 481.2 MHz (ss_cold) | tt 641.5, ff_cold 871.1 | open: ss_hot unmeasured |
-| Bank overlap | at least 0% | 0.65% (ss_cold) | tt 2.11, ff_cold 2.85 | open: ss_hot unmeasured |
-| Q at code 0, 300 MHz | at most 2 | 2.08 (ff_cold) | tt 1.94, ss_cold 1.63 | open: missed at ff_cold |
-| Highest stable Q, 300 MHz | at least 20 | 21.6 (ss_cold) | tt 26.7, ff_cold 1426 (code 63 barely damped) | open: ss_hot unmeasured |
-| Input noise, 300 MHz, Q 10 | at most 200 uV | 90.5 uV (tt) | ss_cold 70.9, ff_cold 86.2 | open: ss_hot unmeasured |
-| Input P1dB, 300 MHz, Q 10 | at least 25 mV | 47.8 mV (ss_cold) | tt 61.2, ff_cold 51.3 | open: ss_hot unmeasured |
-| Supply-tone rejection | at least 30 dB | 37.2 dB (tt, sample 4 of 10) | samples up to 53.3 | met |
-| Supply current, tt, detector off | at most 16 mA | 6.55 mA (tt) | | met |
-| CMFB phase margin | at least 45 deg | 80.0 deg (ss_cold) | tt 96.0, ff_cold 103.4 | open: ss_hot unmeasured |
-| Whole circuit tunes itself: 450 MHz, Q 5, f0 error | at most 1.5% | 3.78% (ff_cold) | tt 2.35%; ss_cold ended out of range | open |
-| Whole circuit tunes itself: 450 MHz, Q 5, Q error | at most 10% | 4.39% (ff_cold) | tt 0.05%; ss_cold ended out of range | open |
-| Whole circuit tunes itself: 300 MHz, Q 10, f0 error | at most 1.5% | 3.22% (tt) | | open: missed |
-| Whole circuit tunes itself: 300 MHz, Q 10, Q error | at most 10% | 17.6% (tt) | | open: missed |
+| Centre frequency, low end | at most 150 MHz | 138.0 MHz (ff_cold) | tt 113.1, ss_hot 88.5, ss_cold 104.3 | met |
+| Centre frequency, high end | at least 450 MHz | 476.5 MHz (ss_hot) | tt 584.1, ss_cold 573.2, ff_cold 678.7 | met |
+| Bank overlap | at least 0% | 2.41% (ss_hot) | tt 3.49, ss_cold 2.63, ff_cold 4.32 | met |
+| Q at code 0, 300 MHz | at most 2 | 1.93 (ss_cold) | tt 1.91, ss_hot 1.87, ff_cold 1.91 | met |
+| Highest stable Q, 300 MHz | at least 20 | 20.9 (ss_hot) | tt 35.0, ss_cold 39.0, ff_cold 42.0 | met |
+| Largest Q step (qrange, printed) | | 5.83% (ff_cold) | tt 5.43, ss_hot 5.60, ss_cold 5.64 | monotonic everywhere |
+| Input noise, 300 MHz, Q 10 | at most 200 uV | 102.8 uV (ss_hot) | tt 86.4, ss_cold 73.3, ff_cold 70.5 | met |
+| Input P1dB, 300 MHz, Q 10 | at least 25 mV | 27.1 mV (ff_cold) | tt 35.3, ss_hot 43.2, ss_cold 40.5 | met |
+| Supply-tone rejection | at least 30 dB | 15.7 dB (tt, sample 1 of 10) | samples 15.7 to 43.2, 8 under 30 | open: missed |
+| Supply current, tt, detector off | at most 16 mA | 6.23 mA (tt) | | met |
+| Phase margin of every feedback amplifier | at least 45 deg | 58.9 deg (ff_cold, det_sq with the store open) | tt 66.2, ss_hot 72.1, ss_cold 64.7 | met |
+| Whole circuit: 450 MHz, Q 5, f0 error | at most 1.5% | 1.21% (ss_cold) | tt 0.74, ss_hot 1.06, ff_cold 0.86 | met |
+| Whole circuit: 450 MHz, Q 5, Q error | at most 10% | 8.31% (tt) | ss_hot 2.70, ss_cold 0.57, ff_cold 4.40 | met |
+| Whole circuit: 300 MHz, Q 10, f0 error | at most 1.5% | 0.85% (tt) | | met |
+| Whole circuit: 300 MHz, Q 10, Q error | at most 10% | 34.1% (tt) | | open: missed |
 | Loop error on the model | 1.5%, 10% | | | open: model not built |
 | Model against transistors | at most 3% | | | open: model not built |
 | Controller bench, reset test | 0 failures, 0 unknowns | | | open: not built |
 | Controller through the flow | slack 0 ns or more, 0 violations | | | open: not built |
-| Dynamic range (stretch) | at least 44 dB | 52.5 dB (ff_cold) | tt 53.6, ss_cold 53.6 | printed |
-| Stable Q of 40 (stretch) | at least 40 | 21.6 (ss_cold) | | printed, missed |
+| Dynamic range (stretch) | at least 44 dB | 48.7 dB (ff_cold) | tt 49.2, ss_hot 49.5, ss_cold 51.8 | met |
+| Stable Q of 40 (stretch) | at least 40 | 20.9 (ss_hot) | tt 35.0, ss_cold 39.0, ff_cold 42.0 | printed, missed at three corners |
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
-The whole circuit does tune itself from power-up: at tt (both targets) and at ff_cold (450 MHz,
-Q 5) the controller finished with done, and the AC check at its codes found the centre 2.4 to
-3.8% high. Q came out within 0.05% at tt and 4.4% at ff_cold for 450 MHz and Q 5, and 17.6%
-high at tt for 300 MHz and Q 10. At ss_cold the first frequency decision was taken before the
-detector had settled, and the run ended out of range. The run at 300 MHz and Q 10 took 25.6 us
-of simulated time and 41 minutes on one thread (run_time_s of the system bench), against the
-plan's 20 minutes, and the one at 450 MHz and Q 5 took 52 minutes. `doc/tuning.png` shows the
-run at 300 MHz.
+The whole circuit tunes itself from power-up at all four corners for 450 MHz and Q 5, within
+0.74 to 1.21% in f0 and 0.57 to 8.31% in Q. At 300 MHz and Q 10 (tt) f0 is within 0.85% but Q ends 34.1% high, because
+vdet rises only 16 to 36 mV at the Q decisions and the comparator's in-place error decides
+them (`doc/design_notes.md`). Each whole-circuit run took 1143 to 1248 s (15 to 21 us of simulated tuning, 30 to 43 decisions) on one thread, with five
+running beside the other benches on 8 cores. `doc/tuning.png` shows a run at 450 MHz and Q 5.
 
 ## Using it
 

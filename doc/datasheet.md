@@ -76,5 +76,5 @@ limit with the decision still pointing outward sets oor.
 
 The measured figures, each with the run that made it and its corner, are in the results
 table of the README. All of them come from the schematic. The tuning run of the whole circuit
-at tt, 300 MHz and Q 10, is drawn in `tuning.png` (made by `doc/plot_tuning.py` from the
+at tt, 450 MHz and Q 5, is drawn in `tuning.png` (made by `doc/plot_tuning.py` from the
 system bench's transient).

@@ -290,3 +290,40 @@ benches and the assembled-core benches (schematic, kit copy, seed 1).
   frequency decisions unattenuated alone the run ends at Q code 40, 34.1% high, with f0 within
   0.85% (system bench, tt, schematic). The Q decision needs more vdet signal at the levels that
   the loop applies, or a comparator whose in-place error is well under 5 mV.
+
+## Crossed corners
+
+`make crossed` runs each block's shortest bench where the specification's ranges meet the other
+way round from the locked corners (`benches/crossed.toml`, outside CI). The table comes from
+`make crossed JOBS=3` on the cells of commit e8da0c4 (schematic, kit copy, no mismatch).
+
+| Bench (block) | ss_cold_bcs: ss, 1.08 V, -40 C, bcs passives | ff_hot_low: ff, 1.08 V, 105 C, wcs passives | sf, 1.2 V, 27 C | fs, 1.2 V, 27 C |
+|---|---|---|---|---|
+| core_int (svf_int): pm_deg, net_loss_ms | 80.7, -0.016 | 88.2, +0.021 | 82.0, -0.013 | 82.7, -0.010 |
+| tune_cv (svf_var, svf_bank): overlap_units | 1.99 | 1.81 | 1.99 | 2.13 |
+| tune_dac (svf_vdac): fstep_max_pct, settle_ns | 1.19, 53 | 1.03, 68 | 1.19, 60 | 1.28, 62 |
+| out_ac (svf_out): gain, bw_ghz | 0.250, 6.6 | 0.224, 4.4 | 0.215, 5.4 | 0.208, 5.0 |
+| det_att: step_spread_db | 0.014 | 0.017 | 0.011 | 0.014 |
+| det_sq: rise at 14 mV (mV), ripple_pct, settle_ns | **38.6, 0.60**, 95 | 124.3, 0.14, 155 | 105.0, 0.19, 119 | 94.0, 0.18, 119 |
+| det_store: droop_mv over 2 us, match_pct | 0.90, 0.32 | **2.60**, 0.001 | 1.27, 0.10 | 2.01, 0.14 |
+| det_cmp: offset_high_mv, tdec_low_ns | 0.29, 2.03 | 0.43, 1.44 | 0.34, 1.19 | 0.35, 1.01 |
+| range: f_low / f_high MHz, overlap % | 121.1 / 579.3, 3.23 | 94.8 / 496.0, 3.08 | 113.2 / 584.5, 3.27 | 114.4 / 591.3, 3.65 |
+| qrange (svf_qpad, svf_gin): q_low, q_high, step % | 1.86, 31.0, 5.43 | 1.86, **17.97**, 5.62 | 1.92, 37.1, 5.61 | 1.94, 34.8, 5.58 |
+| stability: pm_min_deg | 66.0 | 79.4 | 66.4 | 66.0 |
+| idd (svf_bias and all): idd_ma | 5.48 | 6.39 | 6.13 | 6.35 |
+
+What failed, in bold, is listed in `signoff/pending`:
+
+- q_high is 17.97 at ff_hot_low against at least 20. Like ss_hot (q_high 20.9), it is a hot
+  corner, where the node loss is highest (above). Not mended, and its cause there has not been
+  split further.
+- det_sq's rise at 14 mV falls to 38.6 mV at ss_cold_bcs (109 mV at ss_cold with wcs
+  passives) and its ripple is 0.60% against 0.3%. Only the passives differ from ss_cold, and
+  the preamp's gain rests on rsil loads, but the cause has not been run down. The comparator's
+  3 mV is then 8% of that level. Not mended.
+- det_store's droop reaches 2.60 mV over 2 us at ff_hot_low (the comparator's gate tunnelling,
+  as at the locked corners). Not mended.
+
+An earlier run of the same benches on commit be1b7ce (the first round of the second core)
+also failed qrange at ss_cold_bcs (Q not monotonic) and gave pm_min_deg 16.9 there and q_high
+17.5 at ff_hot_low; the third round of the core mended the first two.
