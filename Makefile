@@ -54,7 +54,8 @@ test: all
 CROSSED_BENCHES = core_int tune_cv tune_dac out_ac det_att det_sq det_store det_cmp range qrange stability idd
 JOBS ?= 2
 crossed: all
-	$(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/crossed 2>&1 | tee build/crossed.log
+	@mkdir -p build; $(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/crossed > build/crossed.log 2>&1; \
+	  status=$$?; cat build/crossed.log; exit $$status
 
 tune layout drc lvs pex flow tester:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
