@@ -34,10 +34,10 @@ P_MAP = [
 
 # Metal4 track of each bit under a p column, from the MIM's left edge (mirrored under n columns)
 TRACK = {0: 0.70, 1: 2.20, 2: 3.70, 3: 5.20, 4: 6.70, "vss": 8.20}
-TRACK_WIDTH = 0.3
+TRACK_WIDTH = 0.2
 
 # PERIPHERY
-SLICE_ORDER = [3, 1, 4, 0, 2]   # left to right, the small bits inside the span of their buses
+SLICE_ORDER = [3, 1, 0, 4, 2]   # left to right, bit 0 on the axis so that bp0 and bn0 stay equal
 SLICE_PITCH = 25.5
 STRAP = 1.5                     # bp and bn straps this far either side of a slice's centre
 FINGER_PITCH = 0.51
@@ -305,7 +305,6 @@ for column, edge in ((-1, left - 2.0), (8, right + 1.2)):
 
 
 # BOTTOM PLATES
-bus_y = BUS_Y
 bus_span = {net: [straps[net], straps[net]] for net in BUS_Y}
 
 for column in range(8):
@@ -319,8 +318,8 @@ for column in range(8):
         net = f"{side}{bit}"
         x = track_x(column, bit)
         highest = row_y(max(used)) + CENTRE + 1.3
-        box("Metal4", x - TRACK_WIDTH / 2, bus_y[net] - 0.2, x + TRACK_WIDTH / 2, highest)
-        via3(x, bus_y[net])
+        box("Metal4", x - TRACK_WIDTH / 2, BUS_Y[net] - 0.2, x + TRACK_WIDTH / 2, highest)
+        via3(x, BUS_Y[net])
         for row in used:
             for dy in (-1.0, 1.0):
                 via4(x, row_y(row) + CENTRE + dy)
@@ -328,10 +327,10 @@ for column in range(8):
         bus_span[net][1] = max(bus_span[net][1], x)
 
 for net, (low, high) in bus_span.items():
-    y = bus_y[net]
-    box("Metal3", low - 0.3, y - 0.25, high + 0.3, y + 0.25)
+    y = BUS_Y[net]
+    box("Metal3", low - 0.3, y - 0.15, high + 0.3, y + 0.15)
     x = straps[net]
-    box("Metal2", x - 0.25, 0.0, x + 0.25, y + 0.25)
+    box("Metal2", x - 0.15, 0.0, x + 0.15, y + 0.15)
     via2(x, y)
 
 
