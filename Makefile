@@ -20,7 +20,7 @@ SIGNOFF := PDK_ROOT=$(KIT_COPY) signoff
 
 .PHONY: all sim test crossed tune layout drc lvs pex flow tester clean
 
-all: build/ctrl/svf_ctrl_cosim.vvp $(KIT_STAMP)
+all: build/ctrl/svf_ctrl_cosim.vvp $(KIT_STAMP) pex
 
 $(KIT_STAMP): kit/copy_kit.sh kit/svaricap_tlevc.patch
 	kit/copy_kit.sh $(KIT_INSTALLED) $(KIT_COPY)
@@ -57,7 +57,38 @@ crossed: all
 	@mkdir -p build; $(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/crossed > build/crossed.log 2>&1; \
 	  status=$$?; cat build/crossed.log; exit $$status
 
-tune layout drc lvs pex flow tester:
+# DRAWN CORE
+# KLayout takes the PCells from the installed kit. The benches simulate Magic's extraction with
+# parallel fingers and MIM units merged (layout/merge_parallel.py), which runs about twice as fast.
+DRAWN = svf_int svf_bank
+KLAYOUT := KLAYOUT_PATH=$(KIT_INSTALLED)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRC_DECK := $(KIT_INSTALLED)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+PYTHON_EXE ?= python3
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	@mkdir -p $(@D)
+	$(KLAYOUT) -rd out=$(@D) -rd png=doc/$*.png -r $<
+
+drc: layout
+	@mkdir -p build/drc; status=0; for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) $(DRC_DECK) --path=build/layout/$$cell.gds --topcell=$$cell --run_dir=build/drc/$$cell \
+	    --mp=1 --density_thr=1 --no_density > build/drc/$$cell.log 2>&1 || status=1; \
+	  echo "$$cell: $$(grep -E 'Violated rules|DRC Check (Passed|Failed)' build/drc/$$cell.log | tr -s ' ' | cut -d'|' -f3-)"; \
+	done; exit $$status
+
+lvs pex: $(DRAWN:%=build/extracted/%.merged.spice)
+
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/layout/%.gds signoff/%.toml cells/%.spice
+	$(SIGNOFF) extract signoff/$*.toml $*
+
+build/extracted/%.merged.spice: build/extracted/%.spice layout/merge_parallel.py
+	python3 layout/merge_parallel.py $< $@
+
+tune flow tester:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

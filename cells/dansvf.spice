@@ -31,15 +31,9 @@ xstore vdet samp1 samp2 share vstore vdd vss det_store
 xcmp vdet vstore cmp_clk cmp_out nbias det_en vdd vss det_cmp
 
 * ESTIMATED WIRE LOADS
-* One line a block until that block is drawn. Core nets run about 150 um at 0.1 fF/um.
+* One line for each block not drawn yet. Core nets run about 150 um at 0.1 fF/um.
 cwgin inp inn 5f        ; input pins of svf_gin
-cwint1a ap vss 15f      ; node A to integrator 1
-cwint1b an vss 15f      ; node A to integrator 1
-cwint2a bp vss 15f      ; node B to integrator 2
-cwint2b bn vss 15f      ; node B to integrator 2
 cwqpad ap an 5f         ; svf_qpad across node A
-cwbanka ap an 10f       ; svf_bank on node A
-cwbankb bp bn 10f       ; svf_bank on node B
 cwvar vtune vss 20f     ; vtune to both svf_var wells
 cwvdac vtune vss 10f    ; svf_vdac output
 cwout outp outn 10f     ; svf_out output

@@ -335,14 +335,16 @@ for net, (low, high) in bus_span.items():
 
 
 # OUTPUT
-os.makedirs("build/layout", exist_ok=True)
-layout.write("build/layout/svf_bank.gds")
+OUT = globals().get("out", "build/layout")
+PNG = globals().get("png", "doc/svf_bank.png")
+os.makedirs(OUT, exist_ok=True)
+layout.write(os.path.join(OUT, "svf_bank.gds"))
 
 # Generates doc/svf_bank.png
 view = pya.LayoutView()
-view.load_layout("build/layout/svf_bank.gds", False)
+view.load_layout(os.path.join(OUT, "svf_bank.gds"), False)
 view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
-os.makedirs("doc", exist_ok=True)
-view.save_image("doc/svf_bank.png", 800, 1000)
+os.makedirs(os.path.dirname(PNG) or ".", exist_ok=True)
+view.save_image(PNG, 800, 1000)

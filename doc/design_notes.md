@@ -70,6 +70,23 @@ schematic simulation at the corner named, in the block testbenches under `benche
 - **Bottom-plate bias.** A strong pull-down on an off unit would ground it for AC, so off
   plates are held at vdd through weak PMOS (reverse-biased junctions, least off capacitance)
   and on plates are pulled to vss, which gives the on switch its full VGS.
+- **Widened MIMs cannot be drawn as one unit array.** The bits 0 to 3 of widened MIMs above
+  gave each bit its own unit size, and a common-centroid array needs one. Every bit is now built
+  from one 9.12 um unit, and each bit's switch width is in proportion to its unit count, so the
+  off capacitance of a bit scales with its units as well. The width a unit trades Q at code 63
+  against the top of the range (range and qrange at ss_hot, schematic):
+
+  | Switch a unit | q_high | f_high | overlap_min |
+  |---|---|---|---|
+  | 10 um | 19.84 | 480.4 MHz | 1.74% |
+  | 12 um | 20.42 | 466.2 MHz | 1.74% |
+  | 14 um | 20.86 | 453.1 MHz | 1.74% |
+
+  At ss_hot only bit 2 is on at 300 MHz, so its switch alone sets the loss there. We took 12 um.
+  The largest step is still 1.16 to 1.21 mean steps (bank_step, four corners, schematic). The
+  pull-ups and pull-downs, which do not scale with the bits, are the likely cause (not run down).
+  The varactor spans 1.42 to 2.35 of the largest steps (tune_cv, four corners). The even finger counts give the switch unequal source and
+  drain areas, so the two sides differ by 2.9 to 3.6% in capacitance.
 
 ## Output stage
 
