@@ -188,12 +188,26 @@ channels = [
 ]
 rows = [cmfb, pair, cascode, pcascode, load]
 TRACK = 0.7
-SPINES_LEFT = ["gp", "outp", "yp", "cf", "pg", "vss"]
-SPINES_RIGHT = ["gn", "outn", "yn", "vdd", "pm", "tgate"]
+SPINES_LEFT = ["gp", "vss", "outp", "yp", "cf", "pg"]
+SPINES_RIGHT = ["gn", "vdd", "outn", "yn", "tgate", "pm"]
 
 array_width = max(row.width for row in rows)
 ARRAY_X = 8.0
-ARRAY_Y = 50.0
+
+# height plan of the passives below the array
+RB_LEN, RS_LEN, RT_LEN, DR_LEN = 26.67, 25.6, 19.2, 7.2
+RES_GAP = 2.5
+BS_NETS = ["gp", "gn", "tgate"]
+AB_NETS = ["yp", "gp", "vss", "outp", "dr1", "tgate", "cm", "outn", "vdd", "gn", "yn"]
+BC_NETS = ["gp", "vss", "outp", "dr2", "outn", "vdd", "gn"]
+ROW_B = 0.0
+GAP_BS = ROW_B + RB_LEN + 0.43 + 1.6
+ROW_S = GAP_BS + TRACK * len(BS_NETS) + 1.2
+GAP_AB = ROW_S + RS_LEN + 0.43 + 1.6
+tier_b = GAP_AB + TRACK * len(AB_NETS) + 1.6
+tier_b_height = DR_LEN + 0.9
+GAP_BC = tier_b + tier_b_height + 1.6
+ARRAY_Y = GAP_BC + TRACK * len(BC_NETS) + 1.2
 spine_x = {}
 for index, net in enumerate(SPINES_LEFT):
     spine_x[net] = ARRAY_X - 1.0 - TRACK * index
@@ -271,21 +285,25 @@ via(spine_x["vss"], ptap_y + 0.5, "Metal2", "Metal3")
 spine_ys["vss"].append(ptap_y + 0.5)
 
 # PASSIVES
-# Resistors lie along the bottom (tier A) with the coupling and tail caps over them in
-# Metal5 and TopMetal1. The small caps and the damping resistor sit above (tier B), and
-# Metal4 lanes in the gaps carry every passive to its spine or neighbour.
+# The bias resistors (row B) lie at the bottom under the coupling caps, and the sense
+# resistors (row S) above them under the tail and vdd sense caps, both in Metal5 and
+# TopMetal1. The small caps and the damping resistor sit above (tier B). Metal4 lanes in
+# the gaps carry every passive to its spine or neighbour.
 
 RES_W = 0.5
 SEG_PITCH = 1.4
 
 
-def resistor(x, y, length, segments):
-    pcell("rppd", x, y, {"w": um(RES_W), "l": um(length), "NumberOfSegments": segments,
-                         "SegmentSpacing": um(SEG_PITCH)})
-    bottom = (x + 0.25, y - 0.28)
-    last = x + (segments - 1) * SEG_PITCH + 0.25
+def resistor(x, y, length, segments, mirror=False):
+    """Serpentine of segments in series; x is the left edge. Returns both ends and the right edge."""
+    width = (segments - 1) * SEG_PITCH + 0.5
+    pcell("rppd", x + width if mirror else x, y, {"w": um(RES_W), "l": um(length), "NumberOfSegments": segments,
+                                                   "SegmentSpacing": um(SEG_PITCH)}, mirror=mirror)
+    first, last = x + 0.25, x + width - 0.25
+    if mirror:
+        first, last = last, first
     top_end = (last, y + length + 0.28) if segments % 2 else (last, y - 0.28)
-    return bottom, top_end, x + (segments - 1) * SEG_PITCH + 0.5
+    return (first, y - 0.28), top_end, x + width
 
 
 def cap(x, y, size):
@@ -297,7 +315,7 @@ lanes = {}
 lane_xs = {}
 
 
-def to_lane(x, y, gap, net, low="Metal3"):
+def to_lane(x, y, gap, net):
     """Riser in Metal3 from a via at (x, y) to the net's Metal4 lane in a gap."""
     lane = lanes[gap][net]
     vwire("Metal3", x, y, lane)
@@ -305,62 +323,61 @@ def to_lane(x, y, gap, net, low="Metal3"):
     lane_xs.setdefault((gap, net), []).append(x)
 
 
-FIELD_Y = 0.0
-RB_LEN, RS_LEN, RT_LEN = 26.67, 25.6, 19.2
-FIELD_PARTS = (("rbp", RB_LEN, 15), ("rsp", RS_LEN, 15), ("rt", RT_LEN, 5), ("rsu", RS_LEN, 15),
-               ("rsn", RS_LEN, 15), ("rbn", RB_LEN, 15))
-field_width = sum((segments - 1) * SEG_PITCH + 0.5 for _, _, segments in FIELD_PARTS) + 2.5 * (len(FIELD_PARTS) - 1)
-FIELD_X = ARRAY_X + array_width / 2 - field_width / 2
-x = FIELD_X
+center = ARRAY_X + array_width / 2
 ends = {}
-for name, length, segments in FIELD_PARTS:
-    bottom, top_end, right = resistor(x, FIELD_Y, length, segments)
-    ends[name] = (bottom, top_end)
-    x = right + 2.5
-field_right = x - 2.5
-field_top = FIELD_Y + RB_LEN + 0.43
 
-GAP_AB = field_top + 1.6
-ab_nets = ["vss", "yp", "gp", "outp", "dr1", "cm", "tgate", "vdd", "outn", "gn", "yn"]
-lanes["ab"] = {net: GAP_AB + TRACK * k for k, net in enumerate(ab_nets)}
-tier_b = GAP_AB + TRACK * len(ab_nets) + 1.6
+# row B: bias pair, then the tail resistor
+bias_width = 2 * (14 * SEG_PITCH + 0.5) + RES_GAP
+x = center - bias_width / 2
+for name, mirror in (("rbp", False), ("rbn", True)):
+    bottom, top_end, x = resistor(x, ROW_B, RB_LEN, 15, mirror)
+    ends[name] = (bottom, top_end)
+    x += RES_GAP
+ends["rt"] = resistor(x, ROW_B, RT_LEN, 5)[:2]
+
+lanes["bs"] = {net: GAP_BS + TRACK * k for k, net in enumerate(BS_NETS)}
+
+# row S: sense resistors, vdd leg in the middle
+sense_width = 3 * (14 * SEG_PITCH + 0.5) + 2 * RES_GAP
+x = center - sense_width / 2
+for name, mirror in (("rsp", False), ("rsu", False), ("rsn", True)):
+    bottom, top_end, x = resistor(x, ROW_S, RS_LEN, 15, mirror)
+    ends[name] = (bottom, top_end)
+    x += RES_GAP
+cm_riser = center - sense_width / 2 + (14 * SEG_PITCH + 0.5) + RES_GAP / 2
+
+lanes["ab"] = {net: GAP_AB + TRACK * k for k, net in enumerate(AB_NETS)}
 
 # resistor ends
-bus = {"cm": FIELD_Y - 1.2, "vcm": FIELD_Y - 2.0}
-bus_xs = {"cm": [], "vcm": []}
-for name, bottom_net, top_net in (("rbp", "vcm", "gp"), ("rsp", "cm", "outp"), ("rt", "vcm", "tgate"),
-                                  ("rsu", "cm", "vdd"), ("rsn", "cm", "outn"), ("rbn", "vcm", "gn")):
+bus = {"vcm": ROW_B - 1.2, "cm": ROW_S - 1.2}
+bus_xs = {"cm": [cm_riser], "vcm": []}
+for name, bottom_net, top_net, gap in (("rbp", "vcm", "gp", "bs"), ("rbn", "vcm", "gn", "bs"), ("rt", "vcm", "tgate", "bs"),
+                                       ("rsp", "cm", "outp", "ab"), ("rsu", "cm", "vdd", "ab"), ("rsn", "cm", "outn", "ab")):
     (bx, by), (tx, ty) = ends[name]
     vwire("Metal1", bx, by, bus[bottom_net])
     via(bx, bus[bottom_net], "Metal1", "Metal2")
     bus_xs[bottom_net].append(bx)
     via(tx, ty, "Metal1", "Metal3")
-    to_lane(tx, ty, "ab", top_net)
+    to_lane(tx, ty, gap, top_net)
 for net, xs in bus_xs.items():
     hwire("Metal2", min(xs), max(xs), bus[net])
 label("Metal2", min(bus_xs["vcm"]), bus["vcm"], "vcm")
-cm_riser = ends["rt"][1][0] + 1.5
 via(cm_riser, bus["cm"], "Metal2", "Metal3")
-bus_xs["cm"].append(cm_riser)
-hwire("Metal2", min(bus_xs["cm"]), max(bus_xs["cm"]), bus["cm"])
 to_lane(cm_riser, bus["cm"], "ab", "cm")
 
-# tier A caps over the resistors
+# coupling caps over row B
 CC = 25.0
-ccp_x = FIELD_X + 0.6
-ccn_x = field_right - 0.6 - CC
-for cx, bottom_net, port in ((ccp_x, "gp", "inp"), (ccn_x, "gn", "inn")):
-    cap(cx, FIELD_Y + 0.6, CC)
-    label("TopMetal1", cx + CC / 2, FIELD_Y + 0.6 + CC / 2, port)
-    vx = cx + CC / 2 + (3.0 if bottom_net == "gp" else -3.0)
-    via(vx, FIELD_Y + 0.6 + CC + 0.3, "Metal3", "Metal5")
-    to_lane(vx, FIELD_Y + 0.6 + CC + 0.3, "ab", bottom_net)
+for cx, bottom_net, port, shift in ((center - 1.0 - CC, "gp", "inp", 3.0), (center + 1.0, "gn", "inn", -3.0)):
+    cap(cx, ROW_B + 0.6, CC)
+    label("TopMetal1", cx + CC / 2, ROW_B + 0.6 + CC / 2, port)
+    vx = cx + CC / 2 + shift
+    via(vx, ROW_B + 0.6 + CC + 0.3, "Metal3", "Metal5")
+    to_lane(vx, ROW_B + 0.6 + CC + 0.3, "bs", bottom_net)
 
-center = (ccp_x + CC + ccn_x) / 2
+# tail and vdd sense caps over row S
 CTG, CSU = 12.0, 4.0
-ctg_x, ctg_y = center - CTG / 2 - 3.0, FIELD_Y + 2.0
+ctg_x, ctg_y = center - CTG / 2 - 3.0, ROW_S + 2.0
 cap(ctg_x, ctg_y, CTG)
-# tail cap: top plate out to the right, bottom plate up
 tab_x = ctg_x + CTG
 box("TopMetal1", tab_x - 1.0, ctg_y + CTG - 1.64 - 1.0, tab_x + 2.4, ctg_y + CTG - 1.0)
 via(tab_x + 1.6, ctg_y + CTG - 1.82, "Metal3", "TopMetal1")
@@ -368,7 +385,7 @@ to_lane(tab_x + 1.6, ctg_y + CTG - 1.82, "ab", "tgate")
 via(ctg_x + 5.0, ctg_y + CTG + 0.3, "Metal3", "Metal5")
 to_lane(ctg_x + 5.0, ctg_y + CTG + 0.3, "ab", "vss")
 
-csu_x, csu_y = center + 5.5, FIELD_Y + 16.0
+csu_x, csu_y = center + 5.5, ROW_S + 16.0
 cap(csu_x, csu_y, CSU)
 box("TopMetal1", csu_x - 2.4, csu_y + CSU - 2.64, csu_x + 1.0, csu_y + CSU - 1.0)
 via(csu_x - 1.6, csu_y + CSU - 1.82, "Metal3", "TopMetal1")
@@ -377,14 +394,10 @@ via(csu_x + 2.0, csu_y + CSU + 0.3, "Metal3", "Metal5")
 to_lane(csu_x + 2.0, csu_y + CSU + 0.3, "ab", "cm")
 
 # tier B: small caps and the damping resistor, mirrored about the centre
-GAP_BC_NETS = ["gp", "outp", "dr2", "outn", "gn"]
 small = [("ldp", 2.7, "gp", "yp"), ("nfp", 2.5, "outp", "gp"), ("csp", 5.0, "outp", "cm"), ("dcp", 4.2, "outp", "dr1")]
 mirror = [("ldn", 2.7, "gn", "yn"), ("nfn", 2.5, "outn", "gn"), ("csn", 5.0, "outn", "cm"), ("dcn", 4.2, "dr2", "outn")]
 CAP_GAP = 4.0
-DR_LEN = 7.2
-tier_b_height = DR_LEN + 0.9
-GAP_BC = tier_b + tier_b_height + 1.6
-lanes["bc"] = {net: GAP_BC + TRACK * k for k, net in enumerate(GAP_BC_NETS)}
+lanes["bc"] = {net: GAP_BC + TRACK * k for k, net in enumerate(BC_NETS)}
 
 dr_x = center - 0.25
 resistor(dr_x, tier_b + 0.45, DR_LEN, 1)
@@ -415,6 +428,14 @@ for (_, size_p, top_p, bottom_p), (_, size_n, top_n, bottom_n) in zip(reversed(s
     x_right += size_n + CAP_GAP
 
 # lanes out to the spines
+# A supply lane between gp and outp (gn and outn) shields the gate from the output.
+for gap, nets in lanes.items():
+    order = list(nets)
+    for index, net in enumerate(order):
+        if net in ("vss", "vdd") and index and index + 1 < len(order):
+            for neighbour in (order[index - 1], order[index + 1]):
+                lane_xs.setdefault((gap, net), []).extend(lane_xs.get((gap, neighbour), []))
+
 for gap, nets in lanes.items():
     for net, y in nets.items():
         xs = list(lane_xs.get((gap, net), []))
