@@ -165,15 +165,15 @@ QP, QN, FQ = ("yp", "outp"), ("yn", "outn"), ("yf", "cf")
 pcascode = Row([dummy("pmos", 0.26, 4.0, "vdd")]
                + [pmos(0.26, 4.0, 8, *nets, "vcp") for nets in (QP, QN, FQ, QN, FQ, QP, FQ, QP, QN)]
                + [dummy("pmos", 0.26, 4.0, "vdd")])
-load = Row([dummy("pmos", 0.26, 4.0, "vdd"),
+load = Row([dummy("pmos", 0.26, 4.0, "vdd"), pmos(0.26, 3.0, 1, "vdd", "pg", "pg"),
+            pmos(0.26, 3.0, 1, "vdd", "yp", "pg"), pmos(0.26, 3.0, 1, "vdd", "yf", "pm"),
+            pmos(0.26, 3.0, 1, "vdd", "yn", "pg"),
             pmos(0.26, 4.0, 4, "vdd", "yp", "cf"), pmos(0.26, 4.0, 4, "vdd", "yf", "cf"),
             pmos(0.26, 4.0, 4, "vdd", "yn", "cf"), pmos(0.26, 4.0, 4, "vdd", "yn", "cf"),
             pmos(0.26, 4.0, 4, "vdd", "yf", "cf"), pmos(0.26, 4.0, 4, "vdd", "yp", "cf"),
-            pmos(0.26, 3.0, 1, "vdd", "yp", "pg"), pmos(0.26, 3.0, 1, "vdd", "yf", "pm"),
-            pmos(0.26, 3.0, 1, "vdd", "yn", "pg"), pmos(0.26, 3.0, 1, "vdd", "yn", "pg"),
-            pmos(0.26, 3.0, 1, "vdd", "yf", "pm"), pmos(0.26, 3.0, 1, "vdd", "yp", "pg"),
-            pmos(0.26, 3.0, 1, "vdd", "pg", "pg"), pmos(0.26, 3.0, 1, "vdd", "pm", "pm"),
-            dummy("pmos", 0.26, 4.0, "vdd")])
+            pmos(0.26, 3.0, 1, "vdd", "yn", "pg"), pmos(0.26, 3.0, 1, "vdd", "yf", "pm"),
+            pmos(0.26, 3.0, 1, "vdd", "yp", "pg"),
+            pmos(0.26, 3.0, 1, "vdd", "pm", "pm"), dummy("pmos", 0.26, 4.0, "vdd")])
 
 # CHANNELS
 # Each channel holds Metal2 tracks in the order listed (bottom first). A unit reaches a track
@@ -181,8 +181,8 @@ load = Row([dummy("pmos", 0.26, 4.0, "vdd"),
 channels = [
     ["vss", "pg", "pm"],
     ["vss", "tail", "cms", "vmid", "tgate"],
-    ["xn", "xf", "xp", "gp", "gn"],
-    ["outp", "cf", "outn", "vcn"],
+    ["gp", "xn", "xf", "xp", "gn"],
+    ["outp", "cf", "vcn", "outn"],
     ["yp", "yf", "yn", "pg", "pm", "vdd", "vcp"],
     ["cf", "pg", "pm", "vdd"],
 ]
@@ -199,7 +199,7 @@ RB_LEN, RS_LEN, RT_LEN, DR_LEN = 26.67, 25.6, 19.2, 7.2
 RES_GAP = 2.5
 BS_NETS = ["gp", "gn", "tgate"]
 AB_NETS = ["yp", "gp", "vss", "outp", "dr1", "tgate", "cm", "outn", "vdd", "gn", "yn"]
-BC_NETS = ["gp", "vss", "outp", "dr2", "outn", "vdd", "gn"]
+BC_NETS = ["gp", "", "outp", "dr2", "outn", "", "gn"]    # blanks keep gate lanes away from output lanes
 ROW_B = 0.0
 GAP_BS = ROW_B + RB_LEN + 0.43 + 1.6
 ROW_S = GAP_BS + TRACK * len(BS_NETS) + 1.2
@@ -428,14 +428,6 @@ for (_, size_p, top_p, bottom_p), (_, size_n, top_n, bottom_n) in zip(reversed(s
     x_right += size_n + CAP_GAP
 
 # lanes out to the spines
-# A supply lane between gp and outp (gn and outn) shields the gate from the output.
-for gap, nets in lanes.items():
-    order = list(nets)
-    for index, net in enumerate(order):
-        if net in ("vss", "vdd") and index and index + 1 < len(order):
-            for neighbour in (order[index - 1], order[index + 1]):
-                lane_xs.setdefault((gap, net), []).extend(lane_xs.get((gap, neighbour), []))
-
 for gap, nets in lanes.items():
     for net, y in nets.items():
         xs = list(lane_xs.get((gap, net), []))
