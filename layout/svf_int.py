@@ -1,9 +1,8 @@
 import os
 import pya
 
-# Run from the project root:
-#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/svf_int.py
-# It writes build/layout/svf_int.gds and generates doc/svf_int.png.
+# Writes build/layout/svf_int.gds and generates doc/svf_int.png, run from the project root with
+# KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/svf_int.py
 
 OUT = globals().get("out", "build/layout")
 PNG = globals().get("png", "doc/svf_int.png")
@@ -83,7 +82,6 @@ class Unit:
         self.width = fingers * self.pitch + 0.30
 
     def draw(self, x, y):
-        self.x, self.y = x, y
         pcell(self.kind, x, y, {"w": um(self.finger * self.fingers), "l": um(self.length), "ng": str(self.fingers)})
         f, p = self.finger, self.pitch
         strips = [x + 0.07 + k * p for k in range(self.fingers + 1)]
@@ -119,13 +117,12 @@ class Row:
         self.width = sum(unit.width for unit in units) + gap * (len(units) - 1) + 0.6
 
     def draw(self, x, y):
-        self.y = y
         self.finger = max(unit.finger for unit in self.units)
         cursor = x + 0.6
         for unit in self.units:
             unit.draw(cursor, y)
             cursor += unit.width + self.gap
-        self.x0, self.x1 = x, cursor - self.gap
+        self.x0 = x
         self.low, self.high = y - 0.9, y + self.finger + 0.9
 
 
@@ -295,7 +292,7 @@ SEG_PITCH = 1.4
 
 
 def resistor(x, y, length, segments, mirror=False):
-    """Serpentine of segments in series; x is the left edge. Returns both ends and the right edge."""
+    """Segments in series from the left edge x, returning both ends and the right edge."""
     width = (segments - 1) * SEG_PITCH + 0.5
     pcell("rppd", x + width if mirror else x, y, {"w": um(RES_W), "l": um(length), "NumberOfSegments": segments,
                                                    "SegmentSpacing": um(SEG_PITCH)}, mirror=mirror)
@@ -308,7 +305,6 @@ def resistor(x, y, length, segments, mirror=False):
 
 def cap(x, y, size):
     pcell("cmim", x, y, {"w": um(size), "l": um(size)})
-    return size
 
 
 lanes = {}
@@ -394,8 +390,8 @@ via(csu_x + 2.0, csu_y + CSU + 0.3, "Metal3", "Metal5")
 to_lane(csu_x + 2.0, csu_y + CSU + 0.3, "ab", "cm")
 
 # tier B: small caps and the damping resistor, mirrored about the centre
-small = [("ldp", 2.7, "gp", "yp"), ("nfp", 2.5, "outp", "gp"), ("csp", 5.0, "outp", "cm"), ("dcp", 4.2, "outp", "dr1")]
-mirror = [("ldn", 2.7, "gn", "yn"), ("nfn", 2.5, "outn", "gn"), ("csn", 5.0, "outn", "cm"), ("dcn", 4.2, "dr2", "outn")]
+small_p = [("ldp", 2.7, "gp", "yp"), ("nfp", 2.5, "outp", "gp"), ("csp", 5.0, "outp", "cm"), ("dcp", 4.2, "outp", "dr1")]
+small_n = [("ldn", 2.7, "gn", "yn"), ("nfn", 2.5, "outn", "gn"), ("csn", 5.0, "outn", "cm"), ("dcn", 4.2, "dr2", "outn")]
 CAP_GAP = 4.0
 lanes["bc"] = {net: GAP_BC + TRACK * k for k, net in enumerate(BC_NETS)}
 
@@ -420,7 +416,7 @@ def small_cap(cx, size, top_net, bottom_net):
 
 x_left = dr_x - CAP_GAP + 0.5
 x_right = dr_x + 0.5 + CAP_GAP
-for (_, size_p, top_p, bottom_p), (_, size_n, top_n, bottom_n) in zip(reversed(small), reversed(mirror)):
+for (_, size_p, top_p, bottom_p), (_, size_n, top_n, bottom_n) in zip(reversed(small_p), reversed(small_n)):
     x_left -= size_p
     small_cap(x_left, size_p, top_p, bottom_p)
     x_left -= CAP_GAP
