@@ -185,40 +185,24 @@ channels = [
 ]
 rows = [cmfb, pair, cascode, pcascode, load]
 TRACK = 0.7
-SPINES_LEFT = ["gp", "vss", "outp", "yp", "cf", "pg"]
-SPINES_RIGHT = ["gn", "vdd", "outn", "yn", "tgate", "pm"]
+SPINES_LEFT = ["vss", "cf", "pg"]
+SPINES_RIGHT = ["vdd", "pm"]
 
 array_width = max(row.width for row in rows)
-ARRAY_X = 8.0
-
-# height plan of the passives below the array
-RB_LEN, RS_LEN, RT_LEN, DR_LEN = 26.67, 25.6, 19.2, 7.2
-RES_GAP = 2.5
-BS_NETS = ["gp", "gn", "tgate"]
-AB_NETS = ["yp", "gp", "vss", "outp", "dr1", "tgate", "cm", "outn", "vdd", "gn", "yn"]
-BC_NETS = ["gp", "", "outp", "dr2", "outn", "", "gn"]    # blanks keep gate lanes away from output lanes
-ROW_B = 0.0
-GAP_BS = ROW_B + RB_LEN + 0.43 + 1.6
-ROW_S = GAP_BS + TRACK * len(BS_NETS) + 1.2
-GAP_AB = ROW_S + RS_LEN + 0.43 + 1.6
-tier_b = GAP_AB + TRACK * len(AB_NETS) + 1.6
-tier_b_height = DR_LEN + 0.9
-GAP_BC = tier_b + tier_b_height + 1.6
-ARRAY_Y = GAP_BC + TRACK * len(BC_NETS) + 1.2
 spine_x = {}
 for index, net in enumerate(SPINES_LEFT):
-    spine_x[net] = ARRAY_X - 1.0 - TRACK * index
+    spine_x[net] = -1.0 - TRACK * index
 for index, net in enumerate(SPINES_RIGHT):
-    spine_x[net] = ARRAY_X + array_width + 1.0 + TRACK * index
+    spine_x[net] = array_width + 1.0 + TRACK * index
 
 # rows and the tracks between them
 track_y = []
-y = ARRAY_Y
+y = 0.0
 for number, row in enumerate(rows):
     tracks = channels[number]
     track_y.append({net: y + 0.45 + TRACK * k for k, net in enumerate(tracks)})
     y += 0.45 + TRACK * (len(tracks) - 1) + 1.4
-    row.draw(ARRAY_X + (array_width - row.width) / 2, y)
+    row.draw((array_width - row.width) / 2, y)
     y = row.high
 tracks = channels[len(rows)]
 track_y.append({net: y + 0.45 + TRACK * k for k, net in enumerate(tracks)})
@@ -249,46 +233,46 @@ for number, row in enumerate(rows):
         via(unit.bottom_x, below[unit.bottom_net], "Metal2", "Metal3")
         track_x[number][unit.bottom_net].append(unit.bottom_x)
 
-# tracks, out to their spines
-spine_ys = {}
-for number, channel in enumerate(channels):
-    for net in channel:
-        xs = list(track_x[number][net])
-        y = track_y[number][net]
-        if net in spine_x:
-            xs.append(spine_x[net])
-            via(spine_x[net], y, "Metal2", "Metal3")
-            spine_ys.setdefault(net, []).append(y)
-        hwire("Metal2", min(xs), max(xs), y)
+
+def to_track(x, y, net, channel=None):
+    """Riser in Metal3 from a via at (x, y) to the net's track, in the nearest channel that has it."""
+    if channel is None:
+        channel = min((k for k, tracks in enumerate(track_y) if net in tracks), key=lambda k: abs(track_y[k][net] - y))
+    ty = track_y[channel][net]
+    vwire("Metal3", x, y, ty)
+    via(x, ty, "Metal2", "Metal3")
+    track_x[channel][net].append(x)
+
 
 # WELL AND TIES
-well_low = pcascode.low - 0.9
-box("NWell", pcascode.x0 - 0.4, well_low, pcascode.x0 + pcascode.width + 0.4, array_top + 2.0)
+box("NWell", pcascode.x0 - 0.4, pcascode.low - 0.9, pcascode.x0 + pcascode.width + 0.4, array_top + 2.0)
 pcell("ntap1", pcascode.x0 + 0.4, array_top + 0.2, {"w": um(pcascode.width - 0.8), "l": "1u"})
 for x in (pcascode.x0 + 0.9, pcascode.x0 + pcascode.width - 0.9):
     via(x, array_top + 0.7, "Metal1", "Metal2")
-vdd_tie_y = array_top + 0.7
-hwire("Metal2", pcascode.x0 + 0.9, spine_x["vdd"], vdd_tie_y)
-via(spine_x["vdd"], vdd_tie_y, "Metal2", "Metal3")
-spine_ys["vdd"].append(vdd_tie_y)
+spine_ys = {net: [] for net in spine_x}
+hwire("Metal2", pcascode.x0 + 0.9, spine_x["vdd"], array_top + 0.7)
+via(spine_x["vdd"], array_top + 0.7, "Metal2", "Metal3")
+spine_ys["vdd"].append(array_top + 0.7)
 
-ptap_y = ARRAY_Y - 1.6
-tap_x0, tap_x1 = cmfb.x0, cmfb.x0 + cmfb.width
-pcell("ptap1", tap_x0, ptap_y, {"w": um(tap_x1 - tap_x0), "l": "1u"})
-for x in (tap_x0 + 0.5, tap_x1 - 0.5):
+ptap_y = -1.6
+pcell("ptap1", cmfb.x0, ptap_y, {"w": um(cmfb.width), "l": "1u"})
+for x in (cmfb.x0 + 0.5, cmfb.x0 + cmfb.width - 0.5):
     via(x, ptap_y + 0.5, "Metal1", "Metal2")
-hwire("Metal2", spine_x["vss"], tap_x1 - 0.5, ptap_y + 0.5)
+hwire("Metal2", spine_x["vss"], cmfb.x0 + cmfb.width - 0.5, ptap_y + 0.5)
 via(spine_x["vss"], ptap_y + 0.5, "Metal2", "Metal3")
 spine_ys["vss"].append(ptap_y + 0.5)
 
 # PASSIVES
-# The bias resistors (row B) lie at the bottom under the coupling caps, and the sense
-# resistors (row S) above them under the tail and vdd sense caps, both in Metal5 and
-# TopMetal1. The small caps and the damping resistor sit above (tier B). Metal4 lanes in
-# the gaps carry every passive to its spine or neighbour.
+# The bias block on the left holds the coupling caps over the bias and tail resistors, with
+# the gate trim caps in a column next to the array. The sense block on the right holds the
+# sense resistors under the tail, sense and damping caps. Every passive reaches its net by a
+# Metal3 riser onto the channel track, which runs out of the array to meet it.
 
 RES_W = 0.5
 SEG_PITCH = 1.4
+RES_GAP = 2.5
+RES_Y = -4.0
+BUS_Y = RES_Y - 1.5
 
 
 def resistor(x, y, length, segments, mirror=False):
@@ -307,145 +291,166 @@ def cap(x, y, size):
     pcell("cmim", x, y, {"w": um(size), "l": um(size)})
 
 
-lanes = {}
-lane_xs = {}
+def top_plate(x, y, cx, cy, size):
+    """TopMetal1 tab from inside the cap to a via stack at (x, y) outside it."""
+    box("TopMetal1", min(x - 0.82, cx + size / 2 - 0.82), min(y - 0.82, cy + size / 2 - 0.82),
+        max(x + 0.82, cx + size / 2 + 0.82), max(y + 0.82, cy + size / 2 + 0.82))
 
 
-def to_lane(x, y, gap, net):
-    """Riser in Metal3 from a via at (x, y) to the net's Metal4 lane in a gap."""
-    lane = lanes[gap][net]
-    vwire("Metal3", x, y, lane)
-    via(x, lane, "Metal3", "Metal4")
-    lane_xs.setdefault((gap, net), []).append(x)
+bus_xs = {"vcm": [], "cm": []}
 
 
-center = ARRAY_X + array_width / 2
-ends = {}
-
-# row B: bias pair, then the tail resistor
-bias_width = 2 * (14 * SEG_PITCH + 0.5) + RES_GAP
-x = center - bias_width / 2
-for name, mirror in (("rbp", False), ("rbn", True)):
-    bottom, top_end, x = resistor(x, ROW_B, RB_LEN, 15, mirror)
-    ends[name] = (bottom, top_end)
-    x += RES_GAP
-ends["rt"] = resistor(x, ROW_B, RT_LEN, 5)[:2]
-
-lanes["bs"] = {net: GAP_BS + TRACK * k for k, net in enumerate(BS_NETS)}
-
-# row S: sense resistors, vdd leg in the middle
-sense_width = 3 * (14 * SEG_PITCH + 0.5) + 2 * RES_GAP
-x = center - sense_width / 2
-for name, mirror in (("rsp", False), ("rsu", False), ("rsn", True)):
-    bottom, top_end, x = resistor(x, ROW_S, RS_LEN, 15, mirror)
-    ends[name] = (bottom, top_end)
-    x += RES_GAP
-cm_riser = center - sense_width / 2 + (14 * SEG_PITCH + 0.5) + RES_GAP / 2
-
-lanes["ab"] = {net: GAP_AB + TRACK * k for k, net in enumerate(AB_NETS)}
-
-# resistor ends
-bus = {"vcm": ROW_B - 1.2, "cm": ROW_S - 1.2}
-bus_xs = {"cm": [cm_riser], "vcm": []}
-for name, bottom_net, top_net, gap in (("rbp", "vcm", "gp", "bs"), ("rbn", "vcm", "gn", "bs"), ("rt", "vcm", "tgate", "bs"),
-                                       ("rsp", "cm", "outp", "ab"), ("rsu", "cm", "vdd", "ab"), ("rsn", "cm", "outn", "ab")):
-    (bx, by), (tx, ty) = ends[name]
-    vwire("Metal1", bx, by, bus[bottom_net])
-    via(bx, bus[bottom_net], "Metal1", "Metal2")
-    bus_xs[bottom_net].append(bx)
-    via(tx, ty, "Metal1", "Metal3")
-    to_lane(tx, ty, gap, top_net)
-for net, xs in bus_xs.items():
-    hwire("Metal2", min(xs), max(xs), bus[net])
-label("Metal2", min(bus_xs["vcm"]), bus["vcm"], "vcm")
-via(cm_riser, bus["cm"], "Metal2", "Metal3")
-to_lane(cm_riser, bus["cm"], "ab", "cm")
-
-# coupling caps over row B
-CC = 25.0
-for cx, bottom_net, port, shift in ((center - 1.0 - CC, "gp", "inp", 3.0), (center + 1.0, "gn", "inn", -3.0)):
-    cap(cx, ROW_B + 0.6, CC)
-    label("TopMetal1", cx + CC / 2, ROW_B + 0.6 + CC / 2, port)
-    vx = cx + CC / 2 + shift
-    via(vx, ROW_B + 0.6 + CC + 0.3, "Metal3", "Metal5")
-    to_lane(vx, ROW_B + 0.6 + CC + 0.3, "bs", bottom_net)
-
-# tail and vdd sense caps over row S
-CTG, CSU = 12.0, 4.0
-ctg_x, ctg_y = center - CTG / 2 - 3.0, ROW_S + 2.0
-cap(ctg_x, ctg_y, CTG)
-tab_x = ctg_x + CTG
-box("TopMetal1", tab_x - 1.0, ctg_y + CTG - 1.64 - 1.0, tab_x + 2.4, ctg_y + CTG - 1.0)
-via(tab_x + 1.6, ctg_y + CTG - 1.82, "Metal3", "TopMetal1")
-to_lane(tab_x + 1.6, ctg_y + CTG - 1.82, "ab", "tgate")
-via(ctg_x + 5.0, ctg_y + CTG + 0.3, "Metal3", "Metal5")
-to_lane(ctg_x + 5.0, ctg_y + CTG + 0.3, "ab", "vss")
-
-csu_x, csu_y = center + 5.5, ROW_S + 16.0
-cap(csu_x, csu_y, CSU)
-box("TopMetal1", csu_x - 2.4, csu_y + CSU - 2.64, csu_x + 1.0, csu_y + CSU - 1.0)
-via(csu_x - 1.6, csu_y + CSU - 1.82, "Metal3", "TopMetal1")
-to_lane(csu_x - 1.6, csu_y + CSU - 1.82, "ab", "vdd")
-via(csu_x + 2.0, csu_y + CSU + 0.3, "Metal3", "Metal5")
-to_lane(csu_x + 2.0, csu_y + CSU + 0.3, "ab", "cm")
-
-# tier B: small caps and the damping resistor, mirrored about the centre
-small_p = [("ldp", 2.7, "gp", "yp"), ("nfp", 2.5, "outp", "gp"), ("csp", 5.0, "outp", "cm"), ("dcp", 4.2, "outp", "dr1")]
-small_n = [("ldn", 2.7, "gn", "yn"), ("nfn", 2.5, "outn", "gn"), ("csn", 5.0, "outn", "cm"), ("dcn", 4.2, "dr2", "outn")]
-CAP_GAP = 4.0
-lanes["bc"] = {net: GAP_BC + TRACK * k for k, net in enumerate(BC_NETS)}
-
-dr_x = center - 0.25
-resistor(dr_x, tier_b + 0.45, DR_LEN, 1)
-via(dr_x + 0.25, tier_b + 0.45 - 0.28, "Metal1", "Metal3")
-to_lane(dr_x + 0.25, tier_b + 0.45 - 0.28, "ab", "dr1")
-via(dr_x + 0.25, tier_b + 0.45 + DR_LEN + 0.28, "Metal1", "Metal3")
-to_lane(dr_x + 0.25, tier_b + 0.45 + DR_LEN + 0.28, "bc", "dr2")
+def to_bus(x, y, net):
+    vwire("Metal3", x, y, BUS_Y)
+    via(x, BUS_Y, "Metal2", "Metal3")
+    bus_xs[net].append(x)
 
 
-def small_cap(cx, size, top_net, bottom_net):
-    cy = tier_b + (tier_b_height - size) / 2
+# gate trim caps, next to the array
+CAP_GAP = 2.2
+column = spine_x["pg"] - 1.0
+trims = []
+for size, top_net, bottom_net, low, shift in ((2.5, "outn", "gn", 18.5, 0.0), (2.7, "gn", "yn", 27.8, -1.5)):
+    trims.append((column - 0.6 - size + shift, low, size, top_net, bottom_net))
+for size, top_net, bottom_net, low, shift in ((2.5, "outp", "gp", 18.5, 0.0), (2.7, "gp", "yp", 27.8, -1.5)):
+    trims.append((column - 0.6 - 2.5 - CAP_GAP - size + shift, low, size, top_net, bottom_net))
+for cx, cy, size, top_net, bottom_net in trims:
     cap(cx, cy, size)
-    tx = cx + size / 2
-    box("TopMetal1", tx - 0.82, cy + size - 1.0, tx + 0.82, cy + size + 2.3)
-    via(tx, cy + size + 1.5, "Metal3", "TopMetal1")
-    to_lane(tx, cy + size + 1.5, "bc", top_net)
-    via(tx, cy - 0.3, "Metal3", "Metal5")
-    to_lane(tx, cy - 0.3, "ab", bottom_net)
+    x = cx + size / 2
+    if top_net.startswith("out"):
+        top_plate(x, cy + size + 1.2, cx, cy, size)
+        via(x, cy + size + 1.2, "Metal3", "TopMetal1")
+        to_track(x, cy + size + 1.2, top_net)
+        via(x, cy - 0.3, "Metal3", "Metal5")
+        to_track(x, cy - 0.3, bottom_net)
+    else:
+        top_plate(x, cy - 1.2, cx, cy, size)
+        via(x, cy - 1.2, "Metal3", "TopMetal1")
+        to_track(x, cy - 1.2, top_net)
+        via(x, cy + size + 0.3, "Metal3", "Metal5")
+        to_track(x, cy + size + 0.3, bottom_net)
+left_edge = min(cx for cx, *_ in trims) - 0.6
 
+# bias block: coupling caps over the bias and tail resistors
+CC = 25.0
+cc_right = left_edge - 1.3
+cc_x = cc_right - CC
+cap(cc_x, -4.0, CC)
+label("TopMetal1", cc_x + CC / 2, -4.0 + CC / 2, "inp")
+via(cc_right + 0.3, track_y[2]["gp"], "Metal2", "Metal5")
+track_x[2]["gp"].append(cc_right + 0.3)
+cap(cc_x, -4.0 + CC + 2.0, CC)
+label("TopMetal1", cc_x + CC / 2, -4.0 + 1.5 * CC + 2.0, "inn")
+via(cc_right + 0.3, -4.0 + CC + 2.3, "Metal3", "Metal5")
+to_track(cc_right + 0.3, -4.0 + CC + 2.3, "gn")
 
-x_left = dr_x - CAP_GAP + 0.5
-x_right = dr_x + 0.5 + CAP_GAP
-for (_, size_p, top_p, bottom_p), (_, size_n, top_n, bottom_n) in zip(reversed(small_p), reversed(small_n)):
-    x_left -= size_p
-    small_cap(x_left, size_p, top_p, bottom_p)
-    x_left -= CAP_GAP
-    small_cap(x_right, size_n, top_n, bottom_n)
-    x_right += size_n + CAP_GAP
+RB_LEN, RS_LEN, RT_LEN, DR_LEN = 50.0, 48.0, 48.0, 7.2
+x = cc_right - 1.0 - (7 * SEG_PITCH + 0.5)
+for name, net in (("rbp", "gp"), ("rbn", "gn")):
+    (bx, by), (tx, ty), _ = resistor(x, RES_Y, RB_LEN, 8)
+    via(bx, by, "Metal1", "Metal3")
+    to_bus(bx, by, "vcm")
+    via(tx, ty, "Metal1", "Metal3")
+    to_track(tx, ty, net)
+    x -= RES_GAP + 7 * SEG_PITCH + 0.5
+x += 7 * SEG_PITCH + 0.5 - (SEG_PITCH + 0.5)
+(bx, by), (tx, ty), _ = resistor(x, RES_Y, RT_LEN, 2)
+via(bx, by, "Metal1", "Metal3")
+to_bus(bx, by, "vcm")
+via(tx, ty, "Metal1", "Metal3")
+to_track(tx, ty, "tgate")
+hwire("Metal2", min(bus_xs["vcm"]), max(bus_xs["vcm"]), BUS_Y)
+label("Metal2", min(bus_xs["vcm"]), BUS_Y, "vcm")
 
-# lanes out to the spines
-for gap, nets in lanes.items():
-    for net, y in nets.items():
-        xs = list(lane_xs.get((gap, net), []))
-        if not xs:
-            continue
+# sense block: sense resistors, vdd leg in the middle
+sense_x = spine_x["pm"] + 1.3
+ends = {}
+x = sense_x
+for name, mirror in (("rsp", False), ("rsu", False), ("rsn", True)):
+    bottom, top_end, right = resistor(x, RES_Y, RS_LEN, 8, mirror)
+    ends[name] = (bottom, top_end, x)
+    x = right + RES_GAP
+for name, net in (("rsp", "outp"), ("rsu", "vdd"), ("rsn", "outn")):
+    (bx, by), (tx, ty), _ = ends[name]
+    via(bx, by, "Metal1", "Metal3")
+    to_bus(bx, by, "cm")
+    via(tx, ty, "Metal1", "Metal3")
+    to_track(tx, ty, net)
+
+# tail cap: bottom plate onto vss, top plate out to the right onto tgate
+CTG = 12.0
+ctg_x, ctg_y = sense_x + 0.6, -3.0
+cap(ctg_x, ctg_y, CTG)
+via(ctg_x - 0.3, track_y[1]["vss"], "Metal2", "Metal5")
+track_x[1]["vss"].append(ctg_x - 0.3)
+tab = (ctg_x + CTG + 1.2, track_y[1]["tgate"])
+top_plate(*tab, ctg_x, ctg_y, CTG)
+via(*tab, "Metal2", "TopMetal1")
+track_x[1]["tgate"].append(tab[0])
+
+# damping resistor in the gap between rsp and rsu, its caps on either side
+dr_x = ends["rsu"][2] - RES_GAP / 2 - 0.25
+(d1x, d1y), (d2x, d2y), _ = resistor(dr_x, 14.0, DR_LEN, 1)
+SMALL_TOP = 20.5
+row = [(dr_x + 0.25 - 1.05 - 2.2 - 4.2 - 5.0, 5.0, "outp", "cm"), (dr_x + 0.25 - 1.05 - 4.2, 4.2, "outp", "dr1"),
+       (dr_x + 0.25 + 1.05, 4.2, "dr2", "outn"), (dr_x + 0.25 + 1.05 + 4.2 + 2.2, 5.0, "outn", "cm")]
+for cx, size, top_net, bottom_net in row:
+    cy = SMALL_TOP - size
+    cap(cx, cy, size)
+    x = cx + size / 2
+    top_plate(x, SMALL_TOP + 1.2, cx, cy, size)
+    if top_net == "dr2":
+        via(x, SMALL_TOP + 1.2, "Metal4", "TopMetal1")
+        via(d2x, d2y, "Metal1", "Metal4")
+        hwire("Metal4", d2x, x, d2y)
+        vwire("Metal4", x, d2y, SMALL_TOP + 1.2)
+    else:
+        via(x, SMALL_TOP + 1.2, "Metal3", "TopMetal1")
+        to_track(x, SMALL_TOP + 1.2, top_net)
+    if bottom_net == "dr1":
+        via(x, cy - 0.3, "Metal4", "Metal5")
+        via(d1x, d1y, "Metal1", "Metal4")
+        hwire("Metal4", d1x, x, d1y)
+        vwire("Metal4", x, d1y, cy - 0.3)
+    elif bottom_net == "cm":
+        via(x, cy - 0.3, "Metal3", "Metal5")
+        to_bus(x, cy - 0.3, "cm")
+    else:
+        via(x, cy - 0.3, "Metal3", "Metal5")
+        to_track(x, cy - 0.3, bottom_net)
+
+# vdd sense cap over rsn
+CSU = 4.0
+csu_x, csu_y = ends["rsn"][2] + 3.0, 29.0
+cap(csu_x, csu_y, CSU)
+top_plate(csu_x + CSU / 2, csu_y + CSU + 1.2, csu_x, csu_y, CSU)
+via(csu_x + CSU / 2, csu_y + CSU + 1.2, "Metal3", "TopMetal1")
+to_track(csu_x + CSU / 2, csu_y + CSU + 1.2, "vdd", 4)
+via(csu_x + CSU / 2, csu_y - 0.3, "Metal3", "Metal5")
+to_bus(csu_x + CSU / 2, csu_y - 0.3, "cm")
+hwire("Metal2", min(bus_xs["cm"]), max(bus_xs["cm"]), BUS_Y)
+label("Metal2", min(bus_xs["cm"]), BUS_Y, "cm")
+
+# TRACKS AND SPINES
+for number, channel in enumerate(channels):
+    for net in channel:
+        xs = list(track_x[number][net])
+        y = track_y[number][net]
         if net in spine_x:
             xs.append(spine_x[net])
-            via(spine_x[net], y, "Metal3", "Metal4")
+            via(spine_x[net], y, "Metal2", "Metal3")
             spine_ys[net].append(y)
-        hwire("Metal4", min(xs), max(xs), y)
-
+        hwire("Metal2", min(xs), max(xs), y)
 for net, x in spine_x.items():
     vwire("Metal3", x, min(spine_ys[net]), max(spine_ys[net]))
 
 # PORTS
-for net in ("vcn", "vcp", "vmid", "cms"):
+for net in ("vcn", "vcp", "vmid", "cms", "outp", "outn"):
     for number, channel in enumerate(track_y):
         if net in channel:
             label("Metal2", min(track_x[number][net]), channel[net], net)
-for net in ("outp", "outn", "vdd", "vss"):
+for net in ("vdd", "vss"):
     label("Metal3", spine_x[net], max(spine_ys[net]), net)
-label("Metal4", min(lane_xs[("ab", "cm")]), lanes["ab"]["cm"], "cm")
 
 # OUTPUT
 os.makedirs(OUT, exist_ok=True)
