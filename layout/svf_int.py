@@ -174,12 +174,13 @@ load = Row([dummy("pmos", 0.26, 4.0, "vdd"), pmos(0.26, 3.0, 1, "vdd", "pg", "pg
 
 # CHANNELS
 # Each channel holds Metal2 tracks in the order listed (bottom first). A unit reaches a track
-# above it with Metal1 and a track below it with Metal3, so the two never cross.
+# above it with Metal1 and a track below it with Metal3, so the two never cross. Blank tracks
+# keep the gate and output tracks away from their neighbours.
 channels = [
     ["vss", "pg", "pm"],
     ["vss", "tail", "cms", "vmid", "tgate"],
-    ["gp", "xn", "xf", "xp", "gn"],
-    ["outp", "cf", "vcn", "outn"],
+    ["gp", "", "xn", "xf", "xp", "", "gn"],
+    ["outp", "", "cf", "vcn", "", "outn"],
     ["yp", "yf", "yn", "pg", "pm", "vdd", "vcp"],
     ["cf", "pg", "pm", "vdd"],
 ]
@@ -261,6 +262,12 @@ for x in (cmfb.x0 + 0.5, cmfb.x0 + cmfb.width - 0.5):
 hwire("Metal2", spine_x["vss"], cmfb.x0 + cmfb.width - 0.5, ptap_y + 0.5)
 via(spine_x["vss"], ptap_y + 0.5, "Metal2", "Metal3")
 spine_ys["vss"].append(ptap_y + 0.5)
+
+# substrate ties beside the cascodes, which sit too far from the strip below the array
+for x in (cascode.x0 - 2.0, cascode.x0 + cascode.width + 0.4):
+    pcell("ptap1", x, cascode.low + 0.9, {"w": "1.6u", "l": "4u"})
+    via(x + 0.8, cascode.low + 1.5, "Metal1", "Metal3")
+    to_track(x + 0.8, cascode.low + 1.5, "vss", 1)
 
 # PASSIVES
 # The bias block on the left holds the coupling caps over the bias and tail resistors, with
@@ -344,17 +351,19 @@ label("TopMetal1", cc_x + CC / 2, -4.0 + 1.5 * CC + 2.0, "inn")
 via(cc_right + 0.3, -4.0 + CC + 2.3, "Metal3", "Metal5")
 to_track(cc_right + 0.3, -4.0 + CC + 2.3, "gn")
 
-RB_LEN, RS_LEN, RT_LEN, DR_LEN = 50.0, 48.0, 48.0, 7.2
-x = cc_right - 1.0 - (7 * SEG_PITCH + 0.5)
-for name, net in (("rbp", "gp"), ("rbn", "gn")):
-    (bx, by), (tx, ty), _ = resistor(x, RES_Y, RB_LEN, 8)
+RB_LEN, RS_LEN, RT_LEN, DR_LEN = 25.0, 48.0, 48.0, 7.2
+RB_SEGMENTS = 16
+
+# each bias resistor under its own coupling cap
+rb_width = (RB_SEGMENTS - 1) * SEG_PITCH + 0.5
+rb_x = cc_x + CC / 2 - rb_width / 2
+for net, y0 in (("gp", RES_Y), ("gn", RES_Y + CC + 2.0)):
+    (bx, by), (tx, ty), _ = resistor(rb_x, y0, RB_LEN, RB_SEGMENTS)
     via(bx, by, "Metal1", "Metal3")
     to_bus(bx, by, "vcm")
     via(tx, ty, "Metal1", "Metal3")
     to_track(tx, ty, net)
-    x -= RES_GAP + 7 * SEG_PITCH + 0.5
-x += 7 * SEG_PITCH + 0.5 - (SEG_PITCH + 0.5)
-(bx, by), (tx, ty), _ = resistor(x, RES_Y, RT_LEN, 2)
+(bx, by), (tx, ty), _ = resistor(cc_x - 1.0 - (SEG_PITCH + 0.5), RES_Y, RT_LEN, 2)
 via(bx, by, "Metal1", "Metal3")
 to_bus(bx, by, "vcm")
 via(tx, ty, "Metal1", "Metal3")
@@ -433,7 +442,7 @@ label("Metal2", min(bus_xs["cm"]), BUS_Y, "cm")
 
 # TRACKS AND SPINES
 for number, channel in enumerate(channels):
-    for net in channel:
+    for net in filter(None, channel):
         xs = list(track_x[number][net])
         y = track_y[number][net]
         if net in spine_x:
