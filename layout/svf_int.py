@@ -290,8 +290,8 @@ def resistor(x, y, length, segments, mirror=False):
     first, last = x + 0.25, x + width - 0.25
     if mirror:
         first, last = last, first
-    top_end = (last, y + length + 0.28) if segments % 2 else (last, y - 0.28)
-    return (first, y - 0.28), top_end, x + width
+    far = (last, y + length + 0.28) if segments % 2 else (last, y - 0.28)
+    return (first, y - 0.28), far, x + width
 
 
 def cap(x, y, size):
@@ -316,10 +316,12 @@ def to_bus(x, y, net):
 # gate trim caps, next to the array
 CAP_GAP = 2.2
 column = spine_x["pg"] - 1.0
+nf_low = track_y[2]["gn"] + 0.15
+ld_low = track_y[3]["outn"] - 0.8
 trims = []
-for size, top_net, bottom_net, low, shift in ((2.5, "outn", "gn", 18.5, 0.0), (2.7, "gn", "yn", 27.8, -1.5)):
+for size, top_net, bottom_net, low, shift in ((2.5, "outn", "gn", nf_low, 0.0), (2.7, "gn", "yn", ld_low, -1.5)):
     trims.append((column - 0.6 - size + shift, low, size, top_net, bottom_net))
-for size, top_net, bottom_net, low, shift in ((2.5, "outp", "gp", 18.5, 0.0), (2.7, "gp", "yp", 27.8, -1.5)):
+for size, top_net, bottom_net, low, shift in ((2.5, "outp", "gp", nf_low, 0.0), (2.7, "gp", "yp", ld_low, -1.5)):
     trims.append((column - 0.6 - 2.5 - CAP_GAP - size + shift, low, size, top_net, bottom_net))
 for cx, cy, size, top_net, bottom_net in trims:
     cap(cx, cy, size)
@@ -376,8 +378,8 @@ sense_x = spine_x["pm"] + 1.3
 ends = {}
 x = sense_x
 for name, mirror in (("rsp", False), ("rsu", False), ("rsn", True)):
-    bottom, top_end, right = resistor(x, RES_Y, RS_LEN, 8, mirror)
-    ends[name] = (bottom, top_end, x)
+    near, far, right = resistor(x, RES_Y, RS_LEN, 8, mirror)
+    ends[name] = (near, far, x)
     x = right + RES_GAP
 for name, net in (("rsp", "outp"), ("rsu", "vdd"), ("rsn", "outn")):
     (bx, by), (tx, ty), _ = ends[name]
@@ -400,7 +402,7 @@ track_x[1]["tgate"].append(tab[0])
 # damping resistor in the gap between rsp and rsu, its caps on either side
 dr_x = ends["rsu"][2] - RES_GAP / 2 - 0.25
 (d1x, d1y), (d2x, d2y), _ = resistor(dr_x, 14.0, DR_LEN, 1)
-SMALL_TOP = 20.5
+SMALL_TOP = track_y[3]["outp"] - 4.6
 row = [(dr_x + 0.25 - 1.05 - 2.2 - 4.2 - 5.0, 5.0, "outp", "cm"), (dr_x + 0.25 - 1.05 - 4.2, 4.2, "outp", "dr1"),
        (dr_x + 0.25 + 1.05, 4.2, "dr2", "outn"), (dr_x + 0.25 + 1.05 + 4.2 + 2.2, 5.0, "outn", "cm")]
 for cx, size, top_net, bottom_net in row:
@@ -430,7 +432,7 @@ for cx, size, top_net, bottom_net in row:
 
 # vdd sense cap over rsn
 CSU = 4.0
-csu_x, csu_y = ends["rsn"][2] + 3.0, 29.0
+csu_x, csu_y = ends["rsn"][2] + 3.0, track_y[4]["yp"] - 6.35
 cap(csu_x, csu_y, CSU)
 top_plate(csu_x + CSU / 2, csu_y + CSU + 1.2, csu_x, csu_y, CSU)
 via(csu_x + CSU / 2, csu_y + CSU + 1.2, "Metal3", "TopMetal1")
@@ -470,4 +472,5 @@ view.load_layout(os.path.join(OUT, "svf_int.gds"), False)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.zoom_fit()
-view.save_image(PNG, 900, 900)
+extent = top.dbbox()
+view.save_image(PNG, 1200, round(1200 * extent.height() / extent.width()) + 40)
