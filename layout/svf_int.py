@@ -299,7 +299,11 @@ def cap(x, y, size):
 
 
 def top_plate(x, y, cx, cy, size):
-    """TopMetal1 tab from inside the cap to a via stack at (x, y) outside it."""
+    """TopMetal1 tab from the middle of the cap to a via stack at (x, y) outside it.
+
+    The PCell draws its TopMetal1 inside the MIM edge for some sizes (2.7, 4, 4.2 and 12 um), so a
+    tab that only abuts the edge leaves the top plate open.
+    """
     box("TopMetal1", min(x - 0.82, cx + size / 2 - 0.82), min(y - 0.82, cy + size / 2 - 0.82),
         max(x + 0.82, cx + size / 2 + 0.82), max(y + 0.82, cy + size / 2 + 0.82))
 
