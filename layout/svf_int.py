@@ -404,12 +404,12 @@ via(*tab, "Metal2", "TopMetal1")
 track_x[1]["tgate"].append(tab[0])
 
 # damping resistor in the gap between rsp and rsu, its caps on either side
-dr_x = ends["rsu"][2] - RES_GAP / 2 - 0.25
-(d1x, d1y), (d2x, d2y), _ = resistor(dr_x, 14.0, DR_LEN, 1)
 SMALL_TOP = track_y[3]["outp"] - 4.6
-row = [(dr_x + 0.25 - 1.05 - 2.2 - 4.2 - 5.0, 5.0, "outp", "cm"), (dr_x + 0.25 - 1.05 - 4.2, 4.2, "outp", "dr1"),
+dr_x = ends["rsu"][2] - RES_GAP / 2 - 0.25
+(d1x, d1y), (d2x, d2y), _ = resistor(dr_x, SMALL_TOP - 6.5, DR_LEN, 1)
+sense_caps = [(dr_x + 0.25 - 1.05 - 2.2 - 4.2 - 5.0, 5.0, "outp", "cm"), (dr_x + 0.25 - 1.05 - 4.2, 4.2, "outp", "dr1"),
        (dr_x + 0.25 + 1.05, 4.2, "dr2", "outn"), (dr_x + 0.25 + 1.05 + 4.2 + 2.2, 5.0, "outn", "cm")]
-for cx, size, top_net, bottom_net in row:
+for cx, size, top_net, bottom_net in sense_caps:
     cy = SMALL_TOP - size
     cap(cx, cy, size)
     x = cx + size / 2
