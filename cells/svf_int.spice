@@ -30,11 +30,13 @@ xlr yf pm vdd vdd sg13_lv_pmos w=6u l=0.26u ng=2 ; CMFB path through the mirror
 * The caps from each gate to the opposite output make a negative output conductance that
 * follows g, and the caps from each gate to its own side's load source add phase lead. Together
 * they set the net node loss in place near zero at ff_cold, where it is least. Their sizes
-* come from the in-place loss bench (core_loss).
+* come from the in-place loss bench (core_loss). On the extracted core the long rppd lines act
+* as RC lines and add about 0.05 mS of node loss at 300 MHz, so xnfp and xnfn grew from 2.5 to
+* 3.5 um (gl_ms 0.083 to 0.001 at ff_cold, gtot_ms 0.201 to 0.139 at ss_hot, extracted).
 xldp gp yp cap_cmim w=2.7u l=2.7u
 xldn gn yn cap_cmim w=2.7u l=2.7u
-xnfp outp gp cap_cmim w=2.5u l=2.5u
-xnfn outn gn cap_cmim w=2.5u l=2.5u
+xnfp outp gp cap_cmim w=3.5u l=3.5u
+xnfn outn gn cap_cmim w=3.5u l=3.5u
 
 * HIGH-FREQUENCY DAMPING
 * A series RC across the outputs adds differential loss that grows as f squared, so it costs

@@ -319,14 +319,15 @@ def to_bus(x, y, net):
 
 # gate trim caps, next to the array
 CAP_GAP = 2.2
+NF = 3.5                  # xnfp, xnfn
 column = spine_x["pg"] - 1.0
 nf_low = track_y[2]["gn"] + 0.15
 ld_low = track_y[3]["outn"] - 0.8
 trims = []
-for size, top_net, bottom_net, low, shift in ((2.5, "outn", "gn", nf_low, 0.0), (2.7, "gn", "yn", ld_low, -1.5)):
+for size, top_net, bottom_net, low, shift in ((NF, "outn", "gn", nf_low, 0.0), (2.7, "gn", "yn", ld_low, -1.5)):
     trims.append((column - 0.6 - size + shift, low, size, top_net, bottom_net))
-for size, top_net, bottom_net, low, shift in ((2.5, "outp", "gp", nf_low, 0.0), (2.7, "gp", "yp", ld_low, -1.5)):
-    trims.append((column - 0.6 - 2.5 - CAP_GAP - size + shift, low, size, top_net, bottom_net))
+for size, top_net, bottom_net, low, shift in ((NF, "outp", "gp", nf_low, 0.0), (2.7, "gp", "yp", ld_low, -1.5)):
+    trims.append((column - 0.6 - NF - CAP_GAP - size + shift, low, size, top_net, bottom_net))
 for cx, cy, size, top_net, bottom_net in trims:
     cap(cx, cy, size)
     x = cx + size / 2

@@ -1,8 +1,21 @@
 svf_int transconductance per side at 300 MHz
 vdd vdd 0 {vdd}
-iref vdd ibias 100u
-xbias ibias vcm nbias vmid vcn vcp vpg 0 vdd 0 svf_bias
 emid midb 0 vdd 0 0.5
+
+* BIAS
+* A copy of svf_bias's replica and mirrors, so that the row holds the drawn cell alone
+iref vdd vcm 100u
+xrep vcm vcm 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+evmid vmid 0 vdd 0 {2/3}
+xcopy pmir vcm 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xpd pmir pmir vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xpn vcn pmir vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xnc vcn vcn xr 0 sg13_lv_nmos w=0.5u l=0.13u
+xna xr vcm 0 0 sg13_lv_nmos w=2.4u l=0.13u
+xpo nbias pmir vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xnb nbias nbias 0 0 sg13_lv_nmos w=2u l=0.5u
+xns vcp nbias 0 0 sg13_lv_nmos w=2u l=0.5u
+xpc vcp vcp vdd vdd sg13_lv_pmos w=1u l=0.26u
 
 * OUTPUTS HELD AT MID-SUPPLY
 * The sense ties cm to cms as in the core, so the CMFB holds the pair's bias.
