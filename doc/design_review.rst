@@ -268,6 +268,10 @@ Review of the revised plan
    * - G5
      - The suggested model fault would be absorbed by the model and the loop.
      - medium
-     - Not built yet: the model fault (two bank bits crossed on one node of the top
-       netlist, caught by `model_fpeak`) comes with the model and the drawn core.
-     - Listed in signoff/pending.
+     - The core is drawn, and every bench simulates the extracted bank, so a slip in
+       `cells/svf_bank.spice` alone is not simulated. LVS holds the layout to it, and the
+       planted fault `bank_unit_map` (a unit of bit 3 typed as bit 2 in the bank's unit map)
+       fails LVS. The model fault (two bank bits crossed on one node of the top netlist,
+       caught by `model_fpeak`) comes with the model, not built yet.
+     - `signoff run signoff/svf_bank.toml` (lvs, faults). The model fault is listed in
+       signoff/pending.

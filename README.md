@@ -11,17 +11,19 @@ centre tone, attenuated by 3 dB, matches the mean of the two edges.
             svf_gin          node A (bandpass)                      svf_out
   inp/inn ---[gin]---+------------+-----------+-----[0.2]---- outp/outn --> mixer
                      |            |           |                  |
-               svf_qpad (-gq)  svf_bank    svf_var               det_att (0 / 2.89 dB)
+               svf_qpad (-gq)  svf_bank*   svf_var               det_att (0 / 2.89 dB)
                      |            |           |                  |
-                     +--[svf_int 1: +g]--> node B --+            det_sq (squarer, lowpass)
+                     +--[svf_int* 1: +g]--> node B -+            det_sq (squarer, lowpass)
                      |                              |               |        \
-                     +<-[svf_int 2: -g]-------------+            det_store   |
-                                   svf_bank, svf_var on B           |        |
+                     +<-[svf_int* 2: -g]------------+            det_store   |
+                                   svf_bank*, svf_var on B          |        |
                                                                  det_cmp <---+
    svf_bias: vcm, nbias            svf_vdac: vtune                  |
                                                                  cmp_out --> svf_ctrl (rtl)
                                                                   bank, vtap, qcode, tone,
                                                                   detector controls
+
+  * drawn and extracted; every other block is a schematic
 ```
 
 ## Blocks
@@ -32,7 +34,7 @@ centre tone, attenuated by 3 dB, matches the mean of the two edges.
 | svf_int | cells/svf_int.spice | AC-coupled, cascoded NMOS transconductor with common-mode feedforward and CMFB, node common mode at vdd/2 |
 | svf_gin | cells/svf_gin.spice | Cascoded input transconductor, gin = g/2, AC-coupled |
 | svf_qpad | cells/svf_qpad.spice | Damping transconductor: two weak-inversion pairs on 16-tap rppd strings (one-hot tap) with drain steering for the two low bits, a logarithmic 6-bit law |
-| svf_bank | cells/svf_bank.spice | 5-bit binary MIM bank with per-bit switches |
+| svf_bank | cells/svf_bank.spice | 5-bit binary bank of one 125 fF MIM unit, 6 um of switch a unit |
 | svf_var | cells/svf_var.spice | SVaricap pair on each node |
 | svf_vdac | cells/svf_vdac.spice | 5-bit R-2R ladder with inverter leg drivers for vtune |
 | svf_out | cells/svf_out.spice | Degenerated pair with rppd loads, gain about 0.2 |
@@ -43,7 +45,31 @@ centre tone, attenuated by 3 dB, matches the mean of the two edges.
 | svf_ctrl | rtl/svf_ctrl.sv | Tuning controller (SystemVerilog) |
 
 `cells/dansvf.spice` wires the blocks together and carries an estimated wire load for each
-block until it is drawn.
+block that is not drawn yet.
+
+## Layout
+
+`svf_int` and `svf_bank` are drawn, each once, by a KLayout script that places the kit's
+PCells and wires the cell by hand (`layout/svf_int.py`, `layout/svf_bank.py`). The top
+level places each twice. The integrator's pair, its common-mode feedforward copies, the
+CMFB pair and the PMOS loads are common-centroid rows with dummies, and its sense and bias
+resistors lie side by side. The bank is a 10 by 10 array of one MIM unit, 8 by 8 active
+inside a ring of dummies, with the n half the mirror image of the p half and every bit on
+pairs of units placed about the centre of its half. Its switches stand below the array.
+
+| Cell | Area | Picture |
+|---|---|---|
+| svf_int | 8,267 um2 | `doc/svf_int.png` |
+| svf_bank | 22,043 um2 | `doc/svf_bank.png` |
+
+Both pass the kit's KLayout DRC deck (density rules aside, as for any block) and LVS, and
+signoff extracts their capacitance with Magic. The benches simulate that extraction with
+parallel fingers and MIM units of equal sizes merged into devices with m
+(`layout/merge_parallel.py`). That halves their run time, and the merged netlist agrees with
+Magic's to 0.1% in g and output capacitance (core_int, tt). The varactor,
+the Q pad, the bias, the input and output stages and the detector are schematics until every
+row of the specification is built; the varactor needs an extraction of our own, since Magic
+does not extract the kit's varicap.
 
 ## Results
 
@@ -93,7 +119,10 @@ running beside the other benches on 8 cores. `doc/tuning.png` shows a run at 450
 | `make sim CORNER=ss TEMP=-40` | Runs every bench at one corner (tt 27, ss 105, ss -40, ff -40) |
 | `make test` | The test command: the unit tests (measurement script, kit copy, quarter-step check), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make crossed` | Each block's shortest bench at the crossed corners (`benches/crossed.toml`), outside CI |
-| `make tune`, `make layout drc lvs pex`, `make flow`, `make tester` | Not built yet, listed in `signoff/pending` |
+| `make layout` | Writes the GDS of the drawn cells to `build/layout` and their pictures to `doc/` |
+| `make drc` | The kit's KLayout DRC deck on each drawn cell, one thread, density rules off |
+| `make lvs`, `make pex` | `signoff extract` on each drawn cell (LVS and capacitance), then the merged netlists under `build/extracted` |
+| `make tune`, `make flow`, `make tester` | Not built yet, listed in `signoff/pending` |
 
 The benches are plain ngspice decks in `benches/`. Each tunes the filter to its target by AC
 searches of the codes (`benches/lib/tune.ctl`), drives tones through 100 Ohm differential
@@ -128,10 +157,14 @@ else.
 
 The project needs the `signoff` command of this machine, which judges every row of the
 specification's limits (`signoff/dansvf.limits.toml`, an identical copy of the locked file)
-through the configuration `signoff/dansvf.toml`. Its last line is the verdict, and only
+through the configuration `signoff/dansvf.toml`. Each drawn cell has a configuration of its
+own (`signoff/svf_int.toml`, `signoff/svf_bank.toml`) with DRC, LVS, extraction and one row on
+a short bench of that cell alone: the integrator's transconductance at 300 MHz, between 2.9
+and 4.3 mS, and the bank's largest step, at most 1.25 mean steps. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. While any row or part stands in `signoff/pending` the verdict is
 at best SIGNOFF OPEN. CI (`.ci/run`) builds everything from source, runs `make test`, and
 fails on SIGNOFF FAIL or ERROR.
 
 Tools used as installed on the machine: ngspice 45 with the IHP SG13G2 models, Icarus
-Verilog 13, Python 3 and `signoff`.
+Verilog 13, KLayout with the kit's PCells and DRC deck, Magic and netgen (through
+`signoff extract`), Python 3 and `signoff`.

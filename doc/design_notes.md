@@ -344,3 +344,74 @@ What failed, in bold, is listed in `signoff/pending`:
 An earlier run of the same benches on commit be1b7ce (the first round of the second core)
 also failed qrange at ss_cold_bcs (Q not monotonic) and gave pm_min_deg 16.9 there and q_high
 17.5 at ff_hot_low; the third round of the core mended the first two.
+
+## Drawn core
+
+The integrator and the bank are drawn by `layout/svf_int.py` and `layout/svf_bank.py`, and
+every bench simulates Magic's capacitance extraction of them. Figures below are from the
+extracted cells unless marked schematic.
+
+### svf_int
+
+- **MIM top plates open in LVS.** The cmim PCell draws its TopMetal1 inside the MIM edge for
+  the 2.7, 4, 4.2 and 12 um caps and 0.02 um outside it for 2.5, 5 and 25 um, so tabs that
+  only met the edge left the smaller caps open (with TM1.b and MIM.e errors). Each tab now
+  starts from the middle of its cap.
+- **rppd segments too close.** Series segments at 1.0 um pitch broke pSD.b, Sal.b, EXTB.b and
+  EXTB.c, and 1.3 um still broke Sal.b. They sit at 1.4 um.
+- **Latch-up rules.** LU.a fired on PMOS more than 20 um from an n-tap, and LU.b on the cascode
+  row once blank tracks had pushed it away from the p-tap. A full-width 1 um ntap strip and
+  p-taps beside the cascode row mend both.
+- **M2.b notches** between 0.4 um via pads on 0.3 um tracks. Tracks are 0.4 um at 0.7 um pitch.
+- **LVS shorts and splits.** The cm riser ran through the tail cap's bottom-plate via (cm to
+  vss, and outn to vdd at the same time, not isolated separately), and zero-length Metal3
+  connectors split cf, pg and pm. Both were redrawn.
+- **f_high at ss_hot 438.3 and 441.6 MHz** with the passives below the transistor array
+  (range, svf_int extracted, old bank, estimated wire loads still in). The long gate and
+  output connectors cost g as well as capacitance, because wiring on gp divides the signal
+  behind the 0.94 pF coupling cap. With the passives beside the array the same run gives
+  454.6 MHz, and wiring on outp fell from 47.4 to 31.7 fF.
+- **Q at code 63 at ss_hot 17.3 against 20.9** (qrange, svf_int extracted). The long rppd
+  resistors are RC lines at 300 MHz. One r3_cmc instance puts its body capacitance at its two
+  ends and shows no loss, while 8 segments of 48 um give 12.3 uS of conductance at the driven
+  end of a sense resistor against 4.7 uS (a check deck on the model alone, ss_hot). The node
+  loss rose by 0.037 mS (core_loss). The gate trims xnfp and xnfn grew from 2.5 to 3.5 um,
+  which takes the net node loss at ff_cold from 0.083 to 0.001 mS and the total node
+  conductance at ss_hot from 0.201 to 0.139 mS (core_loss, both cells extracted, 6 um bank).
+
+### svf_bank
+
+- **p and n columns interleaved** gave 27.0 fF from p to n. The n half is now the mirror
+  image of the p half, which gives 4.1 fF.
+- **A TopMetal1 plate for each unit** gave 41.0 fF from p to vss through the plates' fringe.
+  One plate for each half gives 20.5 fF.
+- **bp and bn buses interleaved** (bn0, bp0, bn1, ...) coupled across the sides (bn3 to bp2
+  6.9 fF). All bn buses now lie below all bp buses, with cross-bit coupling under 0.5 fF.
+- **Bit 0's switch off the axis** loaded bp0 with 9.8 fF against 6.3 fF on bn0. On the axis it
+  is 7.8 against 7.1 fF.
+- **First DRC run.** Outer contacts of the gate bars lay outside the poly (Cnt.g) and the
+  pull-up via pads were under the minimum area (M1.d). Both were redrawn.
+- **The drawn bank doubles its off capacitance.** At code 0 the differential capacitance at
+  ss_hot is 224 fF against 107 fF on the schematic, with 12 um of switch a unit (a single
+  frequency deck on the bank alone). The switches' Metal1 strips couple drain to source at
+  about 0.13 fF for each um of width, each unit's bottom plate and track carry 2.6 to 7.9 fF
+  to the rails, each top plate 20.6 fF to vss, and Magic's separate fingers show about 14 fF
+  more junction capacitance than one multi-finger device of the same areas. f_high at ss_hot
+  fell from 466.2 to 374.5 MHz (range, both cells extracted). Attempts:
+  1. Layout (the items above): 365.6, then 378.2, then 379.4 MHz (range, bank extracted).
+  2. 6 um of switch a unit in place of 12: 418.4 MHz (range, both cells extracted).
+  The row stays open. Closing it needs a wider tuning ratio than this bank gives: a larger
+  unit with a larger g, or less fixed capacitance on the nodes.
+- **Step non-uniformity.** The largest step is 1.32 to 1.38 mean steps (bank_step, extracted,
+  6 um bank) against at most 1.25. Bit 0's unit carries 7.9 fF of track and bus to the rails,
+  bit 4's 2.6 fF, so the small bits step less and the carries more. Not mended.
+
+### Simulation time
+
+Magic writes every finger and every MIM unit as a device of its own. A range run at ss_hot
+took more than 430 s on that netlist against 204 s once parallel fingers of equal sizes and
+MIM units were merged into devices with m (`layout/merge_parallel.py`). Merging fingers into
+one device with summed ng is not exact, because the MOS model counts the shared diffusion
+differently: two 4 um fingers read 5.31 fF at the drain and one device of ng 2 with the same
+areas 4.51 fF (tt). Merging by m gives the same g and output capacitance as Magic's netlist
+to 0.1% (core_int, tt).
