@@ -17,13 +17,14 @@ import system  # noqa: E402
 
 VDD = 1.2
 JOBS = 2
-RUN_LIMIT_S = 300                # each ngspice run; the four took 74 s two at a time (tt)
-# Codes near each target at tt, from an AC search of the codes (benches/lib/tune.ctl), schematic:
-# bank 1, vtap 14, qcode 17 gave 452.7 MHz at Q 4.82, and bank 6, vtap 16, qcode 33 gave 301.0 MHz at Q 9.63.
-# Tone levels are those that the controller's level table gives at these Q codes.
+RUN_LIMIT_S = 300                # each ngspice run; the four took 74 s two at a time on the schematic (tt)
+# Codes near each target at tt on the extracted core: bank 0, vtap 12, qcode 19 is where the system
+# bench left 450 MHz, Q 5 (452.1 MHz at Q 4.97, before the gate trims grew, which lowered the top of
+# the range by about 3%), and the noise bench's AC search found bank 4, vtap 26, qcode 33 for 300 MHz
+# at Q 9.54. Tone levels are those that the controller's level table gives at these Q codes.
 CASES = {
-    "450 MHz, Q 5": {"f0": 450e6, "q": 5, "codes": {"bank": 1, "vtap": 14, "qcode": 17}, "level": 3},
-    "300 MHz, Q 10": {"f0": 300e6, "q": 10, "codes": {"bank": 6, "vtap": 16, "qcode": 33}, "level": 5},
+    "450 MHz, Q 5": {"f0": 450e6, "q": 5, "codes": {"bank": 0, "vtap": 12, "qcode": 19}, "level": 3},
+    "300 MHz, Q 10": {"f0": 300e6, "q": 10, "codes": {"bank": 4, "vtap": 26, "qcode": 33}, "level": 5},
 }
 F0_TOLERANCE = 0.003             # share of f0 that the step may cost
 SETTLE_TIME_CONSTANTS = 12       # of the filter's envelope, Q / (pi f0), before each fit
@@ -65,8 +66,14 @@ def spice_init(kit):
 
 
 def cells_netlist():
-    cells = tomllib.loads((ROOT / "signoff" / "dansvf.toml").read_text())["library"]["cells"]
-    return "".join((ROOT / "cells" / f"{cell}.spice").read_text() + "\n" for cell in cells)
+    """The cells as the system bench simulates them: drawn cells from their merged extraction."""
+    config = tomllib.loads((ROOT / "signoff" / "dansvf.toml").read_text())
+    extracted = {cell["name"]: ROOT / cell["extracted"] for cell in config.get("cell", []) if "extracted" in cell}
+    for path in extracted.values():
+        if not path.exists():
+            raise RuntimeError(f"no extracted netlist {path}: run make pex")
+    return "".join(extracted.get(cell, ROOT / "cells" / f"{cell}.spice").read_text() + "\n"
+                   for cell in config["library"]["cells"])
 
 
 def edge_deck(case, step, folder):

@@ -75,6 +75,7 @@ limit with the decision still pointing outward sets oor.
 ## Performance
 
 The measured figures, each with the run that made it and its corner, are in the results
-table of the README. All of them come from the schematic. The tuning run of the whole circuit
-at tt, 450 MHz and Q 5, is drawn in `tuning.png` (made by `doc/plot_tuning.py` from the
-system bench's transient).
+table of the README. They come from the extracted svf_int and svf_bank with every other block
+a schematic. The tuning run of the whole circuit at tt, 450 MHz and Q 5, is drawn in
+`tuning.png` (made by `doc/plot_tuning.py` from the system bench's transient); that run was on
+the schematic core of commit 7d89ba9, before the core was drawn.
