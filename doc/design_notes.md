@@ -406,6 +406,13 @@ extracted cells unless marked schematic.
   6 um bank) against at most 1.25. Bit 0's unit carries 7.9 fF of track and bus to the rails,
   bit 4's 2.6 fF, so the small bits step less and the carries more. Not mended.
 
+### Open questions
+
+- The rppd model carries its own body capacitance, and Magic extracts the poly's capacitance to
+  the substrate too (about 4.8 fF for each 48 um segment). The model drops its own share only
+  with `postsim` set, which the extracted netlists do not set, so the resistors' capacitance
+  may be counted twice. Not run down.
+
 ### Simulation time
 
 Magic writes every finger and every MIM unit as a device of its own. A range run at ss_hot
