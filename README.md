@@ -73,43 +73,55 @@ does not extract the kit's varicap.
 
 ## Results
 
-The figures below come from the schematic (every block as hand-written SPICE with estimated
-wire loads; nothing is drawn or extracted yet), run by `signoff run signoff/dansvf.toml` in
-the `.ci/run` of commit e8da0c4 in a clean clone with an empty HOME (2026-12-20), which ended
-SIGNOFF OPEN (every failed row is on the pending list) in 28 min 15 s. Every corner runs on
-the kit copy (below). "Worst" is the worst corner.
+The figures below were simulated on the extracted `svf_int` and `svf_bank` (Magic's
+capacitance extraction, parallel fingers merged) with every other block a hand-written
+schematic and its estimated wire load. They come from `signoff run signoff/dansvf.toml` in
+the `.ci/run` of commit 12912e3 in a clean clone with an empty HOME (2026-12-20), which took
+36 min 42 s and ended SIGNOFF FAIL only because the whole-circuit rows it voided were not yet
+on the pending list (they are now). signoff marks these figures "schematic" in its table,
+since most blocks have no layout. Every corner runs on the kit copy (below). "Worst" is the
+worst corner.
 
 | Row | Limit | Worst figure (corner) | Other corners | Status |
 |---|---|---|---|---|
-| Centre frequency, low end | at most 150 MHz | 138.0 MHz (ff_cold) | tt 113.1, ss_hot 88.5, ss_cold 104.3 | met |
-| Centre frequency, high end | at least 450 MHz | 476.5 MHz (ss_hot) | tt 584.1, ss_cold 573.2, ff_cold 678.7 | met |
-| Bank overlap | at least 0% | 2.41% (ss_hot) | tt 3.49, ss_cold 2.63, ff_cold 4.32 | met |
-| Q at code 0, 300 MHz | at most 2 | 1.93 (ss_cold) | tt 1.91, ss_hot 1.87, ff_cold 1.91 | met |
-| Highest stable Q, 300 MHz | at least 20 | 20.9 (ss_hot) | tt 35.0, ss_cold 39.0, ff_cold 42.0 | met |
-| Largest Q step (qrange, printed) | | 5.83% (ff_cold) | tt 5.43, ss_hot 5.60, ss_cold 5.64 | monotonic everywhere |
-| Input noise, 300 MHz, Q 10 | at most 200 uV | 102.8 uV (ss_hot) | tt 86.4, ss_cold 73.3, ff_cold 70.5 | met |
-| Input P1dB, 300 MHz, Q 10 | at least 25 mV | 27.1 mV (ff_cold) | tt 35.3, ss_hot 43.2, ss_cold 40.5 | met |
-| Supply-tone rejection | at least 30 dB | 15.7 dB (tt, sample 1 of 10) | samples 15.7 to 43.2, 8 under 30 | open: missed |
+| Centre frequency, low end | at most 150 MHz | 132.5 MHz (ff_cold) | tt 108.8, ss_hot 85.3, ss_cold 100.7 | met |
+| Centre frequency, high end | at least 450 MHz | 407.3 MHz (ss_hot) | tt 498.1, ss_cold 489.9, ff_cold 578.0 | open: missed at ss_hot |
+| Bank overlap | at least 0% | 1.72% (ss_hot) | tt 2.96, ss_cold 1.81, ff_cold 4.46 | met |
+| Q at code 0, 300 MHz | at most 2 | 1.87 (ss_cold) | tt 1.85, ss_hot 1.82, ff_cold 1.84 | met |
+| Highest stable Q, 300 MHz | at least 20 | 21.5 (ss_hot) | tt 33.9, ss_cold 39.1, ff_cold 43.4 | met |
+| Input noise, 300 MHz, Q 10 | at most 200 uV | 103.3 uV (ss_hot) | tt 86.6, ss_cold 71.9, ff_cold 72.2 | met |
+| Input P1dB, 300 MHz, Q 10 | at least 25 mV | 30.8 mV (ff_cold) | tt 37.0, ss_hot 42.7, ss_cold 39.8 | met |
+| Supply-tone rejection | at least 30 dB | 15.2 dB (tt, sample 1 of 10) | samples 15.2 to 50.6, 8 under 30 | open: missed |
 | Supply current, tt, detector off | at most 16 mA | 6.23 mA (tt) | | met |
-| Phase margin of every feedback amplifier | at least 45 deg | 58.9 deg (ff_cold, det_sq with the store open) | tt 66.2, ss_hot 72.1, ss_cold 64.7 | met |
-| Whole circuit: 450 MHz, Q 5, f0 error | at most 1.5% | 1.21% (ss_cold) | tt 0.74, ss_hot 1.06, ff_cold 0.86 | met |
-| Whole circuit: 450 MHz, Q 5, Q error | at most 10% | 8.31% (tt) | ss_hot 2.70, ss_cold 0.57, ff_cold 4.40 | met |
-| Whole circuit: 300 MHz, Q 10, f0 error | at most 1.5% | 0.85% (tt) | | met |
-| Whole circuit: 300 MHz, Q 10, Q error | at most 10% | 34.1% (tt) | | open: missed |
+| Phase margin of every feedback amplifier | at least 45 deg | 58.9 deg (ff_cold) | tt 66.2, ss_hot 75.0, ss_cold 64.7 | met |
+| Whole circuit: 450 MHz, Q 5, f0 error | at most 1.5% | no figure (ss_hot: out of range) | tt 1.27, ss_cold 1.47, ff_cold 0.95 | open: missed at ss_hot |
+| Whole circuit: 450 MHz, Q 5, Q error | at most 10% | 11.68% (ff_cold); no figure at ss_hot | tt 2.10, ss_cold 3.70 | open: missed |
+| Whole circuit: 300 MHz, Q 10, f0 error | at most 1.5% | no figure (tt: wrong first decision) | | open: missed |
+| Whole circuit: 300 MHz, Q 10, Q error | at most 10% | no figure (tt) | | open: missed |
 | Loop error on the model | 1.5%, 10% | | | open: model not built |
 | Model against transistors | at most 3% | | | open: model not built |
 | Controller bench, reset test | 0 failures, 0 unknowns | | | open: not built |
 | Controller through the flow | slack 0 ns or more, 0 violations | | | open: not built |
-| Dynamic range (stretch) | at least 44 dB | 48.7 dB (ff_cold) | tt 49.2, ss_hot 49.5, ss_cold 51.8 | met |
-| Stable Q of 40 (stretch) | at least 40 | 20.9 (ss_hot) | tt 35.0, ss_cold 39.0, ff_cold 42.0 | printed, missed at three corners |
+| Dynamic range (stretch) | at least 44 dB | 49.3 dB (ss_hot) | tt 49.6, ss_cold 51.9, ff_cold 49.6 | met |
+| Stable Q of 40 (stretch) | at least 40 | 21.5 (ss_hot) | tt 33.9, ss_cold 39.1, ff_cold 43.4 | printed, missed at three corners |
+
+The drawn cells' own rows, from the same CI run:
+
+| Row | Limit | Worst figure (corner) | Status |
+|---|---|---|---|
+| svf_int transconductance at 300 MHz | 2.9 to 4.3 mS | 2.93 mS (ss_hot) | met; tt 3.47, ss_cold 3.46, ff_cold 3.92 (SIGNOFF PASS) |
+| svf_bank largest step | at most 1.25 mean steps | 1.38 (ff_cold), 1.32 to 1.38 | open: missed |
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
-The whole circuit tunes itself from power-up at all four corners for 450 MHz and Q 5, within
-0.74 to 1.21% in f0 and 0.57 to 8.31% in Q. At 300 MHz and Q 10 (tt) f0 is within 0.85% but Q ends 34.1% high, because
-vdet rises only 16 to 36 mV at the Q decisions and the comparator's in-place error decides
-them (`doc/design_notes.md`). Each whole-circuit run took 1143 to 1248 s (15 to 21 us of simulated tuning, 30 to 43 decisions) on one thread, with five
-running beside the other benches on 8 cores. `doc/tuning.png` shows a run at 450 MHz and Q 5.
+Drawing the core moved the range most. The bank's wiring and switch strips doubled its off
+capacitance, so the top of the range at ss_hot fell to 407 MHz and 450 MHz, Q 5 is out of
+reach there. At the other three corners the whole circuit tunes itself to 450 MHz within
+0.95 to 1.47% in f0 and 2.10 to 11.68% in Q. At 300 MHz and Q 10 (tt) its first frequency
+decision, with the edges only 16 and 22 mV above det_sq's idle level, goes the wrong way.
+`doc/design_notes.md` has both, with the attempts made. Each whole-circuit run took 1350 to
+1646 s on one thread, with five running beside the other benches on 8 cores.
+`doc/tuning.png` shows a run at 450 MHz and Q 5 on the schematic core, before it was drawn.
 
 ## Using it
 

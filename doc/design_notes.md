@@ -406,6 +406,29 @@ extracted cells unless marked schematic.
   6 um bank) against at most 1.25. Bit 0's unit carries 7.9 fF of track and bus to the rails,
   bit 4's 2.6 fF, so the small bits step less and the carries more. Not mended.
 
+### What extraction moved
+
+Schematic figures are from the CI run of commit e8da0c4 (old bank of widened MIMs, estimated
+wire loads); extracted figures from the CI run of commit 12912e3 (one-unit bank with 6 um of
+switch a unit, trims 3.5 um, both cells extracted). The change of bank and trims is in both.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| f_low, MHz (schematic / extracted) | 113.1 / 108.8 | 88.5 / 85.3 | 104.3 / 100.7 | 138.0 / 132.5 |
+| f_high, MHz | 584.1 / 498.1 | 476.5 / 407.3 | 573.2 / 489.9 | 678.7 / 578.0 |
+| overlap_min, % | 3.49 / 2.96 | 2.41 / 1.72 | 2.63 / 1.81 | 4.32 / 4.46 |
+| Q at code 63 | 35.0 / 33.9 | 20.9 / 21.5 | 39.0 / 39.1 | 42.0 / 43.4 |
+| noise, uV | 86.4 / 86.6 | 102.8 / 103.3 | 73.3 / 71.9 | 70.5 / 72.2 |
+
+- The top of the range fell by 14 to 15% at every corner, almost all of it the bank's off
+  capacitance (above). The bottom fell by 3 to 4%, the wiring's share of a node that is large
+  there.
+- Overlap fell at the slow corners, where the bank's steps now reach 1.32 to 1.38 mean steps.
+- Q at code 63 is back where it was because the trims were grown for it. Without them it fell
+  to 16.2 at ss_hot.
+- Noise hardly moved. It is set at 300 MHz, Q 10 by the integrators' devices, which the
+  extraction leaves alone.
+
 ### Open questions
 
 - The rppd model carries its own body capacitance, and Magic extracts the poly's capacitance to
