@@ -426,8 +426,7 @@ switch a unit, trims 3.5 um, both cells extracted). The change of bank and trims
 - Overlap fell at the slow corners, where the bank's steps now reach 1.32 to 1.38 mean steps.
 - Q at code 63 is back where it was because the trims were grown for it. Without them it fell
   to 16.2 at ss_hot.
-- Noise hardly moved. It is set at 300 MHz, Q 10 by the integrators' devices, which the
-  extraction leaves alone.
+- Noise hardly moved (not split by source).
 
 ### Open questions
 
