@@ -127,7 +127,7 @@ decision, with the edges only 16 and 22 mV above det_sq's idle level, goes the w
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the controller for the whole-circuit bench (Icarus) and the kit copy under `build/pdk` |
+| `make` | Builds the controller for the whole-circuit bench (Icarus), the kit copy under `build/pdk`, and the drawn cells with their merged extractions (`make layout pex`) |
 | `make sim CORNER=ss TEMP=-40` | Runs every bench at one corner (tt 27, ss 105, ss -40, ff -40) |
 | `make test` | The test command: the unit tests (measurement script, kit copy, quarter-step check), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make crossed` | Each block's shortest bench at the crossed corners (`benches/crossed.toml`), outside CI |
