@@ -4,6 +4,7 @@ import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 MIM_MODELS = ("cap_cmim",)
+SIZE_KEYS = ("w", "l", "ng", "ad", "as", "pd", "ps")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
 
 
@@ -41,7 +42,7 @@ def merge(lines):
     order = []
     for line in lines:
         if not line.startswith(("X", "x")):
-            out.append(("line", line))
+            out.append(line)
             continue
         name, nets, model, params = parse_device(line)
         if model in MOS_MODELS:
@@ -50,7 +51,7 @@ def merge(lines):
             drain, gate, source, bulk = nets
             if len({drain, gate, source, bulk}) == 1:
                 continue
-            sizes = {key: params.get(key, "0") for key in ("w", "l", "ng", "ad", "as", "pd", "ps")}
+            sizes = {size: params.get(size, "0") for size in SIZE_KEYS}
             if source < drain:
                 drain, source = source, drain
                 sizes["ad"], sizes["as"] = sizes["as"], sizes["ad"]
@@ -58,7 +59,7 @@ def merge(lines):
             if sizes["ng"] == "0":
                 sizes["ng"] = "1"
             key = (model, drain, gate, source, bulk, params.get("pre_layout"),
-                   tuple(number(sizes[name]) for name in ("w", "l", "ng", "ad", "as", "pd", "ps")))
+                   tuple(number(sizes[size]) for size in SIZE_KEYS))
             if key not in mos:
                 mos[key] = {"name": name, "m": 0, "sizes": sizes}
                 order.append(("mos", key))
@@ -74,13 +75,13 @@ def merge(lines):
                 order.append(("mim", key))
             mim[key]["m"] += int(number(params.get("m", "1")))
         else:
-            out.append(("line", line))
+            out.append(line)
     devices = []
     for kind, key in order:
         if kind == "mos":
             model, drain, gate, source, bulk, pre, _ = key
             entry = mos[key]
-            sizes = " ".join(f"{name}={entry['sizes'][name]}" for name in ("w", "l", "ng", "ad", "as", "pd", "ps"))
+            sizes = " ".join(f"{size}={entry['sizes'][size]}" for size in SIZE_KEYS)
             text = f"{entry['name']} {drain} {gate} {source} {bulk} {model} {sizes} m={entry['m']}"
             if pre is not None:
                 text += f" pre_layout={pre}"
@@ -91,7 +92,7 @@ def merge(lines):
         devices.append(text)
     result = []
     placed = False
-    for kind, line in out:
+    for line in out:
         if not placed and line.lower().startswith(".ends"):
             result.extend(devices)
             placed = True
