@@ -7,6 +7,7 @@ module svf_ctrl #(
   parameter int Q_SETTLE = 10,           // its upper edge and centre windows, 3 or more
   parameter int CODE_SETTLE = 8,         // cycles after any bank or vtap change
   parameter int WARMUP = 25,             // cycles from det_en to the first decision
+  parameter int HOP_LIMIT = 200,         // cycles a tone request may wait for tone_ready
   parameter logic [5:0] Q_START = 6'd0,  // first Q code, Q 1.7 or less
   parameter int MAX_RESTEPS = 4,         // bank steps one vtap search may take
   // First Q code of tone levels 1 to 15, level 1 in the lowest six bits, 0 for a level not used.
@@ -23,6 +24,7 @@ module svf_ctrl #(
   output logic [5:0] qcode,
   output logic [15:0] qtap,              // Q pad tap, one-hot at qcode[5:2]
   output logic [1:0] tone,
+  input  logic       tone_ready,         // synthesizer: one-cycle pulse once the requested tone is present
   output logic [3:0] tone_lvl,
   output logic       att_en,
   output logic       det_en,
@@ -83,10 +85,14 @@ module svf_ctrl #(
   wire [COUNT_BITS-1:0]   settle = dec_is_q ? COUNT_BITS'(Q_LOW_SETTLE) : COUNT_BITS'(TONE_SETTLE);
   wire [COUNT_BITS-1:0]   settle_high = dec_is_q ? COUNT_BITS'(Q_SETTLE) : COUNT_BITS'(TONE_SETTLE);
   logic                   warming;
+  logic                   hopping;       // tone requested, tone_ready not seen yet
+  logic [COUNT_BITS-1:0]  hop_count;
+  logic                   hop_failed;
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       dstate <= D_IDLE; dcount <= '0; dec_done <= 1'b0; dec_result <= 1'b0;
+      hopping <= 1'b0; hop_count <= '0; hop_failed <= 1'b0;
       tone <= TONE_OFF; att_en <= 1'b0; samp1 <= 1'b0; samp2 <= 1'b0;
       share <= 1'b0; cmp_clk <= 1'b0;
     end else begin
@@ -106,12 +112,24 @@ module svf_ctrl #(
             dcount <= (codes_moved && CODE_SETTLE > settle) ? COUNT_BITS'(CODE_SETTLE - 1)
                                                             : COUNT_BITS'(settle - 1);
             tone <= TONE_LOW; att_en <= 1'b0; samp1 <= 1'b1; samp2 <= 1'b0; share <= 1'b0;
+            hopping <= 1'b1; hop_count <= COUNT_BITS'(HOP_LIMIT - 1);
           end else if (warming) begin
             samp1 <= 1'b1; samp2 <= 1'b1;
           end
+        // TONE HOP
+        // Each window counts from the synthesizer's tone_ready, not from the request, and a hop
+        // longer than HOP_LIMIT abandons the decision, which ends the run out of range.
+        D_LOW, D_HIGH, D_MID:
+          if (hopping) begin
+            if (tone_ready) hopping <= 1'b0;
+            else if (hop_count == 0) begin
+              hopping <= 1'b0; hop_failed <= 1'b1; dec_done <= 1'b1; dstate <= D_IDLE;
+            end else hop_count <= hop_count - 1'b1;
+          end else case (dstate)
         D_LOW:
           if (dcount == 0) begin
             samp1 <= 1'b0; tone <= TONE_HIGH; dstate <= D_HIGH;
+            hopping <= 1'b1; hop_count <= COUNT_BITS'(HOP_LIMIT - 1);
             dcount <= COUNT_BITS'(settle_high - 1);
             samp2 <= dec_is_q;
           end else dcount <= dcount - 1'b1;
@@ -119,6 +137,7 @@ module svf_ctrl #(
           if (dcount == 0) begin
             if (dec_is_q) begin
               samp2 <= 1'b0; share <= 1'b1; tone <= TONE_MID; att_en <= 1'b1;
+              hopping <= 1'b1; hop_count <= COUNT_BITS'(HOP_LIMIT - 1);
               dstate <= D_MID; dcount <= COUNT_BITS'(Q_SETTLE - 1);
             end else begin
               cmp_clk <= 1'b1; dstate <= D_STROBE;
@@ -133,6 +152,8 @@ module svf_ctrl #(
             if (dcount == COUNT_BITS'(Q_SETTLE - 3)) share <= 1'b0;
             dcount <= dcount - 1'b1;
           end
+        default: ;
+        endcase
         D_STROBE: begin
           cmp_clk <= 1'b0; dstate <= D_READ; dcount <= COUNT_BITS'(1);
         end
@@ -145,6 +166,7 @@ module svf_ctrl #(
         default: dstate <= D_IDLE;
       endcase
       if (!busy) begin
+        hopping <= 1'b0; hop_failed <= 1'b0;
         tone <= TONE_OFF; att_en <= 1'b0; samp1 <= 1'b0; samp2 <= 1'b0;
         share <= 1'b0; cmp_clk <= 1'b0;
       end
@@ -206,7 +228,9 @@ module svf_ctrl #(
         codes_moved <= 1'b0;
       end
 
-      case (state)
+      if (dec_done && hop_failed) begin
+        run_oor <= 1'b1; state <= S_END; waiting <= 1'b0;
+      end else case (state)
         S_IDLE:
           if (start) begin
             state <= S_WARMUP; phase <= P_COARSE; bit_index <= 3'd4; resteps <= '0;

@@ -32,9 +32,19 @@ module svf_ctrl_cosim #(
     #60 start = 1'b0;
   end
 
+  // SYNTHESIZER HANDSHAKE
+  // The bench's tone source follows the tone bits at once, so tone_ready answers one clock after
+  // each request.
+  logic [1:0] tone_seen = 2'd0;
+  logic       tone_ready = 1'b0;
+  always @(posedge clk) begin
+    tone_seen <= dout[17:16];
+    tone_ready <= dout[17:16] != tone_seen && dout[17:16] != 2'd0;
+  end
+
   svf_ctrl #(.TONE_SETTLE(TONE_SETTLE), .Q_LOW_SETTLE(Q_LOW_SETTLE), .Q_SETTLE(Q_SETTLE), .CODE_SETTLE(CODE_SETTLE),
              .WARMUP(WARMUP)) ctrl (
-    .clk(clk), .rst_n(rst_n), .start(start), .cmp_out(din[0]),
+    .clk(clk), .rst_n(rst_n), .start(start), .cmp_out(din[0]), .tone_ready(tone_ready),
     .bank(dout[4:0]), .vtap(dout[9:5]), .qcode(dout[15:10]), .tone(dout[17:16]),
     .tone_lvl(dout[21:18]), .att_en(dout[22]), .det_en(dout[23]), .samp1(dout[24]),
     .samp2(dout[25]), .share(dout[26]), .cmp_clk(dout[27]), .done(dout[28]), .oor(dout[29]),
