@@ -18,7 +18,7 @@ KIT_COPY := $(CURDIR)/build/pdk
 KIT_STAMP := $(KIT_COPY)/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_svaricaphv_mod.lib
 SIGNOFF := PDK_ROOT=$(KIT_COPY) signoff
 
-.PHONY: all sim test crossed tune layout drc lvs pex flow tester clean
+.PHONY: all sim test crossed curves tune layout drc lvs pex flow tester clean
 
 all: build/ctrl/svf_ctrl_cosim.vvp $(KIT_STAMP) pex
 
@@ -56,6 +56,14 @@ JOBS ?= 2
 crossed: all
 	@mkdir -p build; $(SIGNOFF) sim benches/crossed.toml $(CROSSED_BENCHES) -j $(JOBS) --out build/crossed > build/crossed.log 2>&1; \
 	  status=$$?; cat build/crossed.log; exit $$status
+
+# Datasheet curves, outside CI. The response and noise density run here; range, qrange and p1db
+# come from the spec folder of a `signoff run` (by default the last `make test`).
+SPEC_RUN ?= build/signoff/dansvf/spec
+SPEC_LABEL ?= extracted core, make test
+curves: all
+	$(SIGNOFF) sim benches/datasheet.toml response --corner tt --at f_target=150e6,300e6,450e6 -j $(JOBS) --out build/curves
+	python3 doc/plot_datasheet.py $(SPEC_RUN) "$(SPEC_LABEL)" build/curves/spec "extracted core, make curves"
 
 # DRAWN CORE
 # KLayout takes the PCells from the installed kit. The benches simulate Magic's extraction with
