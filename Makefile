@@ -88,7 +88,12 @@ build/extracted/%.spice: build/layout/%.gds signoff/%.toml cells/%.spice
 build/extracted/%.merged.spice: build/extracted/%.spice layout/merge_parallel.py
 	python3 layout/merge_parallel.py $< $@
 
-tune flow tester:
+# CONTROLLER THROUGH THE FLOW
+# Stock ORFS on ihp-sg13g2 (flow/run.sh), then the figures of the flow bench.
+flow:
+	python3 benches/flow.py build/flow
+
+tune tester:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
