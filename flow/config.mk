@@ -37,9 +37,10 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # ROUTING AND FILL
-# Decap cells are left out of the fill list because the kit's decaps break its own rules
-# when placed after routing.
+# The stock flow places fill after detailed routing, where a decap's own Metal1 can meet the
+# routes, so the platform's decap cells are left out of the fill list.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 export OR_SEED = 1
 
+# REPORTS
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_report.tcl
