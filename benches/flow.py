@@ -126,7 +126,7 @@ def run_flow(work, rtl):
                                 stderr=subprocess.STDOUT).returncode
     if status != 0:
         tail = log.read_text(errors="replace").splitlines()[-15:]
-        print("\n".join(tail))
+        print("\n".join(tail), file=sys.stderr)
         raise ReportError(f"the flow stopped with exit status {status} (log: {log})")
 
 

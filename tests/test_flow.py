@@ -89,9 +89,9 @@ class Bench(unittest.TestCase):
         (logs / "6_report.json").write_text('{"finish__design__instance__count__stdcell": 1242, '
                                             '"finish__design__instance__area__stdcell": 15727.2}')
 
-    def bench(self):
+    def bench(self, *options):
         return subprocess.run([sys.executable, str(TESTS.parent / "benches" / "flow.py"), str(self.work),
-                               "--reports-only"], capture_output=True, text=True)
+                               *(options or ["--reports-only"])], capture_output=True, text=True)
 
     def test_prints_figures(self):
         result = self.bench()
@@ -112,6 +112,12 @@ class Bench(unittest.TestCase):
                 self.assertNotEqual(result.returncode, 0)
                 self.assertTrue(result.stdout.startswith("Error:"), result.stdout)
                 self.assertNotIn(" = ", result.stdout)
+
+    def test_missing_rtl_fails(self):
+        result = self.bench("--rtl", str(self.work / "none.sv"))
+        self.assertNotEqual(result.returncode, 0)
+        self.assertTrue(result.stdout.startswith("Error:"), result.stdout)
+        self.assertNotIn(" = ", result.stdout)
 
 
 if __name__ == "__main__":
