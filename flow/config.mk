@@ -20,7 +20,7 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_HOME)/$(PLATFORM)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_HOME)/$(PLATFORM)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
-# Hold is repaired to 0.1 ns, because the fast corner's worst hold slack still falls by 10 to
+# Hold is repaired to 0.1 ns, because the fast corner's hold slacks still fall by up to
 # 50 ps from the global-route estimate to the extracted, routed design.
 export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
