@@ -30,7 +30,7 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60
 
 # A free site either side of every cell leaves room for pin access on Metal2. Without it the
-# detailed router took 5.6 min instead of 3.2 (two threads), mostly on Metal2 spacing.
+# detailed router needed 7.9 CPU minutes instead of 5.4, mostly on Metal2 spacing.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
