@@ -18,7 +18,7 @@ KIT_COPY := $(CURDIR)/build/pdk
 KIT_STAMP := $(KIT_COPY)/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_svaricaphv_mod.lib
 SIGNOFF := PDK_ROOT=$(KIT_COPY) signoff
 
-.PHONY: all sim test crossed tune layout drc lvs pex flow tester clean
+.PHONY: all sim test crossed tune tables layout drc lvs pex flow tester clean
 
 all: build/ctrl/svf_ctrl_cosim.vvp $(KIT_STAMP) pex
 
@@ -88,7 +88,35 @@ build/extracted/%.spice: build/layout/%.gds signoff/%.toml cells/%.spice
 build/extracted/%.merged.spice: build/extracted/%.spice layout/merge_parallel.py
 	python3 layout/merge_parallel.py $< $@
 
-tune flow tester:
+# LOOP ON THE MODEL
+# The controller tunes the real-number model with the typical corner's tables, in Icarus and in
+# Verilator. HOP is the synthesizer's answer in clocks (50 is 1 us, the longest supported).
+HOP ?= 50
+TUNE_SOURCES = model/svf_tune_tb.sv model/svf_model.sv rtl/svf_ctrl.sv
+TUNE_ARGS = +table=model/tables/tt.txt +f=$(F) +q=$(Q) +hop=$(HOP)
+
+build/tune/icarus.vvp: $(TUNE_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s svf_tune_tb -o $@ $(TUNE_SOURCES)
+
+build/tune/verilator/svf_tune_tb: $(TUNE_SOURCES)
+	@mkdir -p $(@D)
+	verilator --binary --timing -Wno-fatal --build-jobs 2 --top-module svf_tune_tb -Mdir $(@D) -o svf_tune_tb $(TUNE_SOURCES) > build/tune/verilator.log 2>&1 \
+	  || { cat build/tune/verilator.log; exit 1; }
+
+tune: build/tune/icarus.vvp build/tune/verilator/svf_tune_tb
+	@echo "== Icarus, tt, $(F) Hz, Q $(Q)"; vvp -n build/tune/icarus.vvp $(TUNE_ARGS)
+	@echo "== Verilator, tt, $(F) Hz, Q $(Q)"; build/tune/verilator/svf_tune_tb $(TUNE_ARGS)
+
+# The committed tables of model/tables, from the model bench at each corner's nominal sample
+TABLE_CORNERS = tt ss_hot ss_cold ff_cold
+tables: all
+	@for corner in $(TABLE_CORNERS); do \
+	  $(SIGNOFF) sim signoff/dansvf.toml model --corner $$corner --out build/tables/$$corner || exit 1; \
+	  cp build/tables/$$corner/spec/model/$$corner/table.txt model/tables/$$corner.txt; \
+	done
+
+flow tester:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -1,0 +1,757 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model" / "svf_model.sv"
+CONTROLLER = ROOT / "rtl" / "svf_ctrl.sv"
+TESTBENCH = ROOT / "model" / "svf_tune_tb.sv"
+TARGETS = ((300e6, 10.0), (450e6, 5.0))
+
+# CHARACTERISATION GRID
+# Every admittance is read at these frequencies and the model interpolates between them, so
+# that the integrators' excess phase and the switches' series resistance follow f0.
+FREQUENCIES = (100e6, 225e6, 350e6, 475e6, 600e6)
+BANK_CODES = (0, 1, 2, 4, 8, 16)
+TAPS = 32
+Q_CODES = 64
+
+# FIXED CODE SETS OF THE PEAK CHECK
+# (bank, vtap) at Q code 24, as range.sp holds it. Banks 1 and 2 near the top of the range tell
+# a swap of bank bits 0 and 1 on one node from a clean assembly.
+PEAK_CODES = ((0, 0), (1, 0), (2, 0), (1, 16), (2, 16), (5, 8), (12, 16), (31, 31))
+PEAK_Q_CODE = 24
+
+# DETECTOR LEVELS
+# Amplitudes, peak differential at det_att's input, of the squarer's transient: a step from
+# rest to the first level gives the settling, the last one the clipping.
+DETECTOR_LEVELS_MV = (14.0, 25.0, 80.0)
+DETECTOR_SEGMENTS_S = (300e-9, 200e-9, 200e-9)
+DETECTOR_START_S = 20e-9
+DETECTOR_STEP_S = 125e-12
+
+_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                    r"interrupted due to error|singular matrix|no such vector", re.I | re.M)
+
+
+# SPICE HELPERS
+
+def bits(code, width):
+    return [(code >> index) & 1 for index in range(width)]
+
+
+def q_pins(qcode):
+    """Levels (0 or 1) of the pad's decoded pins qt0..qt15, qs0, qs1 for one Q code."""
+    if not 0 <= qcode < Q_CODES:
+        raise ValueError(f"Q code {qcode} out of range")
+    return [int(qcode >> 2 == tap) for tap in range(16)] + bits(qcode, 2)
+
+
+def check_log(text, what):
+    if match := _ERROR.search(text):
+        raise RuntimeError(f"{what}: ngspice printed '{match.group(0).strip()}'")
+
+
+def run_ngspice(deck_path, what):
+    done = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    deck_path.with_suffix(".log").write_text(text)
+    check_log(text, what)
+    if done.returncode != 0:
+        raise RuntimeError(f"{what}: ngspice exited with {done.returncode}")
+    return text
+
+
+def read_rows(text, tag, width):
+    """Lines 'tag index v1 v2 ...' of a log, by index, each with exactly width numbers."""
+    rows = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != tag:
+            continue
+        try:
+            numbers = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise ValueError(f"garbled {tag} row: {line.strip()}") from None
+        if len(numbers) != width + 1 or any(math.isnan(number) for number in numbers):
+            raise ValueError(f"{tag} row with {len(numbers) - 1} values where {width} were expected: {line.strip()}")
+        rows[int(numbers[0])] = numbers[1:]
+    return rows
+
+
+def read_values(text, names):
+    """The last 'name = number' line of a log for each name. A missing or garbled one raises."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
+        if not found:
+            raise ValueError(f"{name} missing from the log")
+        try:
+            values[name] = float(found[-1])
+        except ValueError:
+            raise ValueError(f"{name} = {found[-1]} is not a number") from None
+        if math.isnan(values[name]):
+            raise ValueError(f"{name} is not a number")
+    return values
+
+
+def echo_row(tag, index, names):
+    """Control lines that echo one row of scalars."""
+    return f'echo "{tag} {index} ' + " ".join(f"$&{name}" for name in names) + '"'
+
+
+# CORE DECKS
+# Each block sits on its own, every one of its ports at a node held by sources at the node's
+# common mode. Admittances are the current into the p port per differential volt, and
+# transconductances the current out of the p output, so that f0 = g / (2 pi C) holds with
+# per-side g and C as the architecture writes them. Three decks keep each operating point small.
+
+COMMON = """\
+vvdd vdd 0 {vdd}
+iref vdd ibias 100u
+xbias ibias vcm nbias vmid vcn vcp vpg vdd vdd 0 svf_bias
+vnode node 0 {node}
+"""
+
+FIXED_BLOCKS = """\
+* NODE COMMON MODE
+* A free-running integrator on 2 pF sets it, as both integrators do in the core.
+xfree node node fp fn fcm fcm vcm vmid vcn vcp vdd 0 svf_int
+cfp fp 0 2p
+cfn fn 0 2p
+
+* INTEGRATOR, TRANSCONDUCTANCE AND INPUT ADMITTANCE
+vgip gip node dc 0 ac 0.5
+vgin gin node dc 0 ac -0.5
+xgm gip gin gop gon gcm gcm vcm vmid vcn vcp vdd 0 svf_int
+vgop gop node 0
+vgon gon node 0
+
+* INTEGRATOR, OUTPUT ADMITTANCE
+vyip yip node 0
+vyin yin node 0
+xyo yip yin yop yon ycm ycm vcm vmid vcn vcp vdd 0 svf_int
+vyop yop node dc 0 ac 0.5
+vyon yon node dc 0 ac -0.5
+
+* INPUT STAGE THROUGH 100 OHM DIFFERENTIAL
+vsrccm srccm 0 0.6
+vsp sp srccm dc 0 ac 0.5
+vsn sn srccm dc 0 ac -0.5
+rsp sp sip 50
+rsn sn sin 50
+xgi sip sin giop gion vcm vcn vcp vdd 0 svf_gin
+vgiop giop node 0
+vgion gion node 0
+rqp srccm qip 50
+rqn srccm qin 50
+xgo qip qin goop goon vcm vcn vcp vdd 0 svf_gin
+vgoop goop node dc 0 ac 0.5
+vgoon goon node dc 0 ac -0.5
+
+* OUTPUT STAGE WITH THE MIXER AND THE DETECTOR ON ITS OUTPUT
+vop op node dc 0 ac 0.5
+von on node dc 0 ac -0.5
+xout op on outp outn nbias vdd 0 svf_out
+xmix outp outn vdd 0 mixer
+vatt att_en 0 0
+xatt outp outn attp attn att_en vdd 0 det_att
+xsq attp attn vdet vdet nbias vdd vdd 0 det_sq
+cwout outp outn 10f
+cwatt attp attn 5f
+cwsq vdet 0 10f
+"""
+
+PAD = """\
+* Q PAD ACROSS ITS NODE, WITH ITS WIRE LOAD
+vpp pp node dc 0 ac 0.5
+vpn pn node dc 0 ac -0.5
+xpad pp pn pp pn """ + " ".join(f"q{index}" for index in range(18)) + """ vpg vcn vcp vdd 0 svf_qpad
+cwqpad pp pn 5f
+""" + "\n".join(f"vq{index} q{index} 0 0" for index in range(18)) + "\n"
+
+TUNING = """\
+* BANK
+vbp bp node dc 0 ac 0.5
+vbn bn node dc 0 ac -0.5
+xbank bp bn b0 b1 b2 b3 b4 vdd 0 svf_bank
+""" + "\n".join(f"vb{index} b{index} 0 0" for index in range(5)) + """
+
+* VARACTORS ON THE DAC, BOTH NODES' WELLS ON VTUNE
+vvp vp node dc 0 ac 0.5
+vvn vn node dc 0 ac -0.5
+xvar vp vn vtune 0 svf_var
+xvarb node node vtune 0 svf_var
+xdac t0 t1 t2 t3 t4 vtune vdd 0 svf_vdac
+cwvar vtune 0 20f
+cwvdac vtune 0 10f
+""" + "\n".join(f"vt{index} t{index} 0 0" for index in range(5)) + "\n"
+
+QUANTITIES = {
+    "pad": "(-i(vpp) + i(vpn))/2",
+    "bank": "(-i(vbp) + i(vbn))/2",
+    "var": "(-i(vvp) + i(vvn))/2",
+    "int_g": "(i(vgop) - i(vgon))/2",
+    "int_in": "(-i(vgip) + i(vgin))/2",
+    "int_out": "(-i(vyop) + i(vyon))/2",
+    "gin_g": "(i(vgiop) - i(vgion))/2",
+    "gin_out": "(-i(vgoop) + i(vgoon))/2",
+    "out_in": "(-i(vop) + i(von))/2",
+    "out_gain": "v(outp) - v(outn)",
+    "att": "(v(attp) - v(attn))/(v(outp) - v(outn))",
+}
+
+
+def code_lines(source, code, width, vdd):
+    """Control lines that set sources {source}0.. to the bits of the vector expression code."""
+    lines = []
+    for pin in range(width):
+        lines.append(f"  let level = {vdd}*(floor(({code})/2^{pin}) - 2*floor(({code})/2^{pin + 1}))")
+        lines.append(f"  alter {source}{pin} dc = $&level")
+    return lines
+
+
+def sweep_deck(header, netlist, vdd, node, title, circuit, count, codes, measured):
+    """A deck that sets codes k = 0..count-1 in turn and echoes each quantity's admittance rows."""
+    frequency_count = len(FREQUENCIES)
+    lines = [f"dansvf model characterisation: {title}", f".include {header}", f".include {netlist}",
+             f".include {ROOT}/benches/lib/mixer.sp", COMMON.format(vdd=vdd, node=node), circuit,
+             ".control", "setplot const", "let k = 0", "let level = 0", "let vt = 0", "let vcm_node = 0", f"while k < {count}"]
+    lines += codes
+    lines += ["  op", "  let const.vt = v(vtune)" if "vtune" in circuit else "  let const.vt = 0",
+              "  let const.vcm_node = (v(fp) + v(fn))/2" if "xfree" in circuit else "  let const.vcm_node = 0",
+              "  destroy", "  setplot const"]
+    if "vtune" in circuit:
+        lines.append('  echo "vtune $&k $&vt"')
+    if "xfree" in circuit:
+        lines.append('  echo "vcm_node $&k $&vcm_node"')
+    lines.append(f"  ac lin {frequency_count} {FREQUENCIES[0]} {FREQUENCIES[-1]}")
+    for name, rows in measured.items():
+        names = []
+        lines.append(f"  let y = {QUANTITIES[name]}")
+        for index in range(frequency_count):
+            lines += [f"  let re{index} = real(y[{index}])", f"  let im{index} = imag(y[{index}])"]
+            names += [f"re{index}", f"im{index}"]
+        lines += [f"  if k < {rows}", "  " + echo_row(name, "$&k", names), "  end"]
+    lines += ["  destroy", "  setplot const", "  let k = k + 1", "end", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def core_decks(header, netlist, vdd):
+    """The three characterisation decks of the core, by name, with every node held at vdd/2."""
+    node = vdd / 2
+    bank_code = " + ".join(f"{code}*(k = {index})" for index, code in enumerate(BANK_CODES) if code)
+    pad_lines = []
+    for pin in range(16):
+        pad_lines += [f"  let level = {vdd}*(floor(k/4) = {pin})", f"  alter vq{pin} dc = $&level"]
+    pad_lines += [f"  let level = {vdd}*(k - 2*floor(k/2))", "  alter vq16 dc = $&level",
+                  f"  let level = {vdd}*(floor(k/2) - 2*floor(k/4))", "  alter vq17 dc = $&level"]
+    return {
+        "fixed": sweep_deck(header, netlist, vdd, node, "integrator, input and output stages", FIXED_BLOCKS, 2,
+                            [f"  let level = {vdd}*(k = 1)", "  alter vatt dc = $&level"],
+                            {"int_g": 1, "int_in": 1, "int_out": 1, "gin_g": 1, "gin_out": 1,
+                             "out_in": 1, "out_gain": 1, "att": 2}),
+        "pad": sweep_deck(header, netlist, vdd, node, "Q pad at every code", PAD, Q_CODES, pad_lines, {"pad": Q_CODES}),
+        "tuning": sweep_deck(header, netlist, vdd, node, "bank, varactor and DAC", TUNING, TAPS,
+                             code_lines("vt", "k", 5, vdd) + code_lines("vb", bank_code, 5, vdd),
+                             {"bank": len(BANK_CODES), "var": TAPS}),
+    }
+
+
+def parse_core(text):
+    """Complex admittances by block and code from the core deck's log, one value per frequency."""
+    width = 2 * len(FREQUENCIES)
+    expected = {"pad": Q_CODES, "bank": len(BANK_CODES), "var": TAPS, "int_g": 1, "int_in": 1, "int_out": 1,
+                "gin_g": 1, "gin_out": 1, "out_in": 1, "out_gain": 1, "att": 2}
+    table = {}
+    for tag, count in expected.items():
+        rows = read_rows(text, tag, width)
+        if sorted(rows) != list(range(count)):
+            raise ValueError(f"{tag}: rows {sorted(rows)} where 0 to {count - 1} were expected")
+        table[tag] = [[complex(row[2 * index], row[2 * index + 1]) for index in range(len(FREQUENCIES))]
+                      for _, row in sorted(rows.items())]
+    vtune = read_rows(text, "vtune", 1)
+    if not all(code in vtune for code in range(TAPS)):
+        raise ValueError("vtune rows missing")
+    table["vtune"] = [vtune[code][0] for code in range(TAPS)]
+    table["vcm_node"] = read_rows(text, "vcm_node", 1)[0][0]
+    return table
+
+
+# DETECTOR DECKS
+
+def detector_deck(header, netlist, vdd, out_gain):
+    """det_sq behind the output stage and det_att, with a 300 MHz tone at node A that steps through
+    about DETECTOR_LEVELS_MV (peak differential at det_att's input, by the output stage's gain)."""
+    count = len(DETECTOR_LEVELS_MV)
+    ends = [DETECTOR_START_S + sum(DETECTOR_SEGMENTS_S[:index + 1]) for index in range(count)]
+    corners = ["0 0", f"{DETECTOR_START_S:g} 0"]
+    for index, end in enumerate(ends):
+        begin = end - DETECTOR_SEGMENTS_S[index]
+        corners += [f"{begin + 0.5e-9:g} {{a{index}}}", f"{end:g} {{a{index}}}"]
+    stop = ends[-1]
+    lines = [f"""dansvf model characterisation: detector levels, clipping and settling
+.include {header}
+.include {netlist}
+.include {ROOT}/benches/lib/mixer.sp
+.param {" ".join(f"a{index}=0" for index in range(count))}
+vvdd vdd 0 {vdd}
+iref vdd ibias 100u
+xbias ibias vcm nbias vmid vcn vcp vpg vdd vdd 0 svf_bias
+vnode node 0 {vdd / 2}
+
+* TONE AT NODE A
+* Through 1 kOhm a side, about the filter's impedance at its peak, as in det_sq.sp
+venv env 0 pwl({" ".join(corners)})
+btp tp node v = 0.5*v(env)*sin(6.283185307*300e6*time)
+btn tn node v = -0.5*v(env)*sin(6.283185307*300e6*time)
+rtp tp ap 1k
+rtn tn an 1k
+xout ap an outp outn nbias vdd 0 svf_out
+xmix outp outn vdd 0 mixer
+
+* DETECTOR WITH ITS LOADS
+xatt outp outn attp attn 0 vdd 0 det_att
+xsq attp attn vdet vdet nbias vdd vdd 0 det_sq
+xst vdet 0 0 0 vstore vdd 0 det_store
+xcmp vdet vstore 0 cmp_out nbias vdd vdd 0 det_cmp
+cwout outp outn 10f
+cwatt attp attn 5f
+cwsq vdet 0 10f
+cwst vstore 0 5f
+
+.control
+save vdet outp outn env
+op
+let vdet_quiescent = v(vdet)
+print vdet_quiescent
+setplot const
+let vq = op1.vdet_quiescent
+let amp = 0
+"""]
+    for index, level in enumerate(DETECTOR_LEVELS_MV):
+        lines += [f"let amp = {level * 1e-3 / out_gain:.6g}", f"alterparam a{index} = $&amp"]
+    lines += ["reset", f"tran {DETECTOR_STEP_S:g} {stop:g} 0 {DETECTOR_STEP_S:g}", "let vout = v(outp) - v(outn)"]
+    for index, end in enumerate(ends):
+        window = f"from={end - 30e-9:g} to={end:g}"
+        lines += [f"meas tran vdet_{index} avg v(vdet) {window}", f"meas tran out_pp_{index} pp vout {window}"]
+    # settling of the first step, on averages over one tone period so that the ripple does not count
+    first_end = ends[0]
+    lines += [f"let band = 0.001*abs(vdet_0 - const.vq)", "let settled = 0", f"let ta = {DETECTOR_START_S + 5e-9:g}",
+              f"while ta < {first_end - 40e-9:g}", "  let tb = ta + 3.3333e-9",
+              "  meas tran wv avg v(vdet) from=$&ta to=$&tb", "  if abs(wv - vdet_0) > band",
+              "    let settled = tb", "  end", "  let ta = ta + 2e-9", "end",
+              f"let settle_ns = 1e9*(settled - {DETECTOR_START_S:g})", "print settle_ns"]
+    lines += [f"print vdet_{index} out_pp_{index}" for index in range(count)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def fit_detector(quiescent, levels, amplitudes, settle_ns):
+    """Square-law gain K (V/V^2) through the unclipped levels, the clipping level and the time
+    constant of two equal poles that settle to 0.1% in settle_ns. Levels are vdet in V at
+    amplitudes a (V peak differential), the largest amplitude last and clipped."""
+    if len(levels) != len(amplitudes) or len(levels) < 3:
+        raise ValueError("the detector needs three levels or more")
+    if any(not a > 0 for a in amplitudes) or max(amplitudes) != amplitudes[-1]:
+        raise ValueError("detector amplitudes must be positive, the largest last")
+    rises = [level - quiescent for level in levels[:-1]]
+    squares = [a * a for a in amplitudes[:-1]]
+    if any(rise <= 0 for rise in rises):
+        raise ValueError(f"vdet did not rise above its quiescent {quiescent} V at every level")
+    gain = sum(rise * square for rise, square in zip(rises, squares)) / sum(square * square for square in squares)
+    worst = max(abs(rise - gain * square) / rise for rise, square in zip(rises, squares))
+    clip = levels[-1]
+    if clip >= quiescent + gain * amplitudes[-1] ** 2:
+        raise ValueError(f"vdet did not clip at {1e3 * amplitudes[-1]:.1f} mV")
+    if not settle_ns > 0:
+        raise ValueError(f"no settling time from the detector step ({settle_ns} ns)")
+    return {"det_quiescent_v": quiescent, "det_gain_v_per_v2": gain, "det_max_v": clip,
+            "det_tau_ns": settle_ns / 9.23, "det_law_error_pct": 100 * worst}
+
+
+def comparator_deck(header, netlist, vdd, level):
+    """det_cmp's offset at a vdet level, by bisection of the input difference (det_cmp.sp's method)."""
+    return f"""dansvf model characterisation: comparator offset
+.include {header}
+.include {netlist}
+.param dv=0 pre=-0.05 vcm={level:.4f}
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+rden en det_en 200
+iref vdd ibias 100u
+xbias ibias vcm nbias vmid vcn vcp vpg det_en vdd 0 svf_bias
+
+* CONTROLS THROUGH 200 OHM WITH 100 PS EDGES
+vs1 s1 0 pwl(0 {vdd} 15n {vdd} 15.1n 0)
+rds1 s1 samp1 200
+vck ck 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 70n 0 70.1n {vdd})
+rdck ck clk 200
+
+* VDET
+* It holds vcm while half 1 samples, then a first strobe at vcm + pre leaves the latch in the
+* state opposite to the one expected, and the second strobe sees vcm + dv.
+vsrc src 0 pwl(0 {{vcm}} 17n {{vcm}} 17.2n {{vcm+pre}} 42n {{vcm+pre}} 42.2n {{vcm+dv}})
+rsrc src vdet 100
+cwsq vdet 0 10f
+xst vdet samp1 0 0 vstore vdd 0 det_store
+xcmp vdet vstore clk out nbias det_en vdd 0 det_cmp
+cwst vstore 0 5f
+cout out 0 10f
+
+.control
+save out vstore xcmp.vdc
+let lo = -0.005
+let hi = 0.005
+let mid = 0
+let pv = 0
+let gap = 0
+let half = {vdd / 2}
+let k = 0
+while k < 6
+  let mid = (lo + hi)/2
+  let pv = 0.05 - 0.1*(mid >= 0)
+  alterparam dv = $&mid
+  alterparam pre = $&pv
+  reset
+  tran 100p 90n
+  meas tran vo find v(out) at=88n
+  meas tran vd find v(xcmp.vdc) at=69.9n
+  meas tran vs find v(vstore) at=69.9n
+  let const.gap = vd - vs - mid
+  if vo > half
+    let const.hi = mid
+  else
+    let const.lo = mid
+  end
+  destroy
+  setplot const
+  let k = k + 1
+end
+
+* the input nodes' difference at the flip, from the last run's offset between source and nodes
+let flip = (lo + hi)/2
+if abs(flip) > 0.0049
+  echo "Error: the offset search ended at its bound"
+end
+let cmp_offset_mv = 1000*(flip + gap)
+print cmp_offset_mv
+.endc
+.end
+"""
+
+
+# STORE DECK
+# One Q decision of the controller with 1 us tone hops (Q_LOW_SETTLE and Q_SETTLE of 10
+# cycles): half 1 samples the lower edge and holds it through both hops and the later windows,
+# half 2 samples from the first hop to the end of the upper edge window, then share closes for
+# the centre's hop and opens 40 ns into its window, and the strobe comes at its end.
+STORE_EVENTS_NS = {"v1_to_v2": 300, "samp1_off": 200, "samp2_off": 1400, "share_off": 2440, "strobe": 2600,
+                   "step": 50}
+STORE_LEVELS = (0.70, 0.80)
+
+
+def store_deck(header, netlist, vdd):
+    events = STORE_EVENTS_NS
+    low, high = STORE_LEVELS
+    return f"""dansvf model characterisation: store pedestal, tracking and droop over a Q decision
+.include {header}
+.include {netlist}
+vdd vdd 0 {vdd}
+iref vdd ibias 100u
+xbias ibias vcm nbias vmid vcn vcp vpg vdd vdd 0 svf_bias
+
+* VDET THROUGH 100 OHM, CONTROLS THROUGH 200 OHM WITH 100 PS EDGES
+vdt src 0 pwl(0 {low - 0.05} {events['step']}n {low - 0.05} {events['step'] + 0.2}n {low} {events['v1_to_v2']}n {low} {events['v1_to_v2'] + 100}n {high})
+rdt src vdet 100
+vs1 s1 0 pwl(0 {vdd} {events['samp1_off']}n {vdd} {events['samp1_off'] + 0.1}n 0)
+rs1 s1 samp1 200
+vs2 s2 0 pwl(0 0 {events['samp1_off']}n 0 {events['samp1_off'] + 0.1}n {vdd} {events['samp2_off']}n {vdd} {events['samp2_off'] + 0.1}n 0)
+rs2 s2 samp2 200
+vsh sh 0 pwl(0 0 {events['samp2_off']}n 0 {events['samp2_off'] + 0.1}n {vdd} {events['share_off']}n {vdd} {events['share_off'] + 0.1}n 0)
+rsh sh share 200
+xst vdet samp1 samp2 share vstore vdd 0 det_store
+xcmp vdet vstore 0 cmp_out nbias vdd vdd 0 det_cmp
+cwst vstore 0 5f
+cwsq vdet 0 10f
+
+* DAC INTO BOTH NODES' VARACTOR WELLS, CODE 0 TO 31 THROUGH 1 KOHM
+vnode node 0 {vdd / 2}
+vcode code 0 pwl(0 0 {events['step']}n 0 {events['step'] + 0.1}n {vdd})
+""" + "\n".join(f"rt{pin} code t{pin} 1k" for pin in range(5)) + f"""
+xdac t0 t1 t2 t3 t4 vtune vdd 0 svf_vdac
+xvara node node vtune 0 svf_var
+xvarb node node vtune 0 svf_var
+cwvar vtune 0 20f
+cwvdac vtune 0 10f
+
+.control
+save vstore xst.h2 vdet vtune
+tran 1n {events['strobe']}n
+let track = {low - 0.05} + 0.632*0.05
+meas tran t_track when v(vstore)=$&track rise=1 from={events['step']}n
+meas tran h1_held find v(vstore) at={events['samp1_off'] + 10}n
+meas tran h1_late find v(vstore) at={events['samp2_off'] - 5}n
+meas tran shared find v(vstore) at={events['samp2_off'] + 20}n
+meas tran v_end find v(vstore) at={events['strobe'] - 1}n
+meas tran v_start find v(vtune) at={events['step']}n
+meas tran v_final find v(vtune) at={events['samp2_off']}n
+let dac_point = v_start + 0.632*(v_final - v_start)
+meas tran t_dac when v(vtune)=$&dac_point fall=1 from={events['step']}n
+let dac_tau_ns = 1e9*t_dac - {events['step']}
+let store_tau_ns = 1e9*t_track - {events['step']}
+let pedestal1_mv = 1000*(h1_held - {low})
+let pedestal2_mv = 1000*(2*shared - h1_late - {high})
+let droop_rate_mv_per_us = 1000*(h1_late - h1_held)/{(events['samp2_off'] - 5 - events['samp1_off'] - 10) / 1000}
+let q_error_mv = 1000*(v_end - {(low + high) / 2})
+let q_droop_mv = 1000*(v_end - shared + (h1_late - h1_held)/2)
+print dac_tau_ns store_tau_ns pedestal1_mv pedestal2_mv droop_rate_mv_per_us q_error_mv q_droop_mv
+.endc
+.end
+"""
+
+
+# ASSEMBLED FILTER
+# The extracted core's peak at each fixed code set, for the model's agreement alone. Nothing
+# from this deck goes into a table.
+
+def peak_deck(header, netlist, vdd):
+    lines = [f"""dansvf assembled filter, centre at fixed codes
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/dansvf.spice
+.include {ROOT}/benches/lib/mixer.sp
+.options noopiter
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+iref vdd ibias 100u
+vsrc tone 0 dc 0 ac 1
+vsrccm srccm 0 0.6
+esrcp srcp srccm tone 0 0.5
+esrcn srcn srccm tone 0 -0.5
+rsrcp srcp inp 50
+rsrcn srcn inn 50
+xdut inp inn outp outn ibias b0 b1 b2 b3 b4 t0 t1 t2 t3 t4
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17
++ vss vss vss vss vss vss cmp_out vdd vss dansvf
+xmix outp outn vddmix vss mixer
+vvddmix vddmix 0 {vdd}
+eout outd 0 outp outn 1
+"""]
+    lines += [f"vb{pin} b{pin} 0 0" for pin in range(5)] + [f"vt{pin} t{pin} 0 0" for pin in range(5)]
+    lines += [f"vq{pin} q{pin} 0 {vdd * level}" for pin, level in enumerate(q_pins(PEAK_Q_CODE))]
+    lines += [".control", "setplot const", "let thr = 0", "let f0 = 0"]
+    for index, (bank, vtap) in enumerate(PEAK_CODES):
+        lines += [f"alter vb{pin} dc = {vdd * level}" for pin, level in enumerate(bits(bank, 5))]
+        lines += [f"alter vt{pin} dc = {vdd * level}" for pin, level in enumerate(bits(vtap, 5))]
+        lines += ["ac dec 80 60e6 800e6", "meas ac m_pk max vdb(outd)", "let const.thr = m_pk - 3",
+                  "meas ac m_fl when vdb(outd)=$&thr rise=1", "meas ac m_fh when vdb(outd)=$&thr fall=last",
+                  "let const.f0 = sqrt(m_fl*m_fh)", "setplot const", f'echo "peak {index} $&f0"', "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# TABLES
+
+def magnitude_row(values):
+    return [abs(value) for value in values]
+
+
+def capacitance_row(admittances):
+    return [value.imag / (2 * math.pi * frequency) for value, frequency in zip(admittances, FREQUENCIES)]
+
+
+def conductance_row(admittances):
+    return [value.real for value in admittances]
+
+
+def build_tables(core, detector, store, offset_mv):
+    """Table entries, name to list of values, from the characterisation results."""
+    fixed_a = [sum(values) for values in zip(core["int_in"][0], core["int_out"][0], core["gin_out"][0], core["out_in"][0])]
+    fixed_b = [sum(values) for values in zip(core["int_in"][0], core["int_out"][0])]
+    vtune = core["vtune"]
+    if any(later >= earlier for earlier, later in zip(vtune, vtune[1:])):
+        raise ValueError("the DAC's taps are not monotonic")
+    through, tapped = core["att"]
+    tables = {
+        "freq_hz": list(FREQUENCIES),
+        "g_s": magnitude_row(core["int_g"][0]),
+        "g_lag_rad": [-math.atan2(value.imag, value.real) for value in core["int_g"][0]],
+        "gin_s": magnitude_row(core["gin_g"][0]),
+        "fixed_c_a_f": capacitance_row(fixed_a),
+        "fixed_g_a_s": conductance_row(fixed_a),
+        "fixed_c_b_f": capacitance_row(fixed_b),
+        "fixed_g_b_s": conductance_row(fixed_b),
+        "out_gain": magnitude_row(core["out_gain"][0]),
+        "att_ratio": [abs(low) / abs(high) for low, high in zip(tapped, through)],
+    }
+    for name, rows in (("bank", core["bank"]), ("var", core["var"]), ("pad", core["pad"])):
+        for code, row in enumerate(rows):
+            tables[f"{name}_c_f.{code}"] = capacitance_row(row)
+            tables[f"{name}_g_s.{code}"] = conductance_row(row)
+    for code, volts in enumerate(vtune):
+        tables[f"vtune_v.{code}"] = [volts]
+    for name in ("det_quiescent_v", "det_gain_v_per_v2", "det_max_v", "det_tau_ns"):
+        tables[name] = [detector[name]]
+    tables["store_tau_ns"] = [store["store_tau_ns"]]
+    tables["pedestal1_v"] = [1e-3 * store["pedestal1_mv"]]
+    tables["pedestal2_v"] = [1e-3 * store["pedestal2_mv"]]
+    tables["droop_v_per_ns"] = [1e-6 * store["droop_rate_mv_per_us"]]
+    tables["cmp_offset_v"] = [1e-3 * offset_mv]
+    tables["dac_tau_ns"] = [store["dac_tau_ns"]]
+    return tables
+
+
+def table_text(tables, corner, sample):
+    lines = [f"# Generated by benches/model.py (the model bench) from block simulations at {corner}, {sample}.",
+             "# Per side: g and gin in S, C in F, G in S, at each freq_hz. bank rows: code 0, then bits 0 to 4 alone.",
+             "# var rows and vtune_v by vtap, pad rows by qcode. vdet = det_quiescent_v + det_gain_v_per_v2 a^2,",
+             "# a in V peak differential at det_att's input, clipped at det_max_v. Droop acts on half 1."]
+    for name, values in tables.items():
+        lines.append(f"{name} " + " ".join(f"{value:.7g}" for value in values))
+    return "\n".join(lines) + "\n"
+
+
+# LOOP ON THE MODEL
+
+HOP_CYCLES = 50                  # 1 us at 50 MHz, the longest hop that the product supports
+
+
+def compile_model(folder):
+    binary = folder / "svf_tune_tb.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "svf_tune_tb", "-o", str(binary), str(TESTBENCH),
+                           str(MODEL), str(CONTROLLER)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {(done.stdout + done.stderr).strip()}")
+    return binary
+
+
+def run_model(binary, arguments, what):
+    done = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    if done.returncode != 0 or re.search(r"(?mi)^(error|fatal)", text):
+        raise RuntimeError(f"{what}: {text.strip().splitlines()[-1] if text.strip() else 'no output'}")
+    return text
+
+
+def worst(values):
+    """The value of largest size, with its sign."""
+    if not values:
+        raise ValueError("no values to take the worst of")
+    return max(values, key=abs)
+
+
+def peak_error_pct(model_hz, transistor_hz):
+    """Worst relative error of the model's centre against the transistors' over the code sets."""
+    if len(model_hz) != len(transistor_hz) or not model_hz:
+        raise ValueError("the model and the transistors have different code sets")
+    errors = []
+    for model, transistors in zip(model_hz, transistor_hz):
+        if not (model > 0 and transistors > 0):
+            raise ValueError(f"no peak to compare ({model} Hz against {transistors} Hz)")
+        errors.append(100 * (model - transistors) / transistors)
+    return worst(errors)
+
+
+def main():
+    started = time.monotonic()
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    nominal = seed == ""
+
+    # BLOCK SIMULATIONS
+    text = ""
+    for name, deck in core_decks(header, netlist, vdd).items():
+        path = folder / f"model_{name}.sp"
+        path.write_text(deck)
+        text += run_ngspice(path, f"the {name} characterisation")
+    core = parse_core(text)
+    out_gain = abs(core["out_gain"][0][FREQUENCIES.index(350e6)])
+
+    path = folder / "model_detector.sp"
+    path.write_text(detector_deck(header, netlist, vdd, out_gain))
+    text = run_ngspice(path, "the detector characterisation")
+    count = len(DETECTOR_LEVELS_MV)
+    names = [f"vdet_{index}" for index in range(count)] + [f"out_pp_{index}" for index in range(count)]
+    values = read_values(text, names + ["vdet_quiescent", "settle_ns"])
+    detector = fit_detector(values["vdet_quiescent"], [values[f"vdet_{index}"] for index in range(count)],
+                            [values[f"out_pp_{index}"] / 2 for index in range(count)], values["settle_ns"])
+
+    path = folder / "model_store.sp"
+    path.write_text(store_deck(header, netlist, vdd))
+    store = read_values(run_ngspice(path, "the store characterisation"),
+                        ["dac_tau_ns", "store_tau_ns", "pedestal1_mv", "pedestal2_mv", "droop_rate_mv_per_us",
+                         "q_error_mv", "q_droop_mv"])
+
+    path = folder / "model_comparator.sp"
+    path.write_text(comparator_deck(header, netlist, vdd, detector["det_quiescent_v"] + 0.1))
+    offset_mv = read_values(run_ngspice(path, "the comparator characterisation"), ["cmp_offset_mv"])["cmp_offset_mv"]
+
+    sample = "nominal sample" if nominal else f"mismatch sample {seed}"
+    table = folder / "table.txt"
+    table.write_text(table_text(build_tables(core, detector, store, offset_mv), corner, sample))
+    characterised = time.monotonic()
+
+    # LOOP
+    binary = compile_model(folder)
+    f_errors, q_errors = [], []
+    for f_target, q_target in TARGETS:
+        text = run_model(binary, [f"+table={table}", f"+f={f_target:g}", f"+q={q_target:g}", f"+hop={HOP_CYCLES}"],
+                         f"the loop at {f_target / 1e6:g} MHz, Q {q_target:g}")
+        result = read_values(text, ["final_bank", "final_vtap", "final_qcode", "tuning_time_us", "f_err_pct",
+                                    "q_err_pct", "model_f0_hz", "model_q"])
+        tag = f"{f_target / 1e6:g}mhz_q{q_target:g}"
+        for name in ("final_bank", "final_vtap", "final_qcode"):
+            print(f"{name}_{tag} = {result[name]:.0f}")
+        print(f"tuning_time_us_{tag} = {result['tuning_time_us']:.2f}")
+        print(f"f_err_pct_{tag} = {result['f_err_pct']:.3f}")
+        print(f"q_err_pct_{tag} = {result['q_err_pct']:.3f}")
+        f_errors.append(result["f_err_pct"])
+        q_errors.append(result["q_err_pct"])
+
+    # DETECTOR AND STORE FIGURES OF THE TABLE
+    print(f"det_gain_v_per_v2 = {detector['det_gain_v_per_v2']:.2f}")
+    print(f"det_law_error_pct = {detector['det_law_error_pct']:.2f}")
+    print(f"det_max_v = {detector['det_max_v']:.4f}")
+    print(f"det_tau_ns = {detector['det_tau_ns']:.2f}")
+    for name in ("dac_tau_ns", "store_tau_ns", "pedestal1_mv", "pedestal2_mv", "droop_rate_mv_per_us", "q_droop_mv"):
+        print(f"{name} = {store[name]:.4f}")
+
+    # MODEL AGAINST THE EXTRACTED TRANSISTORS
+    if nominal:
+        path = folder / "model_peaks.sp"
+        path.write_text(peak_deck(header, netlist, vdd))
+        rows = read_rows(run_ngspice(path, "the assembled filter's AC"), "peak", 1)
+        if sorted(rows) != list(range(len(PEAK_CODES))):
+            raise ValueError("the assembled filter's AC gave no peak at some code sets")
+        codes = folder / "peak_codes.txt"
+        codes.write_text("".join(f"{bank} {vtap} {PEAK_Q_CODE}\n" for bank, vtap in PEAK_CODES))
+        text = run_model(binary, [f"+table={table}", f"+codes={codes}"], "the model at fixed codes")
+        model_hz = list(read_values(text, [f"model_f0_hz_{index}" for index in range(len(PEAK_CODES))]).values())
+        transistor_hz = [rows[index][0] for index in range(len(PEAK_CODES))]
+        for index, (bank, vtap) in enumerate(PEAK_CODES):
+            print(f"fpeak_b{bank}_t{vtap}_mhz = {transistor_hz[index] / 1e6:.3f} (transistors) "
+                  f"{model_hz[index] / 1e6:.3f} (model)")
+        print(f"fpeak_err_pct = {abs(peak_error_pct(model_hz, transistor_hz)):.3f}")
+
+    print(f"cmp_offset_mv = {offset_mv:.4f}")
+    print(f"loop_f_err_pct = {abs(worst(f_errors)):.3f}")
+    print(f"loop_q_err_pct = {abs(worst(q_errors)):.3f}")
+    print(f"characterisation_s = {characterised - started:.1f}")
+    print(f"run_time_s = {time.monotonic() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError) as problem:
+        print(f"Error: model bench failed: {problem}")
+        sys.exit(1)
