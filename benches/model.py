@@ -16,8 +16,8 @@ TARGETS = ((300e6, 10.0), (450e6, 5.0))
 # CHARACTERISATION GRID
 # Every admittance is read at these frequencies and the model interpolates between them, so
 # that the integrators' excess phase and the switches' series resistance follow f0.
-FREQUENCIES = (100e6, 225e6, 350e6, 475e6, 600e6)
-BANK_CODES = (0, 1, 2, 4, 8, 16)
+FREQUENCIES = (60e6, 180e6, 300e6, 420e6, 540e6, 660e6)
+BANK_CODES = tuple(range(32))
 TAPS = 32
 Q_CODES = 64
 
@@ -26,6 +26,8 @@ Q_CODES = 64
 # a swap of bank bits 0 and 1 on one node from a clean assembly.
 PEAK_CODES = ((0, 0), (1, 0), (2, 0), (1, 16), (2, 16), (5, 8), (12, 16), (31, 31))
 PEAK_Q_CODE = 24
+PEAK_WINDOW = (0.6, 1.6)         # AC sweep about the model's centre
+PEAK_POINTS = 80
 
 # DETECTOR LEVELS
 # Amplitudes, peak differential at det_att's input, of the squarer's transient: a step from
@@ -190,7 +192,13 @@ xvarb node node vtune 0 svf_var
 xdac t0 t1 t2 t3 t4 vtune vdd 0 svf_vdac
 cwvar vtune 0 20f
 cwvdac vtune 0 10f
-""" + "\n".join(f"vt{index} t{index} 0 0" for index in range(5)) + "\n"
+""" + "\n".join(f"vt{index} t{index} 0 0" for index in range(5)) + """
+
+* DAC OUTPUT IMPEDANCE INTO THE WELLS
+* The differential drive leaves vtune still, and what this source puts on the wells reaches p
+* and n alike, so it drops out of the varactor's differential admittance.
+idac 0 vtune dc 0 ac 1
+"""
 
 QUANTITIES = {
     "pad": "(-i(vpp) + i(vpn))/2",
@@ -204,6 +212,7 @@ QUANTITIES = {
     "out_in": "(-i(vop) + i(von))/2",
     "out_gain": "v(outp) - v(outn)",
     "att": "(v(attp) - v(attn))/(v(outp) - v(outn))",
+    "dac_z": "v(vtune)",
 }
 
 
@@ -245,7 +254,6 @@ def sweep_deck(header, netlist, vdd, node, title, circuit, count, codes, measure
 def core_decks(header, netlist, vdd):
     """The three characterisation decks of the core, by name, with every node held at vdd/2."""
     node = vdd / 2
-    bank_code = " + ".join(f"{code}*(k = {index})" for index, code in enumerate(BANK_CODES) if code)
     pad_lines = []
     for pin in range(16):
         pad_lines += [f"  let level = {vdd}*(floor(k/4) = {pin})", f"  alter vq{pin} dc = $&level"]
@@ -258,8 +266,8 @@ def core_decks(header, netlist, vdd):
                              "out_in": 1, "out_gain": 1, "att": 2}),
         "pad": sweep_deck(header, netlist, vdd, node, "Q pad at every code", PAD, Q_CODES, pad_lines, {"pad": Q_CODES}),
         "tuning": sweep_deck(header, netlist, vdd, node, "bank, varactor and DAC", TUNING, TAPS,
-                             code_lines("vt", "k", 5, vdd) + code_lines("vb", bank_code, 5, vdd),
-                             {"bank": len(BANK_CODES), "var": TAPS}),
+                             code_lines("vt", "k", 5, vdd) + code_lines("vb", "k", 5, vdd),
+                             {"bank": len(BANK_CODES), "var": TAPS, "dac_z": 1}),
     }
 
 
@@ -267,7 +275,7 @@ def parse_core(text):
     """Complex admittances by block and code from the core deck's log, one value per frequency."""
     width = 2 * len(FREQUENCIES)
     expected = {"pad": Q_CODES, "bank": len(BANK_CODES), "var": TAPS, "int_g": 1, "int_in": 1, "int_out": 1,
-                "gin_g": 1, "gin_out": 1, "out_in": 1, "out_gain": 1, "att": 2}
+                "gin_g": 1, "gin_out": 1, "out_in": 1, "out_gain": 1, "att": 2, "dac_z": 1}
     table = {}
     for tag, count in expected.items():
         rows = read_rows(text, tag, width)
@@ -480,18 +488,8 @@ xcmp vdet vstore 0 cmp_out nbias vdd vdd 0 det_cmp
 cwst vstore 0 5f
 cwsq vdet 0 10f
 
-* DAC INTO BOTH NODES' VARACTOR WELLS, CODE 0 TO 31 THROUGH 1 KOHM
-vnode node 0 {vdd / 2}
-vcode code 0 pwl(0 0 {events['step']}n 0 {events['step'] + 0.1}n {vdd})
-""" + "\n".join(f"rt{pin} code t{pin} 1k" for pin in range(5)) + f"""
-xdac t0 t1 t2 t3 t4 vtune vdd 0 svf_vdac
-xvara node node vtune 0 svf_var
-xvarb node node vtune 0 svf_var
-cwvar vtune 0 20f
-cwvdac vtune 0 10f
-
 .control
-save vstore xst.h2 vdet vtune
+save vstore xst.h2 vdet
 tran 1n {events['strobe']}n
 let track = {low - 0.05} + 0.632*0.05
 meas tran t_track when v(vstore)=$&track rise=1 from={events['step']}n
@@ -499,18 +497,13 @@ meas tran h1_held find v(vstore) at={events['samp1_off'] + 10}n
 meas tran h1_late find v(vstore) at={events['samp2_off'] - 5}n
 meas tran shared find v(vstore) at={events['samp2_off'] + 20}n
 meas tran v_end find v(vstore) at={events['strobe'] - 1}n
-meas tran v_start find v(vtune) at={events['step']}n
-meas tran v_final find v(vtune) at={events['samp2_off']}n
-let dac_point = v_start + 0.632*(v_final - v_start)
-meas tran t_dac when v(vtune)=$&dac_point fall=1 from={events['step']}n
-let dac_tau_ns = 1e9*t_dac - {events['step']}
 let store_tau_ns = 1e9*t_track - {events['step']}
 let pedestal1_mv = 1000*(h1_held - {low})
 let pedestal2_mv = 1000*(2*shared - h1_late - {high})
 let droop_rate_mv_per_us = 1000*(h1_late - h1_held)/{(events['samp2_off'] - 5 - events['samp1_off'] - 10) / 1000}
 let q_error_mv = 1000*(v_end - {(low + high) / 2})
 let q_droop_mv = 1000*(v_end - shared + (h1_late - h1_held)/2)
-print dac_tau_ns store_tau_ns pedestal1_mv pedestal2_mv droop_rate_mv_per_us q_error_mv q_droop_mv
+print store_tau_ns pedestal1_mv pedestal2_mv droop_rate_mv_per_us q_error_mv q_droop_mv
 .endc
 .end
 """
@@ -520,7 +513,8 @@ print dac_tau_ns store_tau_ns pedestal1_mv pedestal2_mv droop_rate_mv_per_us q_e
 # The extracted core's peak at each fixed code set, for the model's agreement alone. Nothing
 # from this deck goes into a table.
 
-def peak_deck(header, netlist, vdd):
+def peak_deck(header, netlist, vdd, centres):
+    """AC of the assembled filter at each code set, over a window about the model's centre there."""
     lines = [f"""dansvf assembled filter, centre at fixed codes
 .include {header}
 .include {netlist}
@@ -549,7 +543,8 @@ eout outd 0 outp outn 1
     for index, (bank, vtap) in enumerate(PEAK_CODES):
         lines += [f"alter vb{pin} dc = {vdd * level}" for pin, level in enumerate(bits(bank, 5))]
         lines += [f"alter vt{pin} dc = {vdd * level}" for pin, level in enumerate(bits(vtap, 5))]
-        lines += ["ac dec 80 60e6 800e6", "meas ac m_pk max vdb(outd)", "let const.thr = m_pk - 3",
+        lines += [f"ac lin {PEAK_POINTS} {PEAK_WINDOW[0] * centres[index]:.6g} {PEAK_WINDOW[1] * centres[index]:.6g}",
+                  "meas ac m_pk max vdb(outd)", "let const.thr = m_pk - 3",
                   "meas ac m_fl when vdb(outd)=$&thr rise=1", "meas ac m_fh when vdb(outd)=$&thr fall=last",
                   "let const.f0 = sqrt(m_fl*m_fh)", "setplot const", f'echo "peak {index} $&f0"', "destroy all"]
     lines += [".endc", ".end", ""]
@@ -568,6 +563,15 @@ def capacitance_row(admittances):
 
 def conductance_row(admittances):
     return [value.real for value in admittances]
+
+
+def dac_tau_ns(impedances):
+    """Time constant of the DAC's output into the wells, R C = -Im(Z)/(w Re(Z)) of one pole, at the
+    lowest characterisation frequency."""
+    impedance = impedances[0]
+    if not (impedance.real > 0 and impedance.imag < 0):
+        raise ValueError(f"the DAC's output impedance {impedance} is not one of a resistor and a capacitor")
+    return 1e9 * -impedance.imag / (2 * math.pi * FREQUENCIES[0] * impedance.real)
 
 
 def build_tables(core, detector, store, offset_mv):
@@ -603,13 +607,13 @@ def build_tables(core, detector, store, offset_mv):
     tables["pedestal2_v"] = [1e-3 * store["pedestal2_mv"]]
     tables["droop_v_per_ns"] = [1e-6 * store["droop_rate_mv_per_us"]]
     tables["cmp_offset_v"] = [1e-3 * offset_mv]
-    tables["dac_tau_ns"] = [store["dac_tau_ns"]]
+    tables["dac_tau_ns"] = [dac_tau_ns(core["dac_z"][0])]
     return tables
 
 
 def table_text(tables, corner, sample):
     lines = [f"# Generated by benches/model.py (the model bench) from block simulations at {corner}, {sample}.",
-             "# Per side: g and gin in S, C in F, G in S, at each freq_hz. bank rows: code 0, then bits 0 to 4 alone.",
+             "# Per side: g and gin in S, C in F, G in S, at each freq_hz. bank rows by bank code,",
              "# var rows and vtune_v by vtap, pad rows by qcode. vdet = det_quiescent_v + det_gain_v_per_v2 a^2,",
              "# a in V peak differential at det_att's input, clipped at det_max_v. Droop acts on half 1."]
     for name, values in tables.items():
@@ -674,7 +678,7 @@ def main():
         path.write_text(deck)
         text += run_ngspice(path, f"the {name} characterisation")
     core = parse_core(text)
-    out_gain = abs(core["out_gain"][0][FREQUENCIES.index(350e6)])
+    out_gain = abs(core["out_gain"][0][FREQUENCIES.index(300e6)])
 
     path = folder / "model_detector.sp"
     path.write_text(detector_deck(header, netlist, vdd, out_gain))
@@ -688,7 +692,7 @@ def main():
     path = folder / "model_store.sp"
     path.write_text(store_deck(header, netlist, vdd))
     store = read_values(run_ngspice(path, "the store characterisation"),
-                        ["dac_tau_ns", "store_tau_ns", "pedestal1_mv", "pedestal2_mv", "droop_rate_mv_per_us",
+                        ["store_tau_ns", "pedestal1_mv", "pedestal2_mv", "droop_rate_mv_per_us",
                          "q_error_mv", "q_droop_mv"])
 
     path = folder / "model_comparator.sp"
@@ -722,20 +726,21 @@ def main():
     print(f"det_law_error_pct = {detector['det_law_error_pct']:.2f}")
     print(f"det_max_v = {detector['det_max_v']:.4f}")
     print(f"det_tau_ns = {detector['det_tau_ns']:.2f}")
-    for name in ("dac_tau_ns", "store_tau_ns", "pedestal1_mv", "pedestal2_mv", "droop_rate_mv_per_us", "q_droop_mv"):
+    print(f"dac_tau_ns = {dac_tau_ns(core['dac_z'][0]):.3f}")
+    for name in ("store_tau_ns", "pedestal1_mv", "pedestal2_mv", "droop_rate_mv_per_us", "q_droop_mv"):
         print(f"{name} = {store[name]:.4f}")
 
     # MODEL AGAINST THE EXTRACTED TRANSISTORS
     if nominal:
-        path = folder / "model_peaks.sp"
-        path.write_text(peak_deck(header, netlist, vdd))
-        rows = read_rows(run_ngspice(path, "the assembled filter's AC"), "peak", 1)
-        if sorted(rows) != list(range(len(PEAK_CODES))):
-            raise ValueError("the assembled filter's AC gave no peak at some code sets")
         codes = folder / "peak_codes.txt"
         codes.write_text("".join(f"{bank} {vtap} {PEAK_Q_CODE}\n" for bank, vtap in PEAK_CODES))
         text = run_model(binary, [f"+table={table}", f"+codes={codes}"], "the model at fixed codes")
-        model_hz = list(read_values(text, [f"model_f0_hz_{index}" for index in range(len(PEAK_CODES))]).values())
+        model_hz = list(read_values(text, [f"model_peak_hz_{index}" for index in range(len(PEAK_CODES))]).values())
+        path = folder / "model_peaks.sp"
+        path.write_text(peak_deck(header, netlist, vdd, model_hz))
+        rows = read_rows(run_ngspice(path, "the assembled filter's AC"), "peak", 1)
+        if sorted(rows) != list(range(len(PEAK_CODES))):
+            raise ValueError("the assembled filter's AC gave no peak at some code sets")
         transistor_hz = [rows[index][0] for index in range(len(PEAK_CODES))]
         for index, (bank, vtap) in enumerate(PEAK_CODES):
             print(f"fpeak_b{bank}_t{vtap}_mhz = {transistor_hz[index] / 1e6:.3f} (transistors) "

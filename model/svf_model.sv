@@ -16,8 +16,8 @@ module svf_model (
   output logic       cmp_out
 );
 
-  localparam int FREQS = 5;              // characterisation frequencies of every table row
-  localparam int BANK_ROWS = 6;          // code 0, then each bit alone
+  localparam int FREQS = 6;              // characterisation frequencies of every table row
+  localparam int BANK_ROWS = 32;
   localparam int TAPS = 32;
   localparam int Q_CODES = 64;
   localparam real STEP_NS = 1.0;
@@ -202,15 +202,6 @@ module svf_model (
     return coded(row, 0, f);
   endfunction
 
-  // The bank adds each closed bit's step to code 0.
-  function automatic real bank_part(input row_t row, input int code, input real f);
-    real total;
-    total = coded(row, 0, f);
-    for (int b = 0; b < 5; b++)
-      if (code[b]) total += coded(row, b + 1, f) - coded(row, 0, f);
-    return total;
-  endfunction
-
   // The varactor law is held against vtune, since the DAC moves vtune between taps.
   function automatic real varactor_part(input row_t row, input real volts, input real f);
     real x;
@@ -233,14 +224,14 @@ module svf_model (
     real c_a, c_b, g_a, g_b, f;
     f = 300e6;
     for (int pass = 0; pass < 4; pass++) begin
-      c_a = at_frequency(FIXED_C_A, f) + bank_part(BANK_C, bank_code, f) + varactor_part(VAR_C, volts, f)
+      c_a = at_frequency(FIXED_C_A, f) + coded(BANK_C, bank_code, f) + varactor_part(VAR_C, volts, f)
             + coded(PAD_C, q_code, f);
-      c_b = at_frequency(FIXED_C_B, f) + bank_part(BANK_C, bank_code, f) + varactor_part(VAR_C, volts, f);
+      c_b = at_frequency(FIXED_C_B, f) + coded(BANK_C, bank_code, f) + varactor_part(VAR_C, volts, f);
       f = f0_scale*at_frequency(G, f)/(2.0*PI*$sqrt(c_a*c_b));
     end
-    g_a = at_frequency(FIXED_G_A, f) + bank_part(BANK_G, bank_code, f) + varactor_part(VAR_G, volts, f)
+    g_a = at_frequency(FIXED_G_A, f) + coded(BANK_G, bank_code, f) + varactor_part(VAR_G, volts, f)
           + coded(PAD_G, q_code, f);
-    g_b = at_frequency(FIXED_G_B, f) + bank_part(BANK_G, bank_code, f) + varactor_part(VAR_G, volts, f);
+    g_b = at_frequency(FIXED_G_B, f) + coded(BANK_G, bank_code, f) + varactor_part(VAR_G, volts, f);
     core_f0 = f;
     core_c_a = c_a;
     core_q = 1.0/((g_a/c_a + g_b/c_b)/(2.0*PI*f) - 2.0*at_frequency(G_LAG, f));
@@ -267,6 +258,39 @@ module svf_model (
     node_a = AMPLITUDE_CODE_0*10.0**(-LEVEL_STEP_DB*tone_lvl/20.0)
              *(at_frequency(GIN, f)/core_c_a)*w/$sqrt((w0*w0 - w*w)**2 + (w*w0/core_q)**2);
     return node_a*at_frequency(OUT_GAIN, f)*(att_en ? at_frequency(ATT_RATIO, f) : 1.0);
+  endfunction
+
+  // The centre as an AC sweep at the output reads it, sqrt(fl fh) of the -3 dB points of
+  // gin |H| out_gain, which the input and output stages tilt at the low end.
+  function automatic real output_gain(input real f);
+    real w, w0;
+    w = 2.0*PI*f;
+    w0 = 2.0*PI*core_f0;
+    return (at_frequency(GIN, f)/core_c_a)*w/$sqrt((w0*w0 - w*w)**2 + (w*w0/core_q)**2)*at_frequency(OUT_GAIN, f);
+  endfunction
+
+  function automatic real peak_hz();
+    real f, top, level, low_edge, high_edge, previous;
+    core(bank, qcode, vtune_v[vtap]);
+    top = 0.0;
+    for (int k = 0; k <= 2000; k++) begin
+      level = output_gain(core_f0*(0.5 + 0.001*k));
+      if (level > top) top = level;
+    end
+    low_edge = 0.0;
+    high_edge = 0.0;
+    previous = output_gain(core_f0*0.5);
+    for (int k = 1; k <= 2000; k++) begin
+      f = core_f0*(0.5 + 0.001*k);
+      level = output_gain(f);
+      if (low_edge == 0.0 && previous < top/$sqrt(2.0) && level >= top/$sqrt(2.0))
+        low_edge = f - 0.001*core_f0*(level - top/$sqrt(2.0))/(level - previous);
+      if (previous >= top/$sqrt(2.0) && level < top/$sqrt(2.0))
+        high_edge = f - 0.001*core_f0*(level - top/$sqrt(2.0))/(level - previous);
+      previous = level;
+    end
+    if (low_edge == 0.0 || high_edge == 0.0) return 0.0;
+    return $sqrt(low_edge*high_edge);
   endfunction
 
   // DETECTOR, STORE AND DAC

@@ -65,6 +65,7 @@ module svf_tune_tb;
         #1;
         $display("model_f0_hz_%0d = %.6e", set_index, analog.f0_hz());
         $display("model_q_%0d = %.6f", set_index, analog.q());
+        $display("model_peak_hz_%0d = %.6e", set_index, analog.peak_hz());
         set_index++;
       end
       $fclose(fd);

@@ -1,0 +1,164 @@
+import math
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model  # noqa: E402
+
+
+def synthetic_tables(g_s=2 * math.pi * 300e6 * 1e-12, c_a=1e-12, c_b=1e-12, g_a=0.0, g_b=0.0):
+    """A table whose filter is known: fixed C and G on each node, nothing from bank, varactor or pad."""
+    count = len(model.FREQUENCIES)
+    tables = {"freq_hz": list(model.FREQUENCIES), "g_s": [g_s] * count, "g_lag_rad": [0.0] * count,
+              "gin_s": [g_s / 2] * count, "fixed_c_a_f": [c_a] * count, "fixed_g_a_s": [g_a] * count,
+              "fixed_c_b_f": [c_b] * count, "fixed_g_b_s": [g_b] * count, "out_gain": [0.2] * count,
+              "att_ratio": [0.717] * count}
+    for name, rows in (("bank", len(model.BANK_CODES)), ("var", model.TAPS), ("pad", model.Q_CODES)):
+        for code in range(rows):
+            tables[f"{name}_c_f.{code}"] = [0.0] * count
+            tables[f"{name}_g_s.{code}"] = [0.0] * count
+    for code in range(model.TAPS):
+        tables[f"vtune_v.{code}"] = [1.2 - 0.03 * code]
+    tables.update({"det_quiescent_v": [0.75], "det_gain_v_per_v2": [450.0], "det_max_v": [1.1],
+                   "det_tau_ns": [15.0], "store_tau_ns": [2.0], "pedestal1_v": [0.0], "pedestal2_v": [0.0],
+                   "droop_v_per_ns": [0.0], "cmp_offset_v": [0.0], "dac_tau_ns": [8.0]})
+    return tables
+
+
+class ModelAtFixedCodes(unittest.TestCase):
+    """svf_model in Icarus on synthetic tables with a known centre and Q."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = Path(tempfile.mkdtemp(prefix="test_model_"))
+        cls.binary = model.compile_model(cls.folder)
+
+    def centre(self, tables):
+        table = self.folder / "table.txt"
+        table.write_text(model.table_text(tables, "test", "synthetic"))
+        codes = self.folder / "codes.txt"
+        codes.write_text("0 0 0\n")
+        text = model.run_model(self.binary, [f"+table={table}", f"+codes={codes}"], "model")
+        values = model.read_values(text, ["model_f0_hz_0", "model_q_0", "model_peak_hz_0"])
+        self.peak = values["model_peak_hz_0"]
+        return values["model_f0_hz_0"], values["model_q_0"]
+
+    def test_centre_and_q(self):
+        g = 2 * math.pi * 300e6 * 1e-12
+        f0, q = self.centre(synthetic_tables(g_a=g / 10))
+        self.assertAlmostEqual(f0 / 300e6, 1.0, delta=1e-4)
+        self.assertAlmostEqual(q, 10.0, delta=0.01)
+        # a pure bandpass: the geometric centre of its -3 dB points is f0
+        self.assertAlmostEqual(self.peak / 300e6, 1.0, delta=1e-4)
+
+    def test_unequal_nodes(self):
+        # f0 = g / (2 pi sqrt(CA CB)) and 1/Q = (GA/CA + GB/CB)/w0
+        g = 2 * math.pi * 300e6 * 1e-12
+        f0, q = self.centre(synthetic_tables(c_a=2e-12, c_b=0.5e-12, g_a=g / 10))
+        self.assertAlmostEqual(f0 / 300e6, 1.0, delta=1e-4)
+        self.assertAlmostEqual(q, 20.0, delta=0.02)
+        f0, _ = self.centre(synthetic_tables(c_a=2e-12, c_b=2e-12, g_a=g / 10))
+        self.assertAlmostEqual(f0 / 150e6, 1.0, delta=1e-4)
+
+    def test_missing_entry_fails(self):
+        tables = synthetic_tables()
+        del tables["det_gain_v_per_v2"]
+        with self.assertRaises(RuntimeError):
+            self.centre(tables)
+
+    def test_garbled_entry_fails(self):
+        table = self.folder / "garbled.txt"
+        table.write_text(model.table_text(synthetic_tables(), "test", "synthetic").replace("g_s ", "g_s x ", 1))
+        codes = self.folder / "codes.txt"
+        codes.write_text("0 0 0\n")
+        with self.assertRaises(RuntimeError):
+            model.run_model(self.binary, [f"+table={table}", f"+codes={codes}"], "model")
+
+
+class Parsing(unittest.TestCase):
+    def test_rows(self):
+        text = "pad 0 1 2\nnoise\npad 1 3 4e-3\n"
+        self.assertEqual(model.read_rows(text, "pad", 2), {0: [1.0, 2.0], 1: [3.0, 4e-3]})
+
+    def test_short_row_fails(self):
+        with self.assertRaises(ValueError):
+            model.read_rows("pad 0 1\n", "pad", 2)
+
+    def test_garbled_row_fails(self):
+        with self.assertRaises(ValueError):
+            model.read_rows("pad 0 1 nan\n", "pad", 2)
+        with self.assertRaises(ValueError):
+            model.read_rows("pad 0 1 x\n", "pad", 2)
+
+    def test_values(self):
+        self.assertEqual(model.read_values("a = 1\na = 2.5\n", ["a"]), {"a": 2.5})
+        with self.assertRaises(ValueError):
+            model.read_values("b = 1\n", ["a"])
+        with self.assertRaises(ValueError):
+            model.read_values("a = nan\n", ["a"])
+
+    def test_core_rows_missing(self):
+        with self.assertRaises(ValueError):
+            model.parse_core("int_g 0 1 2\n")
+
+    def test_q_pins(self):
+        self.assertEqual(model.q_pins(0)[:16], [1] + [0] * 15)
+        pins = model.q_pins(27)
+        self.assertEqual(pins[:16].index(1), 6)
+        self.assertEqual(pins[16:], [1, 1])
+        with self.assertRaises(ValueError):
+            model.q_pins(64)
+
+
+class Figures(unittest.TestCase):
+    def test_capacitance(self):
+        admittances = [complex(1e-6, 2 * math.pi * frequency * 1e-12) for frequency in model.FREQUENCIES]
+        for value in model.capacitance_row(admittances):
+            self.assertAlmostEqual(value / 1e-12, 1.0, places=9)
+        self.assertEqual(model.conductance_row(admittances), [1e-6] * len(model.FREQUENCIES))
+
+    def test_detector_known_answer(self):
+        # vdet = 0.7 + 400 a^2, clipped at 1.1 V; two equal poles reach 0.1% at 9.23 tau
+        amplitudes = [0.01, 0.02, 0.08]
+        levels = [0.7 + 400 * a * a for a in amplitudes[:2]] + [1.1]
+        fit = model.fit_detector(0.7, levels, amplitudes, 92.3)
+        self.assertAlmostEqual(fit["det_gain_v_per_v2"], 400.0, places=6)
+        self.assertAlmostEqual(fit["det_max_v"], 1.1)
+        self.assertAlmostEqual(fit["det_tau_ns"], 10.0, places=6)
+        self.assertAlmostEqual(fit["det_law_error_pct"], 0.0, places=6)
+
+    def test_detector_falling_or_unclipped_fails(self):
+        with self.assertRaises(ValueError):
+            model.fit_detector(0.7, [0.69, 0.8, 1.1], [0.01, 0.02, 0.08], 100)
+        with self.assertRaises(ValueError):
+            model.fit_detector(0.7, [0.74, 0.86, 3.3], [0.01, 0.02, 0.08], 100)
+        with self.assertRaises(ValueError):
+            model.fit_detector(0.7, [0.74, 0.86], [0.01, 0.02], 100)
+        with self.assertRaises(ValueError):
+            model.fit_detector(0.7, [0.74, 0.86, 1.1], [0.01, 0.02, 0.08], 0)
+
+    def test_peak_error_worst_in_both_orders(self):
+        self.assertAlmostEqual(model.peak_error_pct([101e6, 196e6], [100e6, 200e6]), -2.0)
+        self.assertAlmostEqual(model.peak_error_pct([196e6, 101e6], [200e6, 100e6]), -2.0)
+        self.assertAlmostEqual(model.peak_error_pct([103e6, 199e6], [100e6, 200e6]), 3.0)
+
+    def test_peak_error_needs_peaks(self):
+        with self.assertRaises(ValueError):
+            model.peak_error_pct([100e6], [0.0])
+        with self.assertRaises(ValueError):
+            model.peak_error_pct([100e6, 200e6], [100e6])
+
+    def test_worst(self):
+        self.assertEqual(model.worst([0.5, -1.2, 1.0]), -1.2)
+        self.assertEqual(model.worst([1.0, -1.2, 0.5]), -1.2)
+        with self.assertRaises(ValueError):
+            model.worst([])
+
+
+if __name__ == "__main__":
+    unittest.main()
