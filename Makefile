@@ -101,7 +101,7 @@ build/tune/icarus.vvp: $(TUNE_SOURCES)
 
 build/tune/verilator/svf_tune_tb: $(TUNE_SOURCES)
 	@mkdir -p $(@D)
-	verilator --binary --timing -Wno-fatal --build-jobs 2 --top-module svf_tune_tb -Mdir $(@D) -o svf_tune_tb $(TUNE_SOURCES) > build/tune/verilator.log 2>&1 \
+	verilator --binary --timing -Wno-fatal -CFLAGS -O1 --build-jobs 2 --top-module svf_tune_tb -Mdir $(@D) -o svf_tune_tb $(TUNE_SOURCES) > build/tune/verilator.log 2>&1 \
 	  || { cat build/tune/verilator.log; exit 1; }
 
 tune: build/tune/icarus.vvp build/tune/verilator/svf_tune_tb
@@ -112,7 +112,7 @@ tune: build/tune/icarus.vvp build/tune/verilator/svf_tune_tb
 TABLE_CORNERS = tt ss_hot ss_cold ff_cold
 tables: all
 	@for corner in $(TABLE_CORNERS); do \
-	  $(SIGNOFF) sim signoff/dansvf.toml model --corner $$corner --out build/tables/$$corner || exit 1; \
+	  $(SIGNOFF) sim signoff/dansvf.toml model --corner $$corner --samples 0 -j 1 --out build/tables/$$corner || exit 1; \
 	  cp build/tables/$$corner/spec/model/$$corner/table.txt model/tables/$$corner.txt; \
 	done
 

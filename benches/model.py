@@ -413,15 +413,15 @@ cwst vstore 0 5f
 cout out 0 10f
 
 .control
-save out vstore xcmp.vdc
-let lo = -0.005
-let hi = 0.005
+save out vstore vdet
+let lo = -0.01
+let hi = 0.01
 let mid = 0
 let pv = 0
 let gap = 0
 let half = {vdd / 2}
 let k = 0
-while k < 6
+while k < 7
   let mid = (lo + hi)/2
   let pv = 0.05 - 0.1*(mid >= 0)
   alterparam dv = $&mid
@@ -429,7 +429,7 @@ while k < 6
   reset
   tran 100p 90n
   meas tran vo find v(out) at=88n
-  meas tran vd find v(xcmp.vdc) at=69.9n
+  meas tran vd find v(vdet) at=69.9n
   meas tran vs find v(vstore) at=69.9n
   let const.gap = vd - vs - mid
   if vo > half
@@ -442,9 +442,9 @@ while k < 6
   let k = k + 1
 end
 
-* the input nodes' difference at the flip, from the last run's offset between source and nodes
+* vdet less vstore at the flip, which takes the store's pedestal out of the source's flip point
 let flip = (lo + hi)/2
-if abs(flip) > 0.0049
+if abs(flip) > 0.0098
   echo "Error: the offset search ended at its bound"
 end
 let cmp_offset_mv = 1000*(flip + gap)

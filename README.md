@@ -123,6 +123,52 @@ decision, with the edges only 16 and 22 mV above det_sq's idle level, goes the w
 1646 s on one thread, with five running beside the other benches on 8 cores.
 `doc/tuning.png` shows a run at 450 MHz and Q 5 on the schematic core, before it was drawn.
 
+## Model
+
+`model/svf_model.sv` is a real-number model of the analog macro with the controller's ports
+(`svf_model`), and `svf_synth` in the same file answers each tone request with `tone_ready` a
+set number of clocks later (`set_hop`). Per side, node A carries the pad, the input and output
+stages and node B does not, so the model computes
+
+    f0 = g / (2 pi sqrt(CA CB))       1/Q = (GA/CA + GB/CB) / (2 pi f0) - 2 lag
+
+with CA and CB the sum of the fixed loads, the bank at its code, the varactor at the present
+vtune and (on A) the pad at its code, and lag the integrators' excess phase. A tone reaches
+det_att's input as gin |H(f)| times the output stage's gain, through the attenuator when
+att_en is high. vdet = vq + K a^2 is clipped and settles through two equal poles, the store
+halves track it and take their pedestals when they stop sampling, half 1 droops, share averages
+them, the comparator decides vdet against half 1 with its offset, and vtune settles to its tap
+with one pole. Each table entry is read at the characterisation frequency nearest f0 by linear
+interpolation.
+
+The `model` bench (`benches/model.py`) simulates every block on its own at the run's corner and
+mismatch sample, with its ports held at the node's common mode, and writes the tables. No
+table comes from the assembled filter, so a fault of the assembly moves the transistors' peak
+and not the model's. The bench then runs the controller on the model in Icarus at 300 MHz,
+Q 10 and 450 MHz, Q 5 with 1 us tone hops, and at the nominal sample compares the model's
+centre with the extracted filter's AC at eight fixed code sets (Q code 24, banks 1 and 2 at the
+top of the range among them). `model/tables/` holds the tables of each corner's nominal sample.
+
+| Table entry | Source block and bench deck | Unit |
+|---|---|---|
+| freq_hz | characterisation frequencies (every row below with six values has one at each) | Hz |
+| g_s, g_lag_rad | svf_int, outputs held | S, rad |
+| gin_s | svf_gin through 100 Ohm differential | S |
+| fixed_c_a_f, fixed_g_a_s | svf_int input and output, svf_gin output, svf_out input | F, S |
+| fixed_c_b_f, fixed_g_b_s | svf_int input and output | F, S |
+| bank_c_f.N, bank_g_s.N | svf_bank at code N | F, S |
+| var_c_f.N, var_g_s.N, vtune_v.N | svf_var on svf_vdac at tap N | F, S, V |
+| pad_c_f.N, pad_g_s.N | svf_qpad at Q code N, with its wire load | F, S |
+| out_gain, att_ratio | svf_out with the mixer and the detector, det_att step | V/V |
+| det_quiescent_v, det_gain_v_per_v2, det_max_v, det_tau_ns | det_sq behind svf_out and det_att, 300 MHz tone | V, V/V^2, V, ns |
+| store_tau_ns, pedestal1_v, pedestal2_v, droop_v_per_ns | det_store with det_cmp, one Q decision with 1 us hops | ns, V, V/ns |
+| cmp_offset_v | det_cmp, bisection of the input difference | V |
+| dac_tau_ns | svf_vdac output impedance into both varactors' wells | ns |
+
+A table is plain text, one `name value...` line each, with `#` comments and a first line that
+names its generator. Admittances and transconductances are per side (current into or out of
+the p port per differential volt), so f0 = g / (2 pi C) holds directly.
+
 ## Using it
 
 | Command | What it does |
@@ -134,7 +180,9 @@ decision, with the edges only 16 and 22 mV above det_sq's idle level, goes the w
 | `make layout` | Writes the GDS of the drawn cells to `build/layout` and their pictures to `doc/` |
 | `make drc` | The kit's KLayout DRC deck on each drawn cell, one thread, density rules off |
 | `make lvs`, `make pex` | `signoff extract` on each drawn cell (LVS and capacitance), then the merged netlists under `build/extracted` |
-| `make tune`, `make flow`, `make tester` | Not built yet, listed in `signoff/pending` |
+| `make tune F=300e6 Q=10` | Runs the controller on the real-number model with the typical corner's tables, in Icarus and in Verilator, and prints the final codes and the model's f0 and Q errors (`HOP=50`, the synthesizer's answer in clocks, is the default) |
+| `make tables` | Runs the `model` bench at each corner's nominal sample and copies its tables to `model/tables/` |
+| `make flow`, `make tester` | Not built yet, listed in `signoff/pending` |
 
 The benches are plain ngspice decks in `benches/`. Each tunes the filter to its target by AC
 searches of the codes (`benches/lib/tune.ctl`), drives tones through 100 Ohm differential
