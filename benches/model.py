@@ -413,7 +413,7 @@ cwst vstore 0 5f
 cout out 0 10f
 
 .control
-save out vstore vdet
+save out vstore xcmp.vdc
 let lo = -0.01
 let hi = 0.01
 let mid = 0
@@ -429,7 +429,7 @@ while k < 7
   reset
   tran 100p 90n
   meas tran vo find v(out) at=88n
-  meas tran vd find v(vdet) at=69.9n
+  meas tran vd find v(xcmp.vdc) at=69.9n
   meas tran vs find v(vstore) at=69.9n
   let const.gap = vd - vs - mid
   if vo > half
@@ -442,7 +442,10 @@ while k < 7
   let k = k + 1
 end
 
-* vdet less vstore at the flip, which takes the store's pedestal out of the source's flip point
+* The offset is taken between the pair's own gates, the vdet side behind the comparator's
+* kickback RC. That RC is still recovering from the preset strobe's kick at the second strobe,
+* by about 5 mV at ss_hot (this deck, schematic), which the loop never sees, because its strobes
+* are at least 400 ns apart.
 let flip = (lo + hi)/2
 if abs(flip) > 0.0098
   echo "Error: the offset search ended at its bound"
@@ -635,10 +638,13 @@ def compile_model(folder):
     return binary
 
 
-def run_model(binary, arguments, what):
+def run_model(binary, arguments, what, allow_failure=False):
+    """Output of the testbench. A loop that ends without done prints an Error line, which raises
+    unless allow_failure is set; a fatal or a crash always raises."""
     done = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True)
     text = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"(?mi)^(error|fatal)", text):
+    bad = r"(?mi)^(fatal|vvp error)|\bfatal\b" if allow_failure else r"(?mi)^(error|fatal|vvp error)|\bfatal\b"
+    if done.returncode != 0 or re.search(bad, text):
         raise RuntimeError(f"{what}: {text.strip().splitlines()[-1] if text.strip() else 'no output'}")
     return text
 
@@ -705,17 +711,22 @@ def main():
     characterised = time.monotonic()
 
     # LOOP
+    # A loop that ends without done leaves no error to print. The other figures are printed
+    # first for the record, and the run is then voided.
     binary = compile_model(folder)
-    f_errors, q_errors = [], []
+    f_errors, q_errors, failures = [], [], []
     for f_target, q_target in TARGETS:
-        text = run_model(binary, [f"+table={table}", f"+f={f_target:g}", f"+q={q_target:g}", f"+hop={HOP_CYCLES}"],
-                         f"the loop at {f_target / 1e6:g} MHz, Q {q_target:g}")
-        result = read_values(text, ["final_bank", "final_vtap", "final_qcode", "tuning_time_us", "f_err_pct",
-                                    "q_err_pct", "model_f0_hz", "model_q"])
         tag = f"{f_target / 1e6:g}mhz_q{q_target:g}"
+        text = run_model(binary, [f"+table={table}", f"+f={f_target:g}", f"+q={q_target:g}", f"+hop={HOP_CYCLES}"],
+                         f"the loop at {f_target / 1e6:g} MHz, Q {q_target:g}", allow_failure=True)
+        result = read_values(text, ["final_bank", "final_vtap", "final_qcode", "tuning_time_us"])
         for name in ("final_bank", "final_vtap", "final_qcode"):
             print(f"{name}_{tag} = {result[name]:.0f}")
         print(f"tuning_time_us_{tag} = {result['tuning_time_us']:.2f}")
+        if failed := re.search(r"(?m)^Error: (.*)$", text):
+            failures.append(f"at {f_target / 1e6:g} MHz, Q {q_target:g}: {failed.group(1)}")
+            continue
+        result = read_values(text, ["f_err_pct", "q_err_pct"])
         print(f"f_err_pct_{tag} = {result['f_err_pct']:.3f}")
         print(f"q_err_pct_{tag} = {result['q_err_pct']:.3f}")
         f_errors.append(result["f_err_pct"])
@@ -748,10 +759,12 @@ def main():
         print(f"fpeak_err_pct = {abs(peak_error_pct(model_hz, transistor_hz)):.3f}")
 
     print(f"cmp_offset_mv = {offset_mv:.4f}")
-    print(f"loop_f_err_pct = {abs(worst(f_errors)):.3f}")
-    print(f"loop_q_err_pct = {abs(worst(q_errors)):.3f}")
     print(f"characterisation_s = {characterised - started:.1f}")
     print(f"run_time_s = {time.monotonic() - started:.1f}")
+    if failures:
+        raise RuntimeError("the loop on the model failed " + "; ".join(failures))
+    print(f"loop_f_err_pct = {abs(worst(f_errors)):.3f}")
+    print(f"loop_q_err_pct = {abs(worst(q_errors)):.3f}")
 
 
 if __name__ == "__main__":

@@ -41,7 +41,8 @@ module svf_tune_tb;
   svf_synth synth (.clk(clk), .tone(tone), .tone_ready(tone_ready));
 
   // RUN
-  // +table=FILE and either +f=HZ +q=Q (with +hop=CYCLES, +cmp_offset_mv=MV) for a tuning run, or
+  // +table=FILE and either +f=HZ +q=Q (with +hop=CYCLES and the model's knobs as +NAME=VALUE) for a
+  // tuning run, or
   // +codes=FILE with lines 'bank vtap qcode' for the model's centre and Q at each.
   string table_path, codes_path, line;
   real   f_target, q_target, knob, f_error, q_error;
@@ -51,6 +52,9 @@ module svf_tune_tb;
     if (!$value$plusargs("table=%s", table_path)) $fatal(1, "no +table");
     analog.load(table_path);
     if ($value$plusargs("cmp_offset_mv=%f", knob)) analog.set_knob("cmp_offset_mv", knob);
+    if ($value$plusargs("cmp_stuck=%f", knob)) analog.set_knob("cmp_stuck", knob);
+    if ($value$plusargs("f0_scale=%f", knob)) analog.set_knob("f0_scale", knob);
+    if ($value$plusargs("dac_tau_scale=%f", knob)) analog.set_knob("dac_tau_scale", knob);
 
     if ($value$plusargs("codes=%s", codes_path)) begin
       fixed_codes = 1'b1;

@@ -65,6 +65,30 @@ class ModelAtFixedCodes(unittest.TestCase):
         f0, _ = self.centre(synthetic_tables(c_a=2e-12, c_b=2e-12, g_a=g / 10))
         self.assertAlmostEqual(f0 / 150e6, 1.0, delta=1e-4)
 
+    def test_loop_and_stuck_comparator(self):
+        # 25 fF a bank code, 1 fF a tap, and a pad whose Q rises 5% a code from 1.7
+        g = 2 * math.pi * 300e6 * 1e-12
+        tables = synthetic_tables(c_a=0.8e-12, c_b=0.8e-12)
+        count = len(model.FREQUENCIES)
+        for code in range(len(model.BANK_CODES)):
+            tables[f"bank_c_f.{code}"] = [25e-15 * code] * count
+        for code in range(model.TAPS):
+            tables[f"var_c_f.{code}"] = [1e-15 * code] * count
+        for code in range(model.Q_CODES):
+            tables[f"pad_g_s.{code}"] = [g / (1.7 * 1.05 ** code)] * count
+        table = self.folder / "loop.txt"
+        table.write_text(model.table_text(tables, "test", "synthetic"))
+        arguments = [f"+table={table}", "+f=300e6", "+q=10", "+hop=1"]
+        text = model.run_model(self.binary, arguments, "loop")
+        errors = model.read_values(text, ["f_err_pct", "q_err_pct"])
+        self.assertLess(abs(errors["f_err_pct"]), 1.5)
+        self.assertLess(abs(errors["q_err_pct"]), 10)
+        stuck = arguments + ["+cmp_stuck=1"]
+        with self.assertRaises(RuntimeError):
+            model.run_model(self.binary, stuck, "loop")
+        text = model.run_model(self.binary, stuck, "loop", allow_failure=True)
+        self.assertIn("without done", text)
+
     def test_missing_entry_fails(self):
         tables = synthetic_tables()
         del tables["det_gain_v_per_v2"]
