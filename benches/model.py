@@ -27,15 +27,18 @@ Q_CODES = 64
 PEAK_CODES = ((0, 0), (1, 0), (2, 0), (1, 16), (2, 16), (5, 8), (12, 16), (31, 31))
 PEAK_Q_CODE = 24
 PEAK_WINDOW = (0.6, 1.6)         # AC sweep about the model's centre
-PEAK_POINTS = 80
+PEAK_POINTS = 50
 
 # DETECTOR LEVELS
 # Amplitudes, peak differential at det_att's input, of the squarer's transient: a step from
 # rest to the first level gives the settling, the last one the clipping.
+# The tone is 150 MHz, where det_sq's gain is within 0.07 dB of 300 MHz (det_flat, four corners,
+# schematic), so that the transient can take 250 ps steps.
 DETECTOR_LEVELS_MV = (14.0, 25.0, 80.0)
-DETECTOR_SEGMENTS_S = (300e-9, 200e-9, 200e-9)
+DETECTOR_SEGMENTS_S = (250e-9, 160e-9, 160e-9)
 DETECTOR_START_S = 20e-9
-DETECTOR_STEP_S = 125e-12
+DETECTOR_STEP_S = 250e-12
+DETECTOR_TONE_HZ = 150e6
 
 _ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                     r"interrupted due to error|singular matrix|no such vector", re.I | re.M)
@@ -294,8 +297,8 @@ def parse_core(text):
 # DETECTOR DECKS
 
 def detector_deck(header, netlist, vdd, out_gain):
-    """det_sq behind the output stage and det_att, with a 300 MHz tone at node A that steps through
-    about DETECTOR_LEVELS_MV (peak differential at det_att's input, by the output stage's gain)."""
+    """det_sq behind the output stage and det_att, with a tone at node A that steps through about
+    DETECTOR_LEVELS_MV (peak differential at det_att's input, by the output stage's gain)."""
     count = len(DETECTOR_LEVELS_MV)
     ends = [DETECTOR_START_S + sum(DETECTOR_SEGMENTS_S[:index + 1]) for index in range(count)]
     corners = ["0 0", f"{DETECTOR_START_S:g} 0"]
@@ -307,6 +310,7 @@ def detector_deck(header, netlist, vdd, out_gain):
 .include {header}
 .include {netlist}
 .include {ROOT}/benches/lib/mixer.sp
+.options reltol=1e-3
 .param {" ".join(f"a{index}=0" for index in range(count))}
 vvdd vdd 0 {vdd}
 iref vdd ibias 100u
@@ -316,8 +320,8 @@ vnode node 0 {vdd / 2}
 * TONE AT NODE A
 * Through 1 kOhm a side, about the filter's impedance at its peak, as in det_sq.sp
 venv env 0 pwl({" ".join(corners)})
-btp tp node v = 0.5*v(env)*sin(6.283185307*300e6*time)
-btn tn node v = -0.5*v(env)*sin(6.283185307*300e6*time)
+btp tp node v = 0.5*v(env)*sin(6.283185307*{DETECTOR_TONE_HZ:g}*time)
+btn tn node v = -0.5*v(env)*sin(6.283185307*{DETECTOR_TONE_HZ:g}*time)
 rtp tp ap 1k
 rtn tn an 1k
 xout ap an outp outn nbias vdd 0 svf_out
@@ -346,12 +350,12 @@ let amp = 0
         lines += [f"let amp = {level * 1e-3 / out_gain:.6g}", f"alterparam a{index} = $&amp"]
     lines += ["reset", f"tran {DETECTOR_STEP_S:g} {stop:g} 0 {DETECTOR_STEP_S:g}", "let vout = v(outp) - v(outn)"]
     for index, end in enumerate(ends):
-        window = f"from={end - 30e-9:g} to={end:g}"
+        window = f"from={end - 4 / DETECTOR_TONE_HZ:g} to={end:g}"
         lines += [f"meas tran vdet_{index} avg v(vdet) {window}", f"meas tran out_pp_{index} pp vout {window}"]
     # settling of the first step, on averages over one tone period so that the ripple does not count
     first_end = ends[0]
     lines += [f"let band = 0.001*abs(vdet_0 - const.vq)", "let settled = 0", f"let ta = {DETECTOR_START_S + 5e-9:g}",
-              f"while ta < {first_end - 40e-9:g}", "  let tb = ta + 3.3333e-9",
+              f"while ta < {first_end - 40e-9:g}", f"  let tb = ta + {1 / DETECTOR_TONE_HZ:g}",
               "  meas tran wv avg v(vdet) from=$&ta to=$&tb", "  if abs(wv - vdet_0) > band",
               "    let settled = tb", "  end", "  let ta = ta + 2e-9", "end",
               f"let settle_ns = 1e9*(settled - {DETECTOR_START_S:g})", "print settle_ns"]
@@ -396,15 +400,15 @@ iref vdd ibias 100u
 xbias ibias vcm nbias vmid vcn vcp vpg det_en vdd 0 svf_bias
 
 * CONTROLS THROUGH 200 OHM WITH 100 PS EDGES
-vs1 s1 0 pwl(0 {vdd} 15n {vdd} 15.1n 0)
+vs1 s1 0 pwl(0 {vdd} 8n {vdd} 8.1n 0)
 rds1 s1 samp1 200
-vck ck 0 pwl(0 0 20n 0 20.1n {vdd} 40n {vdd} 40.1n 0 70n 0 70.1n {vdd})
+vck ck 0 pwl(0 0 10n 0 10.1n {vdd} 20n {vdd} 20.1n 0 50n 0 50.1n {vdd})
 rdck ck clk 200
 
 * VDET
 * It holds vcm while half 1 samples, then a first strobe at vcm + pre leaves the latch in the
 * state opposite to the one expected, and the second strobe sees vcm + dv.
-vsrc src 0 pwl(0 {{vcm}} 17n {{vcm}} 17.2n {{vcm+pre}} 42n {{vcm+pre}} 42.2n {{vcm+dv}})
+vsrc src 0 pwl(0 {{vcm}} 9n {{vcm}} 9.2n {{vcm+pre}} 22n {{vcm+pre}} 22.2n {{vcm+dv}})
 rsrc src vdet 100
 cwsq vdet 0 10f
 xst vdet samp1 0 0 vstore vdd 0 det_store
@@ -427,10 +431,10 @@ while k < 7
   alterparam dv = $&mid
   alterparam pre = $&pv
   reset
-  tran 100p 90n
-  meas tran vo find v(out) at=88n
-  meas tran vd find v(xcmp.vdc) at=69.9n
-  meas tran vs find v(vstore) at=69.9n
+  tran 100p 62n
+  meas tran vo find v(out) at=60n
+  meas tran vd find v(xcmp.vdc) at=49.9n
+  meas tran vs find v(vstore) at=49.9n
   let const.gap = vd - vs - mid
   if vo > half
     let const.hi = mid
