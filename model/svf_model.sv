@@ -111,7 +111,9 @@ module svf_model (
 
   task automatic load(input string path);
     int fd, count, dot, index, lines;
-    string line, name, key, code;
+    int first;
+    real value;
+    string line, name, key, code, token;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "svf_model: cannot open %s", path);
     loaded = 0;
@@ -119,8 +121,23 @@ module svf_model (
     while ($fgets(line, fd)) begin
       lines++;
       if (line.len() < 2 || line[0] == "#") continue;
-      count = $sscanf(line, "%s %g %g %g %g %g %g %g %g", name, field[0], field[1], field[2], field[3],
-                      field[4], field[5], field[6], field[7]);
+      // Tokens are cut here and read one at a time, because Verilator's $sscanf returns -1
+      // when a line ends before its format does.
+      count = 0;
+      first = -1;
+      for (int k = 0; k <= line.len(); k++) begin
+        if (k < line.len() && line[k] > 8'd32) begin
+          if (first < 0) first = k;
+        end else if (first >= 0) begin
+          token = line.substr(first, k - 1);
+          if (count == 0) name = token;
+          else if (count > 8 || $sscanf(token, "%g", value) != 1)
+            $fatal(1, "svf_model: %s line %0d is garbled", path, lines);
+          else field[count - 1] = value;
+          count++;
+          first = -1;
+        end
+      end
       if (count < 2) $fatal(1, "svf_model: %s line %0d is garbled", path, lines);
       key = name;
       index = 0;
