@@ -198,9 +198,9 @@ cwvdac vtune 0 10f
 """ + "\n".join(f"vt{index} t{index} 0 0" for index in range(5)) + """
 
 * DAC OUTPUT IMPEDANCE INTO THE WELLS
-* The differential drive leaves vtune still, and what this source puts on the wells reaches p
-* and n alike, so it drops out of the varactor's differential admittance.
-idac 0 vtune dc 0 ac 1
+* Driven in a pass of its own after the sweep, with the varactor's drive off, because on a
+* mismatch sample the unequal halves couple each drive into the other's measurement.
+idac 0 vtune dc 0 ac 0
 """
 
 QUANTITIES = {
@@ -228,8 +228,9 @@ def code_lines(source, code, width, vdd):
     return lines
 
 
-def sweep_deck(header, netlist, vdd, node, title, circuit, count, codes, measured):
-    """A deck that sets codes k = 0..count-1 in turn and echoes each quantity's admittance rows."""
+def sweep_deck(header, netlist, vdd, node, title, circuit, count, codes, measured, after=None):
+    """A deck that sets codes k = 0..count-1 in turn and echoes each quantity's admittance rows,
+    then drives idac alone for the quantities in after, at the last code."""
     frequency_count = len(FREQUENCIES)
     lines = [f"dansvf model characterisation: {title}", f".include {header}", f".include {netlist}",
              f".include {ROOT}/benches/lib/mixer.sp", COMMON.format(vdd=vdd, node=node), circuit,
@@ -250,7 +251,18 @@ def sweep_deck(header, netlist, vdd, node, title, circuit, count, codes, measure
             lines += [f"  let re{index} = real(y[{index}])", f"  let im{index} = imag(y[{index}])"]
             names += [f"re{index}", f"im{index}"]
         lines += [f"  if k < {rows}", "  " + echo_row(name, "$&k", names), "  end"]
-    lines += ["  destroy", "  setplot const", "  let k = k + 1", "end", ".endc", ".end", ""]
+    lines += ["  destroy", "  setplot const", "  let k = k + 1", "end"]
+    if after:
+        lines += ["alter @vvp[acmag] = 0", "alter @vvn[acmag] = 0", "alter @idac[acmag] = 1", "let k = 0", "op",
+                  "destroy", f"ac lin {frequency_count} {FREQUENCIES[0]} {FREQUENCIES[-1]}"]
+        for name in after:
+            names = []
+            lines.append(f"let y = {QUANTITIES[name]}")
+            for index in range(frequency_count):
+                lines += [f"let re{index} = real(y[{index}])", f"let im{index} = imag(y[{index}])"]
+                names += [f"re{index}", f"im{index}"]
+            lines.append(echo_row(name, "0", names))
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -270,7 +282,7 @@ def core_decks(header, netlist, vdd):
         "pad": sweep_deck(header, netlist, vdd, node, "Q pad at every code", PAD, Q_CODES, pad_lines, {"pad": Q_CODES}),
         "tuning": sweep_deck(header, netlist, vdd, node, "bank, varactor and DAC", TUNING, TAPS,
                              code_lines("vt", "k", 5, vdd) + code_lines("vb", "k", 5, vdd),
-                             {"bank": len(BANK_CODES), "var": TAPS, "dac_z": 1}),
+                             {"bank": len(BANK_CODES), "var": TAPS}, after={"dac_z": 1}),
     }
 
 
