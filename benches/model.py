@@ -32,8 +32,8 @@ PEAK_POINTS = 50
 # DETECTOR LEVELS
 # Amplitudes, peak differential at det_att's input, of the squarer's transient: a step from
 # rest to the first level gives the settling, the last one the clipping.
-# The tone is 150 MHz, where det_sq's gain is within 0.07 dB of 300 MHz (det_flat, four corners,
-# schematic), so that the transient can take 250 ps steps.
+# The tone is 150 MHz, so that the transient can take 250 ps steps. The gain K read there came
+# within 5% of a 300 MHz tone at the first level (this deck, ss_cold, nominal, schematic).
 DETECTOR_LEVELS_MV = (14.0, 25.0, 80.0)
 DETECTOR_SEGMENTS_S = (250e-9, 160e-9, 160e-9)
 DETECTOR_START_S = 20e-9
@@ -111,10 +111,11 @@ def echo_row(tag, index, names):
 
 
 # CORE DECKS
-# Each block sits on its own, every one of its ports at a node held by sources at the node's
-# common mode. Admittances are the current into the p port per differential volt, and
-# transconductances the current out of the p output, so that f0 = g / (2 pi C) holds with
-# per-side g and C as the architecture writes them. Three decks keep each operating point small.
+# Each block sits on its own, every port at a node held at vdd/2, where the CMFB holds the core's
+# nodes (the fixed deck's free-running integrator reports the level). Admittances are the mean
+# of the current into p and out of n per differential volt, and transconductances the same of
+# the output currents, so that f0 = g / (2 pi C) holds with per-side g and C as the architecture
+# writes them. Three decks keep each operating point small.
 
 COMMON = """\
 vvdd vdd 0 {vdd}
@@ -749,6 +750,7 @@ def main():
         q_errors.append(result["q_err_pct"])
 
     # DETECTOR AND STORE FIGURES OF THE TABLE
+    print(f"node_cm_v = {core['vcm_node']:.4f}")
     print(f"det_gain_v_per_v2 = {detector['det_gain_v_per_v2']:.2f}")
     print(f"det_law_error_pct = {detector['det_law_error_pct']:.2f}")
     print(f"det_max_v = {detector['det_max_v']:.4f}")

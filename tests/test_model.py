@@ -146,6 +146,15 @@ class Figures(unittest.TestCase):
             self.assertAlmostEqual(value / 1e-12, 1.0, places=9)
         self.assertEqual(model.conductance_row(admittances), [1e-6] * len(model.FREQUENCIES))
 
+    def test_dac_time_constant(self):
+        w = 2 * math.pi * model.FREQUENCIES[0]
+        impedance = 4e3 / (1 + 1j * w * 4e3 * 2e-12)
+        self.assertAlmostEqual(model.dac_tau_ns([impedance]), 8.0, places=6)
+        with self.assertRaises(ValueError):
+            model.dac_tau_ns([impedance.conjugate()])
+        with self.assertRaises(ValueError):
+            model.dac_tau_ns([-impedance])
+
     def test_detector_known_answer(self):
         # vdet = 0.7 + 400 a^2, clipped at 1.1 V; two equal poles reach 0.1% at 9.23 tau
         amplitudes = [0.01, 0.02, 0.08]
