@@ -118,7 +118,7 @@ module svf_model (
     if (fd == 0) $fatal(1, "svf_model: cannot open %s", path);
     loaded = 0;
     lines = 0;
-    while ($fgets(line, fd)) begin
+    while ($fgets(line, fd) != 0) begin
       lines++;
       if (line.len() < 2 || line[0] == "#") continue;
       // Tokens are cut here and read one at a time, because Verilator's $sscanf returns -1
@@ -255,12 +255,12 @@ module svf_model (
   endfunction
 
   function automatic real f0_hz();
-    core(bank, qcode, vtune_v[vtap]);
+    core(int'(bank), int'(qcode), vtune_v[vtap]);
     return core_f0;
   endfunction
 
   function automatic real q();
-    core(bank, qcode, vtune_v[vtap]);
+    core(int'(bank), int'(qcode), vtune_v[vtap]);
     return core_q;
   endfunction
 
@@ -269,7 +269,7 @@ module svf_model (
   function automatic real detector_amplitude(input real f);
     real w, w0, node_a;
     if (f <= 0.0) return 0.0;
-    core(bank, qcode, vtune);
+    core(int'(bank), int'(qcode), vtune);
     w = 2.0*PI*f;
     w0 = 2.0*PI*core_f0;
     node_a = AMPLITUDE_CODE_0*10.0**(-LEVEL_STEP_DB*tone_lvl/20.0)
@@ -288,7 +288,7 @@ module svf_model (
 
   function automatic real peak_hz();
     real f, top, level, low_edge, high_edge, previous;
-    core(bank, qcode, vtune_v[vtap]);
+    core(int'(bank), int'(qcode), vtune_v[vtap]);
     top = 0.0;
     for (int k = 0; k <= 2000; k++) begin
       level = output_gain(core_f0*(0.5 + 0.001*k));

@@ -61,7 +61,7 @@ module svf_tune_tb;
       fd = $fopen(codes_path, "r");
       if (fd == 0) $fatal(1, "cannot open %s", codes_path);
       set_index = 0;
-      while ($fgets(line, fd)) begin
+      while ($fgets(line, fd) != 0) begin
         if ($sscanf(line, "%d %d %d", code_bank, code_vtap, code_qcode) != 3) $fatal(1, "garbled code set: %s", line);
         fixed_bank = 5'(code_bank);
         fixed_vtap = 5'(code_vtap);
