@@ -138,16 +138,16 @@ det_att's input as gin |H(f)| times the output stage's gain, through the attenua
 att_en is high. vdet = vq + K a^2 is clipped and settles through two equal poles, the store
 halves track it and take their pedestals when they stop sampling, half 1 droops, share averages
 them, the comparator decides vdet against half 1 with its offset, and vtune settles to its tap
-with one pole. Each table entry is read at the characterisation frequency nearest f0 by linear
-interpolation.
+with one pole. Every table row is interpolated linearly in frequency, at f0 for the filter's
+own values and at the tone for gin and the output stage.
 
 The `model` bench (`benches/model.py`) simulates every block on its own at the run's corner and
 mismatch sample, with its ports held at the node's common mode, and writes the tables. No
 table comes from the assembled filter, so a fault of the assembly moves the transistors' peak
 and not the model's. The bench then runs the controller on the model in Icarus at 300 MHz,
 Q 10 and 450 MHz, Q 5 with 1 us tone hops, and at the nominal sample compares the model's
-centre with the extracted filter's AC at eight fixed code sets (Q code 24, banks 1 and 2 at the
-top of the range among them). `model/tables/` holds the tables of each corner's nominal sample.
+centre with the extracted filter's AC at six fixed code sets (Q code 24, banks 1, 2 and 5 near
+the top of the range among them). `model/tables/` holds the tables of each corner's nominal sample.
 
 | Table entry | Source block and bench deck | Unit |
 |---|---|---|
