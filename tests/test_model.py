@@ -1,5 +1,5 @@
 import math
-import subprocess
+import shutil
 import sys
 import tempfile
 import unittest
@@ -37,6 +37,10 @@ class ModelAtFixedCodes(unittest.TestCase):
     def setUpClass(cls):
         cls.folder = Path(tempfile.mkdtemp(prefix="test_model_"))
         cls.binary = model.compile_model(cls.folder)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
 
     def centre(self, tables):
         table = self.folder / "table.txt"
