@@ -88,8 +88,25 @@ build/extracted/%.spice: build/layout/%.gds signoff/%.toml cells/%.spice
 build/extracted/%.merged.spice: build/extracted/%.spice layout/merge_parallel.py
 	python3 layout/merge_parallel.py $< $@
 
-tune flow tester:
+tune flow:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# TESTER VECTORS
+# The committed vectors must equal a fresh run of their generator and pass on the model (tt).
+MODEL ?= model/svf_model.sv
+MODEL_TABLES ?= model/tables
+
+tester: build/tester/svf_ctrl_tester.vvp
+	python3 tests/gen_tester_vectors.py build/tester/tester_vectors.txt
+	@cmp build/tester/tester_vectors.txt tests/cases/tester_vectors.txt || \
+	  { echo "tests/cases/tester_vectors.txt differs from its generator's output"; exit 1; }
+	cd build/tester && vvp -n svf_ctrl_tester.vvp +vectors=$(CURDIR)/tests/cases/tester_vectors.txt \
+	  +tables=$(CURDIR)/$(MODEL_TABLES)/tt.txt > tester.log; status=$$?; cat tester.log; exit $$status
+	@grep -qx 'tester_mismatches = 0' build/tester/tester.log
+
+build/tester/svf_ctrl_tester.vvp: benches/logic/svf_ctrl_tester.sv rtl/svf_ctrl.sv $(MODEL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s svf_ctrl_tester -o $@ $^
 
 clean:
 	rm -rf build
