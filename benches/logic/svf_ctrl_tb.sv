@@ -48,6 +48,7 @@ module svf_ctrl_tb;
   string case_name, tables;
   real   f_target, q_target;
   int    half_ns = HALF_FAST_NS;
+  int    phase_ns;                       // sclk edges this long after a rising edge of clk
   int    problems;
   string notes;
 
@@ -120,7 +121,7 @@ module svf_ctrl_tb;
   // sdi moves after each falling edge and sdo is read at each rising edge, as in SPI mode 0.
   task automatic frame(input int bits, input logic [31:0] word, output logic [31:0] seen);
     seen = '0;
-    #3;
+    @(posedge clk) #(phase_ns);
     for (int k = bits - 1; k >= 0; k--) begin
       sdi = word[k];
       #(half_ns) sclk = 1'b1;
@@ -196,6 +197,7 @@ module svf_ctrl_tb;
     if (!$value$plusargs("tables=%s", tables)) $fatal(1, "no +tables");
     if (!$value$plusargs("f=%f", f_target)) f_target = 300e6;
     if (!$value$plusargs("q=%f", q_target)) q_target = 10.0;
+    if (!$value$plusargs("phase=%d", phase_ns)) phase_ns = 3;
     problems = 0;
     notes = "";
 
@@ -339,7 +341,7 @@ module svf_ctrl_tb;
       else if (case_name == "tm_drop") begin
         enter_test_mode();
         write_reg(A_CODES, 12'h0a3);
-        #3;
+        @(posedge clk) #(phase_ns);
         for (int k = 15; k >= 8; k--) begin
           sdi = k == 15 ? 1'b0 : (k == 14 || k == 13 || k == 12) ? 1'b0 : 1'b1;
           #(half_ns) sclk = 1'b1;
