@@ -96,8 +96,8 @@ tune flow:
 MODEL ?= model/svf_model.sv
 MODEL_TABLES ?= model/tables
 
-tester: build/tester/svf_ctrl_tester.vvp
-	python3 tests/gen_tester_vectors.py build/tester/tester_vectors.txt
+tester: build/tester/svf_ctrl_tester.vvp benches/logic/svf_model_probe.sv
+	python3 tests/gen_tester_vectors.py build/tester/tester_vectors.txt --model $(MODEL) --tables $(MODEL_TABLES)
 	@cmp build/tester/tester_vectors.txt tests/cases/tester_vectors.txt || \
 	  { echo "tests/cases/tester_vectors.txt differs from its generator's output"; exit 1; }
 	cd build/tester && vvp -n svf_ctrl_tester.vvp +vectors=$(CURDIR)/tests/cases/tester_vectors.txt \
