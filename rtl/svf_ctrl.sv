@@ -283,7 +283,7 @@ module svf_ctrl #(
           if (dcount == 0) begin
             cmp_clk <= 1'b1; dstate <= D_STROBE;
           end else begin
-            if (dcount == settle_mid - 3'd3) share <= 1'b0;
+            if (dcount == settle_mid - COUNT_BITS'(3)) share <= 1'b0;
             dcount <= dcount - 1'b1;
           end
         default: ;

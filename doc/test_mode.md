@@ -69,7 +69,8 @@ A write to DECIDE runs one whole decision at the forced codes, sequenced as in a
 a warm-up of 25 cycles with both store halves tracking, then the tones in turn, each window
 counted from the synthesizer's tone_ready, then the compare. The lower edge window is the
 longer of the two settle counts, and every tone window is at least 4 cycles. DECIDE reads busy
-until the decision is over, then valid with the decision.
+until the decision is over, then valid with the decision. A write to DECIDE while a decision
+runs is ignored.
 
 | Kind | Tones | Decision 1 means |
 |---|---|---|
