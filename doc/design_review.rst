@@ -69,7 +69,8 @@ Plan review
      - medium
      - sclk at most clk/8, sdo changes right after each detected rising edge, the bit counter
        clears on tm_en low or 32 idle cycles, and only exact 16-bit frames write.
-     - Not built yet: the test mode and its controller bench cases are on the pending list.
+     - `logic` bench cases readback_clk8 (two phases of sclk to the clock), frame_17 and
+       tm_drop.
    * - R8
      - The whole-circuit run at 300 MHz and Q 10 overran its 20 minutes.
      - medium
@@ -112,23 +113,29 @@ Second review
      - The controller gives the synthesizer no time to hop between tones, and bench tones
        that hop at once hide it.
      - medium
-     - Open. A tone_ready input that starts the tone settle count, and a longest supported
-       hop with the store's droop specified over it.
-     - Listed in signoff/pending.
+     - Every tone window counts from the synthesizer's one-cycle tone_ready pulse. Hops up to
+       1 us (50 cycles) are supported, and a hop longer than 200 cycles ends the run out of
+       range. The store's droop over a 1 us hop is not specified yet.
+     - `logic` bench cases hop_1us (the loop tunes with 1 us hops) and hop_over_limit (201
+       cycles ends in oor).
    * - S4
      - Test mode cannot produce a valid comparator decision, because no register selects a
        sample or a compare and the store droops over a serial frame.
      - medium
-     - To be built with the test mode: one test request runs a whole frequency or Q decision
-       at the forced codes, the controller sequencing tones, samples, share and compare.
-     - Not built yet (signoff/pending).
+     - A write to the DECIDE register runs one whole frequency or Q decision at the forced
+       codes, the controller sequencing warm-up, tones with tone_ready, samples, share and
+       compare, and DECIDE reads back the decision.
+     - `logic` bench cases tm_freq_decision and tm_q_decision (checked against the model's f0
+       and Q at the forced codes), and the decisions of `make tester`.
    * - S5
      - Serial frames have no agreed gap, and an sclk slower than the idle timeout never
        completes a frame.
      - medium
-     - To be built with the test mode: a write takes effect after the idle gap, frames must be
-       separated by it, and a minimum sclk rate keeps the idle time longer than its period.
-     - Not built yet (signoff/pending).
+     - A write takes effect after the idle gap that ends its frame, frames are separated by at
+       least 1 us of idle sclk, and sclk runs at 1 MHz or more, so that each level (500 ns at
+       most) is shorter than the 640 ns idle time.
+     - `logic` bench case min_rate (frames at 1 MHz), and every serial case, which leaves 1 us
+       between frames.
 
 Review of the first cut
 -----------------------
