@@ -115,7 +115,8 @@ Second review
      - medium
      - Every tone window counts from the synthesizer's one-cycle tone_ready pulse. Hops up to
        1 us (50 cycles) are supported, and a hop longer than 200 cycles ends the run out of
-       range. The store's droop over a 1 us hop is not specified yet.
+       range. det_store's droop is measured over 2 us, twice the longest hop (0.75 to
+       2.29 mV against the plan's 0.5 mV, store_droop in signoff/pending).
      - `logic` bench cases hop_1us (the loop tunes with 1 us hops) and hop_over_limit (201
        cycles ends in oor).
    * - S4
