@@ -3,7 +3,7 @@
 
 module svf_model_probe;
 
-  localparam int SETTLE_NS = 500;        // after each code change, for the model's DAC
+  localparam int SETTLE_NS = 1;          // after each code change
 
   logic [4:0] bank = 5'd0, vtap = 5'd16;
   logic [5:0] qcode = 6'd0;
