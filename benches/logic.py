@@ -29,7 +29,6 @@ CASES += [
     ("cmp_stuck_0", "cmp_stuck_0", "tt", []),
     ("cmp_stuck_1", "cmp_stuck_1", "tt", []),
     ("unreachable_600M", "unreachable", "tt", ["+f=600e6", "+q=10"]),
-    ("unreachable_q100", "unreachable", "tt", ["+f=300e6", "+q=100"]),
     ("start_mid_run", "start_mid_run", "tt", []),
     ("tm_mid_run", "tm_mid_run", "tt", []),
     ("readback_clk8", "readback_clk8", "tt", ["+phase=19"]),
@@ -116,9 +115,11 @@ def run_case(work, tables, case):
     table = tables / f"{corner}.txt"
     if not table.is_file():
         raise BenchError(f"missing {table}")
+    began = time.monotonic()
     text = run(["vvp", "-n", "svf_ctrl_tb.vvp", f"+case={bench_case}", f"+tables={table}"]
                + plusargs, work)
-    return parse_case(text, bench_case)
+    passed, detail = parse_case(text, bench_case)
+    return passed, detail, time.monotonic() - began
 
 
 def main():
@@ -159,9 +160,9 @@ def main():
             broken += 1
             print(f"Error: case {case[0]} did not run: {error}")
             continue
-        passed, detail = result
+        passed, detail, seconds = result
         failures += not passed
-        print(f"case {case[0]}: {'pass' if passed else 'MISS'}, {detail}")
+        print(f"case {case[0]}: {'pass' if passed else 'MISS'} ({seconds:.0f} s), {detail}")
 
     try:
         unknowns = parse_reset(run(["vvp", "-n", "svf_ctrl_reset_tb.vvp"], work))

@@ -279,7 +279,8 @@ module svf_ctrl_tb;
         check_tuned(cycles);
       end
 
-      // Test mode stops the run, forces its registers, and a later start tunes again
+      // Test mode stops the run and forces its registers, a later start tunes again, and its
+      // result is read back at clk/8
       else if (case_name == "tm_mid_run") begin
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;
@@ -292,26 +293,7 @@ module svf_ctrl_tb;
                     && !samp1 && !samp2 && !share && !cmp_clk,
                     "outputs not at the reset values of the test registers");
         #(GAP_NS);
-        check_reg(A_RUN_STATUS, {3'd0, 1'b0, 1'b0, 1'b0, 6'd0} | 12'(dut.run_qcode), "run status");
-        tm_en = 1'b0;
-        repeat (4) @(negedge clk);
-        tune(RUN_LIMIT, cycles);
-        check_tuned(cycles);
-      end
-
-      // Registers written and read back at clk/8, then the result of a run read back
-      else if (case_name == "readback_clk8") begin
-        enter_test_mode();
-        write_reg(A_CODES, 12'h2b5);
-        write_reg(A_QCODE, 12'h1ea);
-        write_reg(A_DETECTOR, 12'h00e);
-        write_reg(A_SETTLE, 12'h5c7);
-        check_reg(A_CODES, 12'h2b5, "codes");
-        check_reg(A_QCODE, 12'h1ea, "qcode");
-        check_reg(A_DETECTOR, 12'h00e, "detector");
-        check_reg(A_SETTLE, 12'h5c7, "settle");
-        expect_true(bank == 5'h15 && vtap == 5'h15 && qcode == 6'h2a && tone_lvl == 4'h7
-                    && tone == 2'd2 && att_en && det_en, "outputs do not follow the registers");
+        check_reg(A_RUN_STATUS, {3'd0, 1'b0, 1'b0, 1'b0, 6'd0} | 12'(dut.run_qcode), "stopped run status");
         tm_en = 1'b0;
         repeat (4) @(negedge clk);
         tune(RUN_LIMIT, cycles);
@@ -325,6 +307,23 @@ module svf_ctrl_tb;
         repeat (4) @(negedge clk);
         expect_true({2'b00, vtap, bank} == data && qcode == status[5:0],
                     "tuned codes not restored after test mode");
+      end
+
+      // Registers written and read back at clk/8
+      else if (case_name == "readback_clk8") begin
+        enter_test_mode();
+        write_reg(A_CODES, 12'h2b5);
+        write_reg(A_QCODE, 12'h1ea);
+        write_reg(A_DETECTOR, 12'h00e);
+        write_reg(A_SETTLE, 12'h5c7);
+        check_reg(A_CODES, 12'h2b5, "codes");
+        check_reg(A_QCODE, 12'h1ea, "qcode");
+        check_reg(A_DETECTOR, 12'h00e, "detector");
+        check_reg(A_SETTLE, 12'h5c7, "settle");
+        expect_true(bank == 5'h15 && vtap == 5'h15 && qcode == 6'h2a && tone_lvl == 4'h7
+                    && tone == 2'd2 && att_en && det_en, "outputs do not follow the registers");
+        check_reg(A_RUN_CODES, 12'h200, "run codes after reset");
+        check_reg(A_RUN_STATUS, 12'h000, "run status after reset");
       end
 
       // A 17-bit write changes nothing and the next frame is read correctly
