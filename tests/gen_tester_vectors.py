@@ -165,7 +165,7 @@ def choose_codes(f0, q_rows):
 def build(codes):
     vectors = Vectors()
     vectors.lines += [f"sclk_half_ns {SCLK_HALF_NS}", f"gap_ns {GAP_NS}",
-                      f"target {TARGET_HZ:.6g} {TARGET_Q:g}", "tm_en 1"]
+                      f"target {TARGET_HZ:.0f} {TARGET_Q:g}", "tm_en 1"]
 
     vectors.comment("state after reset")
     vectors.read(RUN_CODES, codes_word(0, 16))

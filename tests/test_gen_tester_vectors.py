@@ -87,7 +87,7 @@ class Build(unittest.TestCase):
     def test_vectors_from_codes(self):
         codes = gen.choose_codes(*gen.parse_probe(probe_text(linear_f0, exponential_q)))
         lines = gen.build(codes)
-        self.assertEqual(lines[:4], ["sclk_half_ns 80", "gap_ns 1000", "target 3e+08 10", "tm_en 1"])
+        self.assertEqual(lines[:4], ["sclk_half_ns 80", "gap_ns 1000", "target 300000000 10", "tm_en 1"])
         self.assertEqual(lines[-1], "tm_en 0")
         self.assertEqual(sum(line.startswith("write 4 ") for line in lines), 7)
         self.assertIn("read 4 013 fff", lines)
