@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import re
 import shutil
@@ -13,9 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 TARGETS = [("300M_q10", "300e6", "10"), ("450M_q5", "450e6", "5")]
 
-# The DAC settles to a tenth of a tap in 100 ns, so a tenth of a tap takes 160 ns here, the
-# whole code settle count.
-SLOW_DAC_SCALE = "1.6"
+# The slow DAC case stretches the DAC's time constant to the plan's limit, a one-tap step
+# settled to a tenth of a tap in 100 ns (tau = 100 ns / ln 10), or leaves it if already slower.
+SLOW_DAC_TAU_NS = 100.0 / math.log(10.0)
 
 # CASES
 # name, bench case, corner, plusargs
@@ -23,7 +24,7 @@ CASES = [(f"tune_{corner}_{label}", "tune", corner, [f"+f={f}", f"+q={q}"])
          for corner in CORNERS for label, f, q in TARGETS]
 CASES += [
     ("f0_offset", "f0_offset", "tt", []),
-    ("slow_dac", "slow_dac", "tt", [f"+dac_scale={SLOW_DAC_SCALE}"]),
+    ("slow_dac", "slow_dac", "tt", []),
     ("hop_1us", "hop", "tt", ["+hop=50"]),
     ("hop_over_limit", "hop", "tt", ["+hop=201"]),
     ("cmp_stuck_0", "cmp_stuck_0", "tt", []),
@@ -85,6 +86,24 @@ def parse_reset(text):
     return counts[0]
 
 
+def table_value(text, name):
+    """A single-valued entry of a model table; raises BenchError when missing or garbled."""
+    found = [line.split() for line in text.splitlines() if line.split()[:1] == [name]]
+    if len(found) != 1 or len(found[0]) != 2:
+        raise BenchError(f"{name} is not one value in the table")
+    try:
+        value = float(found[0][1])
+    except ValueError:
+        raise BenchError(f"{name} = {found[0][1]} is not a number") from None
+    if not value > 0:
+        raise BenchError(f"{name} = {value} is not positive")
+    return value
+
+
+def slow_dac_scale(table_text):
+    return max(1.0, SLOW_DAC_TAU_NS / table_value(table_text, "dac_tau_ns"))
+
+
 # SIMULATION
 def run(command, cwd):
     result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
@@ -115,6 +134,8 @@ def run_case(work, tables, case):
     table = tables / f"{corner}.txt"
     if not table.is_file():
         raise BenchError(f"missing {table}")
+    if bench_case == "slow_dac":
+        plusargs = plusargs + [f"+dac_scale={slow_dac_scale(table.read_text()):.4f}"]
     began = time.monotonic()
     text = run(["vvp", "-n", "svf_ctrl_tb.vvp", f"+case={bench_case}", f"+tables={table}"]
                + plusargs, work)

@@ -67,6 +67,18 @@ class MissingFiles(unittest.TestCase):
                 logic.run_case(Path(work), Path(work), logic.CASES[0])
 
 
+class SlowDac(unittest.TestCase):
+    def test_known_scale(self):
+        self.assertAlmostEqual(logic.slow_dac_scale("# table\ndac_tau_ns 10.857\n"), 4.0, places=3)
+        self.assertEqual(logic.slow_dac_scale("dac_tau_ns 80\n"), 1.0)
+
+    def test_missing_or_garbled_fails(self):
+        for text in ("det_tau_ns 30\n", "dac_tau_ns\n", "dac_tau_ns x\n", "dac_tau_ns -5\n",
+                     "dac_tau_ns 5\ndac_tau_ns 6\n"):
+            with self.assertRaises(logic.BenchError):
+                logic.slow_dac_scale(text)
+
+
 class CaseList(unittest.TestCase):
     def test_every_corner_and_target(self):
         names = {case[0] for case in logic.CASES}

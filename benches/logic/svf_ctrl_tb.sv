@@ -230,10 +230,11 @@ module svf_ctrl_tb;
         check_tuned(cycles);
       end
 
-      // DAC settling stretched to the end of the code settle count
+      // DAC settling stretched to the plan's limit
       else if (case_name == "slow_dac") begin
         if (!$value$plusargs("dac_scale=%f", scale)) $fatal(1, "no +dac_scale");
         model.set_knob("dac_tau_scale", scale);
+        note($sformatf("DAC time constant x%.2f", scale));
         tune(RUN_LIMIT, cycles);
         check_tuned(cycles);
       end
