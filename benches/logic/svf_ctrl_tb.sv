@@ -409,7 +409,20 @@ module svf_ctrl_tb;
 
       // Q decisions in test mode at the codes nearest the target, Q 15% either side
       else if (case_name == "tm_q_decision") begin
-        logic [5:0] q_low, q_high;
+        logic [5:0] q_low, q_high, q_near;
+        real best, error;
+
+        // The pad loads node A, so the nearest codes are found at a Q code near the target.
+        nearest_codes(near_bank, near_vtap);
+        probe_bank = near_bank; probe_vtap = near_vtap;
+        best = 1e9;
+        for (int c = 0; c < 64; c++) begin
+          probe_qcode = 6'(c); #0;
+          error = probe.q() / q_target - 1.0;
+          if (error < 0) error = -error;
+          if (error < best) begin best = error; q_near = 6'(c); end
+        end
+        probe_qcode = q_near;
         nearest_codes(near_bank, near_vtap);
         probe_bank = near_bank; probe_vtap = near_vtap;
         q_low = 6'd0; q_high = 6'd63;
