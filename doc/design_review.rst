@@ -26,8 +26,9 @@ Plan review
        vtap search at each step, fine frequency 8 codes below, fine Q in steps of 1, a last
        vtap search and a last Q check. The tone level follows the Q code.
      - `system` bench at every corner (450 MHz, Q 5) and at tt (300 MHz, Q 10); the loop
-       finishes but leaves f0 3 to 4% high (open). The model rows and the controller bench
-       case with f0 offset before the Q ramp are not built yet.
+       finishes but leaves f0 3 to 4% high (open). The `logic` bench case f0_offset moves the
+       model's f0 up 3% at the first Q decision, and the loop still ends within 0.43% of f0
+       and 0.6% of Q (tt tables).
    * - R2
      - The Q error budget came to 15.9% against 10% (offset, pedestal and droop 6.4%,
        attenuator 3.5%, stop code 6%).
@@ -63,7 +64,9 @@ Plan review
        follows every bank or vtap change. The DAC's settling into the real varactor wells
        has not been simulated (its block bench uses a linear 3.2 pF).
      - `system` (the controller waits the code settle count after every code change). The
-       model's DAC settling and its controller bench case are not built yet.
+       `logic` bench case slow_dac stretches the model's DAC time constant to 43.4 ns (4.63
+       times the tt table's), the plan's limit of a tenth of a tap in 100 ns, and the loop
+       still ends within 0.16% of f0 and 1.1% of Q.
    * - R7
      - The serial port misread at clk/4 and never regained frame alignment.
      - medium
@@ -266,8 +269,10 @@ Review of the revised plan
    * - G3
      - A realistic tone hop in the tuning run would reopen its time budget.
      - high
-     - Not built yet: tone_ready and the longest supported hop come with the model.
-     - Listed in signoff/pending.
+     - tone_ready starts every tone window. Hops up to 1 us are supported, and a hop longer
+       than 200 cycles ends the run out of range (S3).
+     - `logic` bench cases hop_1us (5,576 cycles at tt, within 0.32% of f0 and 3.0% of Q)
+       and hop_over_limit.
    * - G4
      - pm_min_deg measured an isolated integrator, not the core's common-mode loop.
      - high
