@@ -26,8 +26,9 @@ Plan review
        vtap search at each step, fine frequency 8 codes below, fine Q in steps of 1, a last
        vtap search and a last Q check. The tone level follows the Q code.
      - `system` bench at every corner (450 MHz, Q 5) and at tt (300 MHz, Q 10); the loop
-       finishes but leaves f0 3 to 4% high (open). The model rows and the controller bench
-       case with f0 offset before the Q ramp are not built yet.
+       finishes but leaves f0 3 to 4% high (open). The `logic` bench case f0_offset moves the
+       model's f0 up 3% at the first Q decision, and the loop still ends within 0.43% of f0
+       and 0.6% of Q (tt tables).
    * - R2
      - The Q error budget came to 15.9% against 10% (offset, pedestal and droop 6.4%,
        attenuator 3.5%, stop code 6%).
@@ -63,13 +64,16 @@ Plan review
        follows every bank or vtap change. The DAC's settling into the real varactor wells
        has not been simulated (its block bench uses a linear 3.2 pF).
      - `system` (the controller waits the code settle count after every code change). The
-       model's DAC settling and its controller bench case are not built yet.
+       `logic` bench case slow_dac stretches the model's DAC time constant to 43.4 ns (4.63
+       times the tt table's), the plan's limit of a tenth of a tap in 100 ns, and the loop
+       still ends within 0.16% of f0 and 1.1% of Q.
    * - R7
      - The serial port misread at clk/4 and never regained frame alignment.
      - medium
      - sclk at most clk/8, sdo changes right after each detected rising edge, the bit counter
        clears on tm_en low or 32 idle cycles, and only exact 16-bit frames write.
-     - Not built yet: the test mode and its controller bench cases are on the pending list.
+     - `logic` bench cases readback_clk8 (two phases of sclk to the clock), frame_17 and
+       tm_drop.
    * - R8
      - The whole-circuit run at 300 MHz and Q 10 overran its 20 minutes.
      - medium
@@ -112,23 +116,30 @@ Second review
      - The controller gives the synthesizer no time to hop between tones, and bench tones
        that hop at once hide it.
      - medium
-     - Open. A tone_ready input that starts the tone settle count, and a longest supported
-       hop with the store's droop specified over it.
-     - Listed in signoff/pending.
+     - Every tone window counts from the synthesizer's one-cycle tone_ready pulse. Hops up to
+       1 us (50 cycles) are supported, and a hop longer than 200 cycles ends the run out of
+       range. det_store's droop is measured over 2 us, twice the longest hop (0.75 to
+       2.29 mV against the plan's 0.5 mV, store_droop in signoff/pending).
+     - `logic` bench cases hop_1us (the loop tunes with 1 us hops) and hop_over_limit (201
+       cycles ends in oor).
    * - S4
      - Test mode cannot produce a valid comparator decision, because no register selects a
        sample or a compare and the store droops over a serial frame.
      - medium
-     - To be built with the test mode: one test request runs a whole frequency or Q decision
-       at the forced codes, the controller sequencing tones, samples, share and compare.
-     - Not built yet (signoff/pending).
+     - A write to the DECIDE register runs one whole frequency or Q decision at the forced
+       codes, the controller sequencing warm-up, tones with tone_ready, samples, share and
+       compare, and DECIDE reads back the decision.
+     - `logic` bench cases tm_freq_decision and tm_q_decision (checked against the model's f0
+       and Q at the forced codes), and the decisions of `make tester`.
    * - S5
      - Serial frames have no agreed gap, and an sclk slower than the idle timeout never
        completes a frame.
      - medium
-     - To be built with the test mode: a write takes effect after the idle gap, frames must be
-       separated by it, and a minimum sclk rate keeps the idle time longer than its period.
-     - Not built yet (signoff/pending).
+     - A write takes effect after the idle gap that ends its frame, frames are separated by at
+       least 1 us of idle sclk, and sclk runs at 1 MHz or more, so that each level (500 ns at
+       most) is shorter than the 640 ns idle time.
+     - `logic` bench case min_rate (frames at 1 MHz), and every serial case, which leaves 1 us
+       between frames.
 
 Review of the first cut
 -----------------------
@@ -258,8 +269,10 @@ Review of the revised plan
    * - G3
      - A realistic tone hop in the tuning run would reopen its time budget.
      - high
-     - Not built yet: tone_ready and the longest supported hop come with the model.
-     - Listed in signoff/pending.
+     - tone_ready starts every tone window. Hops up to 1 us are supported, and a hop longer
+       than 200 cycles ends the run out of range (S3).
+     - `logic` bench cases hop_1us (5,576 cycles at tt, within 0.32% of f0 and 3.0% of Q)
+       and hop_over_limit.
    * - G4
      - pm_min_deg measured an isolated integrator, not the core's common-mode loop.
      - high
