@@ -182,7 +182,7 @@ the p port per differential volt), so f0 = g / (2 pi C) holds directly.
 | `make lvs`, `make pex` | `signoff extract` on each drawn cell (LVS and capacitance), then the merged netlists under `build/extracted` |
 | `make tune F=300e6 Q=10` | Runs the controller on the real-number model with the typical corner's tables, in Icarus and in Verilator, and prints the final codes and the model's f0 and Q errors (`HOP=50`, the synthesizer's answer in clocks, is the default) |
 | `make tables` | Runs the `model` bench at each corner's nominal sample and copies its tables to `model/tables/` |
-| `make tester` | Writes the test-mode vectors again (`tests/gen_tester_vectors.py`, with the model's answers at tt), checks that `tests/cases/tester_vectors.txt` equals them, and applies them to the controller on the model in Icarus; the serial port and its registers are in `doc/test_mode.md` |
+| `make tester` | Writes the test-mode vectors again (`tests/gen_tester_vectors.py`, with the model's answers at tt), checks that `tests/cases/tester_vectors.txt` equals them, and applies them to the controller on the model in Icarus; the serial port and its registers are in the datasheet |
 | `make flow` | Not built yet, listed in `signoff/pending` |
 
 The benches are plain ngspice decks in `benches/`. Each tunes the filter to its target by AC

@@ -444,3 +444,66 @@ one device with summed ng is not exact, because the MOS model counts the shared 
 differently: two 4 um fingers read 5.31 fF at the drain and one device of ng 2 with the same
 areas 4.51 fF (tt). Merging by m gives the same g and output capacitance as Magic's netlist
 to 0.1% (core_int, tt).
+
+## Model, controller and flow
+
+### Model
+
+The model's tables come from each block alone at the run's corner and sample (`model` bench,
+extracted svf_int and svf_bank, other blocks schematic). Against the extracted filter's AC
+peak at six fixed code sets it is within 0.15 to 0.37% at the four corners, and 5.8% with
+bits 0 and 1 of node B's bank crossed (tt and ss_hot, run by hand before the fault was planted).
+
+- **Bank steps do not add up by bit.** At tt the steps of the single bits sum to 1238.5 fF at
+  code 31, but code 31 measures 1198.6 fF, which left the model 2.75% low at bank 31, vtap 31.
+  The bank is now a table of all 32 codes (0.27%).
+- **The comparator's offset depends on where it is read.** Referred to vdet and vstore, ss_hot
+  read -4.58 mV, because the 5 kOhm, 1.35 pF kickback filter was still recovering 30 ns after
+  the preset strobe. Between the pair's gates it reads +0.33 mV (det_cmp block bench +0.46 mV).
+  With -4.6 mV in the model the 300 MHz loop ran to bank 31 at ss_hot. The offset is now taken
+  at the pair's gates, which is what the loop sees.
+- **The DAC and both varactors stopped a transient at ss_hot** ("timestep too small" at
+  204.7 ns). The DAC's time constant now comes from its AC output impedance into the wells.
+- **Mismatch samples spoilt the varactor table.** An AC current on vtune coupled through the
+  unequal halves and gave a varactor conductance of -0.33 mS on tt sample 1 (Q error 57%). The
+  DAC impedance is now measured in a pass of its own with the varactor drive off.
+- **det_sq is not square-law.** K falls with level, 7.9% off the fit at tt and 14.5% at ss_hot.
+  The model keeps one fitted K.
+- **Run time.** The first ss_cold run passed 3 minutes. The detector tone moved to 150 MHz with
+  250 ps steps, the comparator's timeline was shortened and the peak check cut to six code sets
+  of 40 points. Nominal runs take 93 to 154 s and sample runs 52 to 110 s (two at a time).
+- **Loop errors on the model (open).** The worst Q errors are all on sample 3, which has the
+  largest positive offset (+1.6 to +1.7 mV): 31.0% at ss_hot (300 MHz), 10.98% at ff_cold and
+  9.61% at tt. At ff_cold sample 6 the 450 MHz loop kept vtap 13 although vtap 14 was still
+  above the target (1.633%). Both come from decisions on a vdet difference of a few mV, as in
+  the whole circuit. At ss_hot 450 MHz lies above the range on every sample.
+- **Tool notes.** Verilator 5.046's `$sscanf` returns -1 when a line ends before its format, so
+  table lines are cut into tokens first. Icarus 13 has no `case` on strings (it stops with
+  "%cmp/u operand width mismatch"), no output arguments of functions and no unpacked string
+  parameters. The response is computed again only when a code, the tone or vtune moves, which
+  took a loop in Icarus from 4 min 51 s to about 7 s.
+
+### Controller
+
+- **busy fell a cycle before done rose.** done was registered one cycle after the end state.
+  Found by the controller bench's start_mid_run case. done and oor are now decoded from the
+  end state.
+- **A one-cycle start after a finished run did nothing,** since the end state only returned to
+  idle. Found by reading the code. A run now starts straight from the end state.
+- **Q_SETTLE of 3 never reopened share before the compare.** The minimum is 4, and test-mode
+  windows are held at 4 or more.
+- **The hop limit accepted 199 cycles, not 200.** The hop counter now starts at HOP_LIMIT.
+- **Test-mode decisions never started with a forced tone.** A forced tone equal to the first
+  tone of the decision would not change, so the synthesizer would not answer. Tones are off
+  through the decision's warm-up.
+
+### Flow
+
+- **`report_worst_slack -corner` does not exist in this OpenROAD (STA-0562),** and the stock
+  report gives one worst over both corners. `flow/corner_report.tcl` reports each corner
+  with `report_checks -corner`, and the flow bench reads those sections.
+- **The first flow took 9.1 minutes,** 378 s of it in detailed routing with 421 Metal2
+  spacing and short violations after the first pass. One free site beside every cell cut the
+  router from 7.9 to 5.4 CPU minutes, and the flow now takes 5.6 to 7.3 minutes on two cores.
+- **The platform's make_tracks.tcl** puts Metal2 tracks at 0.42 um and Metal1 at 0.48 um,
+  against the technology LEF's pitches. `flow/make_tracks.tcl` sets 0.48 in x and 0.42 in y.
