@@ -335,6 +335,7 @@ module svf_model (
       if (vtune != seen_vtune || bank != seen_bank || qcode != seen_qcode || tone != seen_tone
           || tone_lvl != seen_lvl || att_en != seen_att || det_en != seen_det) begin
         if (det_en) begin
+          if (tone != 2'd0 && tone_hz[tone] <= 0.0) $fatal(1, "svf_model: tone %0d requested before set_target", tone);
           amplitude = detector_amplitude(tone_hz[tone]);
           target = det_quiescent_v + det_gain_v_per_v2*amplitude*amplitude;
           if (target > det_max_v) target = det_max_v;
