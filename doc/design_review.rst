@@ -36,8 +36,10 @@ Plan review
      - Tones near 200 mV/Q, comparator offset 3 mV or less, pedestal 0.5 mV, a second
        detector pole, attenuator held within 0.05 dB and set half a Q step short of 3.01 dB.
      - `system` q_err_pct, and the attenuator step in place at 150, 300 and 450 MHz, which the
-       `system` bench prints at every corner (att_db_150, att_db_300, att_db_450). The model's
-       loop_q_err row is not built yet.
+       `system` bench prints at every corner (att_db_150, att_db_300, att_db_450), and the
+       `model` bench's loop_q_err over 6 mismatch samples at every corner: met at tt (9.61%)
+       and ss_cold (7.10%), missed at ff_cold (10.98%) and ss_hot (31.0% at 300 MHz), all on
+       the sample with the largest positive comparator offset (open, signoff/pending).
    * - R3
      - Node losses capped Q at code 63 at 18.6 at ss_hot.
      - high
@@ -61,8 +63,9 @@ Plan review
        moving when the first edge was stored.
      - medium
      - svf_vdac settles to a tenth of a tap in 100 ns, and a separate code settle count
-       follows every bank or vtap change. The DAC's settling into the real varactor wells
-       has not been simulated (its block bench uses a linear 3.2 pF).
+       follows every bank or vtap change. The model takes the DAC's time constant from its
+       output impedance into both varactors' wells (8.8 to 9.9 ns over the corners, `model`
+       bench).
      - `system` (the controller waits the code settle count after every code change). The
        `logic` bench case slow_dac stretches the model's DAC time constant to 43.4 ns (4.63
        times the tt table's), the plan's limit of a tenth of a tap in 100 ns, and the loop
