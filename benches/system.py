@@ -31,6 +31,7 @@ MACRO_PINS = {**{f"bank{i}": f"b{i}" for i in range(5)},
               **{name: name for name in ("att_en", "det_en", "samp1", "samp2", "share", "cmp_clk")}}
 DETECTOR_PINS = ("att_en", "det_en", "samp1", "samp2", "share", "cmp_clk")
 SAVED_BITS = [name for name in OUTPUT_BITS if name.rstrip("012345") in CODE_FIELDS] + ["det_en", "cmp_clk", "done", "oor"]
+SAVED_NODES = ["cmp_out", "xdut.xcmp.vdc", "xdut.xcmp.lp", "xdut.xcmp.ln"]
 
 # TRANSIENT SETTINGS
 # At a fixed step h the trapezoidal rule is the bilinear transform, so the synthesizer applies each
@@ -44,13 +45,18 @@ SAVED_BITS = [name for name in OUTPUT_BITS if name.rstrip("012345") in CODE_FIEL
 # Q 5 and +0.006 dB at 300 MHz, Q 10 (whole circuit at fixed codes, tt, schematic).
 # The floor also takes the comparator's regeneration out of step control, and at the fixed step it
 # read differences of 6 to 8 mV the wrong way. Delayed copies of cmp_clk, each bridged into a dummy load,
-# set a breakpoint every 40 ps for 320 ps after each strobe edge, and ngspice steps finely after
-# every breakpoint. The first three decisions of the tuning run then read within 0.07 mV of a run
-# at 16 points a cycle under ngspice's own step control (tt, 450 MHz, Q 5, schematic).
+# set a breakpoint every 80 ps for 3.04 ns after each rising strobe edge, and ngspice steps finely after
+# every breakpoint. A window of 320 ps was too short: at 300 MHz, Q 10 the latch resolved 0.91 ns
+# after the strobe, the steps of 157 to 396 ps that followed the window flipped it, and the first
+# decision read -6.52 mV as the upper edge larger (tt, extracted core). With the window it resolves
+# the right way and 0.01 ns from a run with a breakpoint every 10 ps. The falling edge needs no
+# window because the latch only precharges then. A decision that resolves after the window voids
+# the run.
 POINTS_PER_CYCLE = 8             # of the upper edge tone
 TRAN_OPTIONS = "method=trap reltol=1e-3 chgtol=1e-11 abstol=1e-10 vntol=1e-5"
-STROBE_BREAKPOINTS = 8
-STROBE_BREAKPOINT_S = 40e-12
+STROBE_BREAKPOINTS = 38
+STROBE_BREAKPOINT_S = 80e-12
+STROBE_FALL_S = 1e-12
 Q_AT_CODE_0 = 1.7                # the tone level of code 0 is 200 mV / Q peak differential
 LEVEL_STEP_DB = 3
 DRIVE_OHMS = 200
@@ -150,6 +156,28 @@ def count_rising(values, threshold):
     if not values:
         raise ValueError("no samples to count edges in")
     return sum(1 for before, after in zip(values, values[1:]) if before <= threshold < after)
+
+
+def decision_times(times, clock, left, right, vdd, start):
+    """Time from each strobe's rising edge after start until the latch nodes are half a supply apart."""
+    if not (len(times) == len(clock) == len(left) == len(right)) or len(times) < 2:
+        raise ValueError("latch and clock vectors of unequal or no length")
+    found, edge = [], None
+    for index in range(1, len(times)):
+        if times[index] < start:
+            continue
+        if clock[index - 1] <= vdd / 2 < clock[index]:
+            if edge is not None:
+                raise ValueError(f"the strobe at {times[edge]} s never resolved")
+            edge = index
+        if edge is not None and abs(left[index] - right[index]) > vdd / 2:
+            found.append(times[index] - times[edge])
+            edge = None
+    if edge is not None:
+        raise ValueError(f"the strobe at {times[edge]} s never resolved")
+    if not found:
+        raise ValueError("no strobe after start")
+    return found
 
 
 def short_step_pct(times, step):
@@ -272,16 +300,15 @@ def cosim_outputs(ports):
 
 
 def strobe_breakpoints(count, spacing):
-    """Delay chain on the controller's cmp_clk whose bridges set analog breakpoints after each edge."""
+    """Delayed copies of the controller's cmp_clk whose bridges set analog breakpoints after each rising edge."""
     if count < 1 or not spacing > 0:
         raise ValueError(f"no breakpoint chain of {count} at {spacing} s")
     lines = []
     for index in range(1, count + 1):
-        before = "d_cmp_clk" if index == 1 else f"d_strobe{index - 1}"
-        lines += [f"astrobe{index} {before} d_strobe{index} strobedelay",
+        lines += [f"astrobe{index} d_cmp_clk d_strobe{index} strobedelay{index}",
                   f"astrobeout{index} [d_strobe{index}] [a_strobe{index}] tolevels",
-                  f"rstrobe{index} a_strobe{index} 0 1k"]
-    lines.append(f".model strobedelay d_buffer(rise_delay={spacing:g} fall_delay={spacing:g})")
+                  f"rstrobe{index} a_strobe{index} 0 1k",
+                  f".model strobedelay{index} d_buffer(rise_delay={index * spacing:g} fall_delay={STROBE_FALL_S:g})"]
     return "\n".join(lines)
 
 
@@ -313,7 +340,7 @@ aout [{digital}] [{analog}] tolevels
 
 {synthesizer(tone_frequencies(f_target, q_target, step))}
 .control
-save {" ".join(f"v(a_{name})" for name in SAVED_BITS)} v(xdut.vdet) v(xdut.vstore)
+save {" ".join(f"v(a_{name})" for name in SAVED_BITS)} v(xdut.vdet) v(xdut.vstore) {" ".join(f"v({node})" for node in SAVED_NODES)}
 stop when v(a_done) > {0.9 * vdd}
 stop when v(a_oor) > {0.9 * vdd}
 {command}
@@ -391,12 +418,18 @@ def main():
     print(f"cpu_time_s = {children.ru_utime + children.ru_stime:.1f}")
     print(f"tuning_time_us = {1e6 * (levels['t_end'] - START_S):.3f}")
     print(f"decisions = {decisions}")
+    resolved = decision_times(vectors["time"], vectors["v(a_cmp_clk)"], vectors["v(xdut.xcmp.lp)"],
+                              vectors["v(xdut.xcmp.ln)"], vdd, START_S)
+    print(f"decision_ns_max = {1e9 * max(resolved):.3f}")
     print(f"step_ps = {1e12 * tuning_step(f_target, q_target):.2f}")
     print(f"short_step_pct = {short_step_pct(vectors['time'], tuning_step(f_target, q_target)):.1f}")
     for name, value in statistics.items():
         print(f"{name} = {value:g}")
     for name, value in codes.items():
         print(f"final_{name} = {value}")
+    if max(resolved) > STROBE_BREAKPOINTS * STROBE_BREAKPOINT_S:
+        raise RuntimeError(f"a decision resolved {1e9 * max(resolved):.2f} ns after its strobe, after the "
+                           f"{1e9 * STROBE_BREAKPOINTS * STROBE_BREAKPOINT_S:.2f} ns of fine steps")
     if not codes["done"] or codes["oor"]:
         raise RuntimeError(f"the loop ended without done (done {codes['done']}, oor {codes['oor']}) at "
                            f"{1e6 * levels['t_end']:.2f} us")

@@ -183,6 +183,35 @@ class Edges(unittest.TestCase):
             system.count_rising([], 0.6)
 
 
+class DecisionTimes(unittest.TestCase):
+    # Two strobes at 10 and 30 ns: the first resolves 0.5 ns after its edge, the second 2 ns after
+    # it and the other way round.
+    times = [1e-9 * step / 10 for step in range(500)]
+    clock = [1.2 * (10 <= t * 1e9 < 20 or 30 <= t * 1e9 < 40) for t in times]
+    left = [0.0 if 10.5 <= t * 1e9 < 20 else 1.2 for t in times]
+    right = [0.0 if 32 <= t * 1e9 < 40 else 1.2 for t in times]
+
+    def test_known_times(self):
+        found = system.decision_times(self.times, self.clock, self.left, self.right, 1.2, 0)
+        self.assertEqual(len(found), 2)
+        self.assertAlmostEqual(found[0] * 1e9, 0.5, places=6)
+        self.assertAlmostEqual(found[1] * 1e9, 2.0, places=6)
+        swapped = system.decision_times(self.times, self.clock, self.right, self.left, 1.2, 0)
+        self.assertEqual([round(t * 1e12) for t in swapped], [500, 2000])
+
+    def test_strobes_before_start_skipped(self):
+        found = system.decision_times(self.times, self.clock, self.left, self.right, 1.2, 25e-9)
+        self.assertEqual([round(t * 1e12) for t in found], [2000])
+
+    def test_unresolved_strobe_fails(self):
+        with self.assertRaises(ValueError):
+            system.decision_times(self.times, self.clock, self.left, self.left, 1.2, 0)
+
+    def test_unequal_vectors_fail(self):
+        with self.assertRaises(ValueError):
+            system.decision_times(self.times, self.clock[:-1], self.left, self.right, 1.2, 0)
+
+
 class ShortSteps(unittest.TestCase):
     def test_known_share(self):
         times = [0.0, 1.0, 2.0, 2.5, 3.0, 4.0]
@@ -261,12 +290,13 @@ class CosimOutputs(unittest.TestCase):
 
 
 class StrobeBreakpoints(unittest.TestCase):
-    def test_chain_from_cmp_clk(self):
+    def test_copies_of_cmp_clk(self):
         text = system.strobe_breakpoints(3, 40e-12)
-        self.assertIn("astrobe1 d_cmp_clk d_strobe1 strobedelay", text)
-        self.assertIn("astrobe3 d_strobe2 d_strobe3 strobedelay", text)
+        self.assertIn("astrobe1 d_cmp_clk d_strobe1 strobedelay1", text)
+        self.assertIn("astrobe3 d_cmp_clk d_strobe3 strobedelay3", text)
         self.assertEqual(len(re.findall(r"(?m)^rstrobe\d+ a_strobe\d+ 0 ", text)), 3)
-        self.assertIn("rise_delay=4e-11 fall_delay=4e-11", text)
+        self.assertIn("strobedelay1 d_buffer(rise_delay=4e-11 fall_delay=1e-12)", text)
+        self.assertIn("strobedelay3 d_buffer(rise_delay=1.2e-10 fall_delay=1e-12)", text)
         self.assertNotIn("d_strobe4", text)
 
     def test_empty_chain_fails(self):
