@@ -177,6 +177,25 @@ schematic simulation at the corner named, in the block testbenches under `benche
   The bench adds a chain of 40 ps delayed copies of cmp_clk into dummy loads, which places
   breakpoints for 320 ps after each strobe edge. The first three decisions then read -1.61,
   -8.31 and -25.75 mV, against -1.62, -8.26 and -25.68 mV with ngspice's own step control.
+- **The latch flipped after the breakpoint window at 300 MHz, Q 10.** The first frequency
+  decision (bank 16, Q code 0) saw vdet 6.52 mV under vstore, kept bit 4, and the bank search
+  ran to 25 (system bench, tt, extracted core). We reran the whole circuit to 1.3 us with the
+  comparator's internal nodes saved. At the strobe the kick took both inputs down together
+  (vstore by 72 mV, the comparator's vdet input by 63 mV), and the latch was still unresolved
+  0.6 ns after the strobe, when the 320 ps of breakpoints had ended and the step had grown back
+  to 157 and then 313 ps. Across that 313 ps step ln went from 55 mV under lp to 445 mV over
+  it, which is the trapezoidal rule's answer to a regenerative node at a step several times its
+  time constant. The same decision resolved the right way 0.91 to 0.94 ns after the strobe with
+  breakpoints every 40 ps for 2.4 or 3 ns, every 80 ps for 3.04 ns or every 120 ps for 3 ns,
+  and at 0.91 ns in a reference with a breakpoint every 10 ps for 3 ns. The bench now sets 38
+  breakpoints 80 ps apart after each rising edge of cmp_clk, which resolved it at 0.92 ns with
+  steps of at most 42.5 ps, and voids a run in which a latch resolves after them.
+- **Breakpoints on the falling edge.** A chain of delayed copies repeats each edge at every
+  stage, so a window after the rising edge brought an equal one after the falling edge, where
+  the latch only precharges. Stages set to fall 0.1 ps or 1 fs apart still fell 1 ps apart and
+  cost as many timepoints. Each copy now has its own rise delay from cmp_clk and falls 1 ps
+  after it, so all of them fall together: 172 timepoints in the 3.5 ns after the strobe and 16
+  after its fall, against 48 and 48 with the old window (first decision, tt, extracted core).
 - **The run hung in the co-simulation.** After the Q pad's decode the controller wrapper had one
   47-bit output port. The Icarus shim of ngspice loops forever on a change above bit 31 of a
   port, so the run hung at its first decision and the CI run of commit be1b7ce timed out after
