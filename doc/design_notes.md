@@ -327,6 +327,18 @@ benches and the assembled-core benches (schematic, kit copy, seed 1).
   0.85% (system bench, tt, schematic). The Q decision needs more vdet signal at the levels that
   the loop applies, or a comparator whose in-place error is well under 5 mV.
 
+- **300 MHz, Q 10 tuned at tt with the longer breakpoint window.** The system bench at tt
+  (`signoff sim`, extracted core) ended at bank 5, vtap 10, Q code 35 after 42 decisions,
+  0.237% in f0 and 4.779% in Q, and at 450 MHz, Q 5 at bank 0, vtap 10, Q code 17 after 30
+  decisions, 0.219% and 2.420%. Every decision at 300 MHz followed the sign of the comparator's
+  vdet input (behind its kickback RC) less vstore, two timepoints before the strobe, down to
+  -0.05 and +0.81 mV. At 450 MHz two decisions at +0.07 and +0.04 mV read as negative, so the
+  threshold in place lies between +0.07 and +0.81 mV. Every latch resolved 0.69 to 1.28 ns
+  after its strobe, inside the 3.04 ns window. The runs took 1730 s (300 MHz) and 1872 s (450
+  MHz) on one thread, two at a time. The Q decisions that the schematic run above read the
+  wrong way at +4.5 and -5.7 mV ran with the same 320 ps window and step, and were probably
+  flipped the same way. That run was not repeated.
+
 ## Crossed corners
 
 `make crossed` runs each block's shortest bench where the specification's ranges meet the other
