@@ -196,6 +196,12 @@ schematic simulation at the corner named, in the block testbenches under `benche
   cost as many timepoints. Each copy now has its own rise delay from cmp_clk and falls 1 ps
   after it, so all of them fall together: 172 timepoints in the 3.5 ns after the strobe and 16
   after its fall, against 48 and 48 with the old window (first decision, tt, extracted core).
+- **The flip on the comparator alone.** The block testbench `det_cmp_step` drives det_store and
+  det_cmp at 0.765 V with differences of -8 to +8 mV in 0.8 mV steps, and runs each at the 396
+  ps step of 300 MHz, Q 10 with the old and the new window and at a fixed 10 ps step. With the
+  old window 11 (tt), 2 (ss_hot), 16 (ss_cold) and 6 (ff_cold) of the 20 decisions went against
+  the sign, and none with the new window or at 10 ps (schematic, no mismatch). `det_cmp` cannot
+  show this, because it runs gear under ngspice's own step control.
 - **The run hung in the co-simulation.** After the Q pad's decode the controller wrapper had one
   47-bit output port. The Icarus shim of ngspice loops forever on a change above bit 31 of a
   port, so the run hung at its first decision and the CI run of commit be1b7ce timed out after
