@@ -42,12 +42,19 @@ sim: all
 	  $(SIGNOFF) sim signoff/dansvf.toml $$bench --corner $(SIGNOFF_CORNER) || exit 1; \
 	done
 
+# The unit tests and the drawn cells' configurations (one core each) run beside the main
+# configuration, whose whole-circuit runs are the longest; their logs follow its report.
 test: all
-	KIT_INSTALLED=$(KIT_INSTALLED) KIT_COPY=$(KIT_COPY) python3 -m unittest discover -s tests -p 'test_*.py'
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/test; rm -f build/test/*.log; status=0; pids=""; \
+	KIT_INSTALLED=$(KIT_INSTALLED) KIT_COPY=$(KIT_COPY) python3 -m unittest discover -s tests -p 'test_*.py' \
+	  > build/test/unittest.log 2>&1 & pids="$$pids $$!"; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml|signoff/dansvf.toml) continue ;; esac; \
+	  $(SIGNOFF) run -j 1 $$config > build/test/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	$(SIGNOFF) run signoff/dansvf.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in build/test/*.log; do echo "== $$log"; cat $$log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Crossed corners, outside CI (the table in doc/design_notes.md comes from this run)
