@@ -7,6 +7,8 @@ import sys
 import time
 from pathlib import Path
 
+from system import read_values
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "svf_model.sv"
 CONTROLLER = ROOT / "rtl" / "svf_ctrl.sv"
@@ -87,22 +89,6 @@ def read_rows(text, tag, width):
             raise ValueError(f"{tag} row with {len(numbers) - 1} values where {width} were expected: {line.strip()}")
         rows[int(numbers[0])] = numbers[1:]
     return rows
-
-
-def read_values(text, names):
-    """The last 'name = number' line of a log for each name. A missing or garbled one raises."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
-        if not found:
-            raise ValueError(f"{name} missing from the log")
-        try:
-            values[name] = float(found[-1])
-        except ValueError:
-            raise ValueError(f"{name} = {found[-1]} is not a number") from None
-        if math.isnan(values[name]):
-            raise ValueError(f"{name} is not a number")
-    return values
 
 
 def echo_row(tag, index, names):

@@ -101,7 +101,7 @@ def error_pct(measured, target):
 
 
 def read_values(text, names):
-    """The 'name = number' lines of an ngspice log for each name. A missing or garbled one raises."""
+    """The last 'name = number' line of a log for each name. A missing, garbled or NaN one raises."""
     values = {}
     for name in names:
         found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
@@ -111,6 +111,8 @@ def read_values(text, names):
             values[name] = float(found[-1])
         except ValueError:
             raise ValueError(f"{name} = {found[-1]} is not a number") from None
+        if math.isnan(values[name]):
+            raise ValueError(f"{name} is not a number")
     return values
 
 
