@@ -512,8 +512,16 @@ bits 0 and 1 of node B's bank crossed (tt and ss_hot, run by hand before the fau
 - **Loop errors on the model (open).** The worst Q errors are all on sample 3, which has the
   largest positive offset (+1.6 to +1.7 mV): 31.0% at ss_hot (300 MHz), 10.98% at ff_cold and
   9.61% at tt. At ff_cold sample 6 the 450 MHz loop kept vtap 13 although vtap 14 was still
-  above the target (1.633%). Both come from decisions on a vdet difference of a few mV, as in
-  the whole circuit. At ss_hot 450 MHz lies above the range on every sample.
+  above the target (1.633%). Both come from decisions on a vdet difference of a few mV. A
+  trace of the 300 MHz loop on the ss_hot sample 3 tables (Icarus, model) shows why: at the Q
+  decisions near the crossing the attenuated centre lifts vdet only 14 mV above its quiescent
+  706 mV, and the difference to the mean edge moves about 1 mV for each 0.5 of Q, so the
+  +1.59 mV offset holds the crossing back until Q 13.1. Node A carries about 60 mV at the
+  centre there, not the planned 100 mV, because the tone levels follow the Q code on the Q law
+  of tt, and at ss_hot the same code gives a lower Q (11 at code 48 against about 19 at tt).
+  Raising the levels is bounded by the input P1dB at the fast corner. More gain ahead of the
+  squarer (second review S1) would shrink the offset's share. Not mended. At ss_hot 450 MHz
+  lies above the range on every sample.
 - **Tool notes.** Verilator 5.046's `$sscanf` returns -1 when a line ends before its format, so
   table lines are cut into tokens first. Icarus 13 has no `case` on strings (it stops with
   "%cmp/u operand width mismatch"), no output arguments of functions and no unpacked string
