@@ -517,9 +517,10 @@ bits 0 and 1 of node B's bank crossed (tt and ss_hot, run by hand before the fau
   decisions near the crossing the attenuated centre lifts vdet only 14 mV above its quiescent
   706 mV, and the difference to the mean edge moves about 1 mV for each 0.5 of Q, so the
   +1.59 mV offset holds the crossing back until Q 13.1. Node A carries about 60 mV at the
-  centre there, not the planned 100 mV, because the tone levels follow the Q code on the Q law
-  of tt, and at ss_hot the same code gives a lower Q (11 at code 48 against about 19 at tt).
-  Raising the levels is bounded by the input P1dB at the fast corner. More gain ahead of the
+  centre there (about 80 mV at tt, 24 mV of vdet), not the planned 100 mV, because the tone
+  levels follow the Q code on the schematic core's Q law at tt, and the same code gives a
+  lower Q at ss_hot (8.8 at code 40 against 10.7 at tt, model). Raising the levels is bounded
+  by the input P1dB at the fast corner. More gain ahead of the
   squarer (second review S1) would shrink the offset's share. Not mended. At ss_hot 450 MHz
   lies above the range on every sample.
 - **Tool notes.** Verilator 5.046's `$sscanf` returns -1 when a line ends before its format, so
