@@ -179,7 +179,7 @@ the p port per differential volt), so f0 = g / (2 pi C) holds directly.
 |---|---|
 | `make` | Builds the controller for the whole-circuit bench (Icarus), the kit copy under `build/pdk`, and the drawn cells with their merged extractions (`make layout pex`) |
 | `make sim CORNER=ss TEMP=-40` | Runs every bench at one corner (tt 27, ss 105, ss -40, ff -40) |
-| `make test` | The test command: the unit tests (measurement script, kit copy, quarter-step check), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | The test command: `signoff run` on every configuration in `signoff/`, with the unit tests (measurement scripts, kit copy, quarter-step check) and the drawn cells' configurations beside the main one, then prints `signoff/pending` |
 | `make crossed` | Each block's shortest bench at the crossed corners (`benches/crossed.toml`), outside CI |
 | `make layout` | Writes the GDS of the drawn cells to `build/layout` and their pictures to `doc/` |
 | `make drc` | The kit's KLayout DRC deck on each drawn cell, one thread, density rules off |
@@ -187,7 +187,8 @@ the p port per differential volt), so f0 = g / (2 pi C) holds directly.
 | `make tune F=300e6 Q=10` | Runs the controller on the real-number model with the typical corner's tables, in Icarus and in Verilator, and prints the final codes and the model's f0 and Q errors (`HOP=50`, the synthesizer's answer in clocks, is the default) |
 | `make tables` | Runs the `model` bench at each corner's nominal sample and copies its tables to `model/tables/` |
 | `make tester` | Writes the test-mode vectors again (`tests/gen_tester_vectors.py`, with the model's answers at tt), checks that `tests/cases/tester_vectors.txt` equals them, and applies them to the controller on the model in Icarus; the serial port and its registers are in the datasheet |
-| `make flow` | Not built yet, listed in `signoff/pending` |
+| `make flow` | Takes the controller through the stock OpenROAD flow on ihp-sg13g2 (`flow/run.sh`, slow and fast corners, 5% derate) into `build/flow` and prints the worst setup and hold slack and the routing violations |
+| `make curves` | The datasheet's curves: the response and noise bench (`benches/datasheet.toml`, outside CI) and the plots of `doc/plot_datasheet.py` from a `signoff run` folder |
 
 The benches are plain ngspice decks in `benches/`. Each tunes the filter to its target by AC
 searches of the codes (`benches/lib/tune.ctl`), drives tones through 100 Ohm differential
@@ -227,9 +228,16 @@ own (`signoff/svf_int.toml`, `signoff/svf_bank.toml`) with DRC, LVS, extraction 
 a short bench of that cell alone: the integrator's transconductance at 300 MHz, between 2.9
 and 4.3 mS, and the bank's largest step, at most 1.25 mean steps. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. While any row or part stands in `signoff/pending` the verdict is
-at best SIGNOFF OPEN. CI (`.ci/run`) builds everything from source, runs `make test`, and
-fails on SIGNOFF FAIL or ERROR.
+at best SIGNOFF OPEN. CI (`.ci/run`) builds everything from source, runs `make test` with
+`make tune` and `make tester` beside it, and fails on SIGNOFF FAIL or ERROR or a failed target.
+
+The controller has no configuration of its own. Its rows are in the main configuration, from
+two command benches without an analog corner: `logic` (`benches/logic.py`) runs the
+self-checking controller testbench on the model tables of every corner and the reset test in
+Icarus, and `flow` (`benches/flow.py`) runs the stock flow and reads its slack and routing
+reports.
 
 Tools used as installed on the machine: ngspice 45 with the IHP SG13G2 models, Icarus
-Verilog 13, KLayout with the kit's PCells and DRC deck, Magic and netgen (through
+Verilog 13, Verilator 5, Yosys, OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`, by default
+/opt/orfs/flow), KLayout with the kit's PCells and DRC deck, Magic and netgen (through
 `signoff extract`), Python 3 and `signoff`.
