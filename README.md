@@ -76,11 +76,11 @@ does not extract the kit's varicap.
 The figures below were simulated on the extracted `svf_int` and `svf_bank` (Magic's
 capacitance extraction, parallel fingers merged) with every other block a hand-written
 schematic and its estimated wire load. They come from `signoff run signoff/dansvf.toml` in
-the `.ci/run` of commit 12912e3 in a clean clone with an empty HOME (2026-12-20), which took
-36 min 42 s and ended SIGNOFF FAIL only because the whole-circuit rows it voided were not yet
-on the pending list (they are now). signoff marks these figures "schematic" in its table,
-since most blocks have no layout. Every corner runs on the kit copy (below). "Worst" is the
-worst corner.
+the `.ci/run` of commit 3729a7a in a clean clone with an empty HOME (2026-12-21), which ended
+SIGNOFF OPEN and took 61 min 12 s. signoff marks the analog figures "schematic" in its table,
+since most blocks have no layout. The loop errors come from the real-number model with tables
+from that run's block simulations, and the controller's rows from Icarus and the stock flow.
+Every corner runs on the kit copy (below). "Worst" is the worst corner.
 
 | Row | Limit | Worst figure (corner) | Other corners | Status |
 |---|---|---|---|---|
@@ -94,14 +94,18 @@ worst corner.
 | Supply-tone rejection | at least 30 dB | 15.2 dB (tt, sample 1 of 10) | samples 15.2 to 50.6, 8 under 30 | open: missed |
 | Supply current, tt, detector off | at most 16 mA | 6.23 mA (tt) | | met |
 | Phase margin of every feedback amplifier | at least 45 deg | 58.9 deg (ff_cold) | tt 66.2, ss_hot 75.0, ss_cold 64.7 | met |
-| Whole circuit: 450 MHz, Q 5, f0 error | at most 1.5% | no figure (ss_hot: out of range) | tt 1.27, ss_cold 1.47, ff_cold 0.95 | open: missed at ss_hot |
-| Whole circuit: 450 MHz, Q 5, Q error | at most 10% | 11.68% (ff_cold); no figure at ss_hot | tt 2.10, ss_cold 3.70 | open: missed |
-| Whole circuit: 300 MHz, Q 10, f0 error | at most 1.5% | 0.237% (tt, see below) | | met |
-| Whole circuit: 300 MHz, Q 10, Q error | at most 10% | 4.779% (tt, see below) | | met |
-| Loop error on the model | 1.5%, 10% | | | open: model not built |
-| Model against transistors | at most 3% | | | open: model not built |
-| Controller bench, reset test | 0 failures, 0 unknowns | | | open: not built |
-| Controller through the flow | slack 0 ns or more, 0 violations | | | open: not built |
+| Whole circuit: 450 MHz, Q 5, f0 error | at most 1.5% | no figure (ss_hot: out of range) | tt 0.219, ss_cold 1.471, ff_cold 0.207 | open: missed at ss_hot |
+| Whole circuit: 450 MHz, Q 5, Q error | at most 10% | no figure (ss_hot: out of range) | tt 2.420, ss_cold 3.700, ff_cold 0.796 | open: missed at ss_hot |
+| Whole circuit: 300 MHz, Q 10, f0 error | at most 1.5% | 0.237% (tt) | | met |
+| Whole circuit: 300 MHz, Q 10, Q error | at most 10% | 4.779% (tt) | | met |
+| Loop f0 error on the model, 6 samples | at most 1.5% | 1.633% (ff_cold, sample 6); no figure at ss_hot | tt 0.934, ss_cold 0.990 | open: missed |
+| Loop Q error on the model, 6 samples | at most 10% | 10.983% (ff_cold, sample 3); no figure at ss_hot | tt 9.609, ss_cold 7.097 | open: missed |
+| Model peak against the extracted filter | at most 3% | 0.362% (ff_cold) | tt 0.272, ss_hot 0.178, ss_cold 0.164 | met |
+| Controller bench failures | 0 | 1 of 24 cases (ss_hot tables, 450 MHz out of range) | | open: missed |
+| Controller outputs unknown after reset | 0 | 0 | | met |
+| Setup slack, slow corner, 5% derate | at least 0 ns | 7.299 ns | | met |
+| Hold slack, fast corner, 5% derate | at least 0 ns | 0.103 ns | | met |
+| Routing violations | 0 | 0 | | met |
 | Dynamic range (stretch) | at least 44 dB | 49.3 dB (ss_hot) | tt 49.6, ss_cold 51.9, ff_cold 49.6 | met |
 | Stable Q of 40 (stretch) | at least 40 | 21.5 (ss_hot) | tt 33.9, ss_cold 39.1, ff_cold 43.4 | printed, missed at three corners |
 
@@ -116,16 +120,16 @@ Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
 Drawing the core moved the range most. The bank's wiring and switch strips doubled its off
 capacitance, so the top of the range at ss_hot fell to 407 MHz and 450 MHz, Q 5 is out of
-reach there. At the other three corners the whole circuit tunes itself to 450 MHz within
-0.95 to 1.47% in f0 and 2.10 to 11.68% in Q. At 300 MHz and Q 10 (tt) the CI run's first
-frequency decision went the wrong way, because the fixed step of the tuning transient flipped
-the comparator's latch after the 320 ps of fine steps that followed each strobe. With 3.04 ns
-of fine steps the system bench at tt (`signoff sim`, extracted core, not yet a CI run) tuned
-300 MHz, Q 10 to 0.237% in f0 and 4.779% in Q and 450 MHz, Q 5 to 0.219% and 2.420%, and each
-of the 42 decisions at 300 MHz followed the sign of its input difference.
-`doc/design_notes.md` has both, with the attempts made. Each whole-circuit run took 1350 to
-1646 s on one thread, with five running beside the other benches on 8 cores.
-`doc/tuning.png` shows a run at 450 MHz and Q 5 on the schematic core, before it was drawn.
+reach there, in the whole circuit and on the model alike. At the other three corners the
+whole circuit tunes itself to 450 MHz within 0.21 to 1.47% in f0 and 0.80 to 3.70% in Q, and
+to 300 MHz, Q 10 within 0.24% and 4.8% at tt. Its earlier wrong decisions at 300 MHz came from
+the fixed-step transient flipping the comparator's latch, not from the circuit (design notes,
+Whole circuit at the four corners). On the model the loop misses 10% of Q on the mismatch
+sample with the largest comparator offset, because the Q decisions rest on a vdet difference
+of a few mV (design notes, Model). Each whole-circuit run took 875 to 2475 s on one thread,
+with five running beside the other benches on 8 cores. `doc/tuning.png` shows the run at
+450 MHz and Q 5 at tt on the extracted core (system bench at 03adff4, before the strobe window
+was lengthened).
 
 ## Model
 
