@@ -211,8 +211,8 @@ block tables, and the controller's rows from Icarus and the stock OpenROAD flow.
 | Centre frequency against bank code, both varactor ends, every corner | `fc_code.png` | range bench, CI run of 3729a7a |
 | Q at 300 MHz against Q code, every corner | `q_code.png` | qrange bench, CI run of 3729a7a |
 | Gain at 300 MHz, Q 10, against input level, every corner | `gain_level.png` | p1db bench, CI run of 3729a7a |
-| Response at 150, 300 and 450 MHz, Q 10, tt | `response.png` | `make curves` at af20b62 (benches/response.sp) |
-| Input noise density at the same codes, tt | `noise_density.png` | `make curves` at af20b62 |
+| Response at 150, 300 and 450 MHz, Q 10, tt | `response.png` | response bench (`benches/datasheet.toml`) at 03adff4 |
+| Input noise density at the same codes, tt | `noise_density.png` | response bench at 03adff4 |
 | Tuning run, 450 MHz, Q 5, tt, with the controller acting | `tuning.png` | system bench at 03adff4 |
 | Layout of svf_int and svf_bank | `svf_int.png`, `svf_bank.png` | `make layout` |
 
