@@ -25,8 +25,9 @@ Plan review
        halves, charge shared). The run is coarse frequency, coarse Q in steps of 8 with a
        vtap search at each step, fine frequency 8 codes below, fine Q in steps of 1, a last
        vtap search and a last Q check. The tone level follows the Q code.
-     - `system` bench at every corner (450 MHz, Q 5) and at tt (300 MHz, Q 10); the loop
-       finishes but leaves f0 3 to 4% high (open). The `logic` bench case f0_offset moves the
+     - `system` bench at every corner (450 MHz, Q 5) and at tt (300 MHz, Q 10): within 0.21 to
+       1.47% of f0 and 0.80 to 4.78% of Q where the target is in range, out of range at ss_hot
+       (CI run of 3729a7a). The `logic` bench case f0_offset moves the
        model's f0 up 3% at the first Q decision, and the loop still ends within 0.43% of f0
        and 0.6% of Q (tt tables).
    * - R2
