@@ -553,3 +553,14 @@ bits 0 and 1 of node B's bank crossed (tt and ss_hot, run by hand before the fau
   router from 7.9 to 5.4 CPU minutes, and the flow now takes 5.6 to 7.3 minutes on two cores.
 - **The platform's make_tracks.tcl** puts Metal2 tracks at 0.42 um and Metal1 at 0.48 um,
   against the technology LEF's pitches. `flow/make_tracks.tcl` sets 0.48 in x and 0.42 in y.
+
+### CI time
+
+The `.ci/run` of 3729a7a took 61 min 12 s on 8 cores, over the 60 minutes it must keep to. The
+whole-circuit runs took 875 s (ss_hot, out of range), 2141 s (ss_cold), 2225 s (tt, 300 MHz),
+2341 s (tt, 450 MHz) and 2475 s (ff_cold), so the ff_cold run would have passed the old
+40-minute time-out of the system bench, which is now 50 minutes. The strobe window of 3.04 ns
+costs part of that; the rest of the cores go to range (6 to 8 min a corner), qrange (9 to
+10 min), p1db (5 to 6 min), dr, psr (10 samples of 2 to 3 min) and the 28 model runs (85 to
+159 s). range and qrange sweep every code at full resolution and dr repeats noise and p1db,
+which are the first places to trim. Not done yet.
