@@ -185,6 +185,17 @@ module svf_ctrl_tb;
       end
   endtask
 
+  task automatic nearest_qcode(output logic [5:0] best_qcode);
+    real best, error;
+    best = 1e9;
+    for (int c = 0; c < 64; c++) begin
+      probe_qcode = 6'(c); #0;
+      error = probe.q() / q_target - 1.0;
+      if (error < 0) error = -error;
+      if (error < best) begin best = error; best_qcode = 6'(c); end
+    end
+  endtask
+
   // CASES
   int cycles;
   logic [11:0] data, status;
@@ -375,15 +386,8 @@ module svf_ctrl_tb;
       // Frequency decisions in test mode at codes 1 to 6% either side of the target
       else if (case_name == "tm_freq_decision") begin
         logic [5:0] q_near;
-        real best, error;
-        best = 1e9;
-        q_near = 6'd0;
-        for (int c = 0; c < 64; c++) begin
-          probe_qcode = 6'(c); #0;
-          error = probe.q() / q_target - 1.0;
-          if (error < 0) error = -error;
-          if (error < best) begin best = error; q_near = 6'(c); end
-        end
+        real error;
+        nearest_qcode(q_near);
         probe_qcode = q_near;
         enter_test_mode();
         write_reg(A_DETECTOR, 12'h000);
@@ -410,18 +414,11 @@ module svf_ctrl_tb;
       // Q decisions in test mode at the codes nearest the target, Q 15% either side
       else if (case_name == "tm_q_decision") begin
         logic [5:0] q_low, q_high, q_near;
-        real best, error;
 
         // The pad loads node A, so the nearest codes are found at a Q code near the target.
         nearest_codes(near_bank, near_vtap);
         probe_bank = near_bank; probe_vtap = near_vtap;
-        best = 1e9;
-        for (int c = 0; c < 64; c++) begin
-          probe_qcode = 6'(c); #0;
-          error = probe.q() / q_target - 1.0;
-          if (error < 0) error = -error;
-          if (error < best) begin best = error; q_near = 6'(c); end
-        end
+        nearest_qcode(q_near);
         probe_qcode = q_near;
         nearest_codes(near_bank, near_vtap);
         probe_bank = near_bank; probe_vtap = near_vtap;
