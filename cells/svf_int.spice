@@ -65,6 +65,17 @@ xcsp outp cm cap_cmim w=5u l=5u
 xcsn outn cm cap_cmim w=5u l=5u
 xcsu vdd cm cap_cmim w=4u l=4u
 
+* COMMON-MODE CLAMP
+* A common-mode step on the input node reaches both gates through the coupling caps. More than
+* about 0.1 V up, the pair outruns the feedforward mirror and the CMFB, and the two integrators
+* then drive each other rail to rail. The feedforward current is copied against a tail copy, and
+* the excess pulls both gates down. At the operating point the clamp draws about 1 nA.
+xkc k cf vdd vdd sg13_lv_pmos w=1u l=0.26u                 ; 1/32 of xfd
+xkr k tgate vss vss sg13_lv_nmos w=1u l=0.13u              ; trips at about 1.5 times xfd's current
+xkd k k vss vss sg13_lv_nmos w=1u l=0.13u
+xkp gp k vss vss sg13_lv_nmos w=2u l=0.13u ng=2            ; two fingers share the drain on the gate
+xkn gn k vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+
 * CMFB AMPLIFIER
 * Both loads are diodes, which keeps the gain low and the poles at pg and pm high. pg drives the
 * load sources directly and pm steers the feedforward mirror.

@@ -292,3 +292,22 @@ Review of the revised plan
        caught by `model_fpeak`) comes with the model, not built yet.
      - `signoff run signoff/svf_bank.toml` (lvs, faults). The model fault is listed in
        signoff/pending.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - After a 1 or 10 us power-up, both filter nodes locked into a 3 MHz common-mode
+       oscillation.
+     - high
+     - Each integrator clamps its gates' common mode from above.
+     - `startup` and `release` at every corner.

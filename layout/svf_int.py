@@ -75,9 +75,10 @@ def um(value):
 # (its top net) and its even strips joined below the channel (its bottom net).
 
 class Unit:
-    def __init__(self, kind, length, finger, fingers, top_net, bottom_net, gate_net, dummy=False):
+    def __init__(self, kind, length, finger, fingers, top_net, bottom_net, gate_net, dummy=False, gate_down=False):
         self.kind, self.length, self.finger, self.fingers = kind, length, finger, fingers
         self.top_net, self.bottom_net, self.gate_net, self.dummy = top_net, bottom_net, gate_net, dummy
+        self.gate_down = gate_down
         self.pitch = length + 0.38
         self.width = fingers * self.pitch + 0.30
 
@@ -126,8 +127,8 @@ class Row:
         self.low, self.high = y - 0.9, y + self.finger + 0.9
 
 
-def nmos(length, finger, fingers, top_net, bottom_net, gate_net):
-    return Unit("nmos", length, finger, fingers, top_net, bottom_net, gate_net)
+def nmos(length, finger, fingers, top_net, bottom_net, gate_net, gate_down=False):
+    return Unit("nmos", length, finger, fingers, top_net, bottom_net, gate_net, gate_down=gate_down)
 
 
 def pmos(length, finger, fingers, top_net, bottom_net, gate_net):
@@ -141,6 +142,9 @@ def dummy(kind, length, finger, rail):
 # DEVICE ROWS
 # Rows from the bottom: CMFB amplifier, signal pair with the feedforward copies, cascodes,
 # PMOS cascodes, PMOS loads. Matched groups are split into units placed about a common centre.
+# The common-mode clamp sits at the row ends: its reference and diode beside the CMFB
+# amplifier, its gate pull-downs at both ends of the pair row (gates down to channel 1, so
+# that no k track runs beside gp or gn), its copy beside the pm diode.
 
 def pair_unit(net_drain, net_gate):
     return nmos(0.13, 2.0, 5, net_drain, "vss", net_gate)
@@ -150,11 +154,12 @@ cmfb = Row([dummy("nmos", 0.13, 2.0, "vss"),
             nmos(0.13, 2.0, 2, "tail", "pm", "cms"), nmos(0.13, 2.0, 2, "tail", "pg", "vmid"),
             nmos(0.13, 2.0, 2, "tail", "vss", "tgate"),
             nmos(0.13, 2.0, 2, "tail", "pg", "vmid"), nmos(0.13, 2.0, 2, "tail", "pm", "cms"),
-            dummy("nmos", 0.13, 2.0, "vss")])
-pair = Row([dummy("nmos", 0.13, 2.0, "vss"),
+            dummy("nmos", 0.13, 2.0, "vss"),
+            nmos(0.13, 1.0, 1, "k", "vss", "k"), nmos(0.13, 1.0, 1, "k", "vss", "tgate")])
+pair = Row([nmos(0.13, 1.0, 2, "gp", "vss", "k", gate_down=True), dummy("nmos", 0.13, 2.0, "vss"),
             pair_unit("xn", "gp"), pair_unit("xp", "gn"), pair_unit("xf", "gp"),
             pair_unit("xf", "gn"), pair_unit("xp", "gn"), pair_unit("xn", "gp"),
-            dummy("nmos", 0.13, 2.0, "vss")])
+            dummy("nmos", 0.13, 2.0, "vss"), nmos(0.13, 1.0, 2, "gn", "vss", "k", gate_down=True)])
 cascode = Row([nmos(0.13, 4.0, 5, "outn", "xn", "vcn"), nmos(0.13, 4.0, 5, "cf", "xf", "vcn"),
                nmos(0.13, 4.0, 5, "outp", "xp", "vcn")], gap=2.0)
 
@@ -170,7 +175,8 @@ load = Row([dummy("pmos", 0.26, 4.0, "vdd"), pmos(0.26, 3.0, 1, "vdd", "pg", "pg
             pmos(0.26, 4.0, 4, "vdd", "yf", "cf"), pmos(0.26, 4.0, 4, "vdd", "yp", "cf"),
             pmos(0.26, 3.0, 1, "vdd", "yn", "pg"), pmos(0.26, 3.0, 1, "vdd", "yf", "pm"),
             pmos(0.26, 3.0, 1, "vdd", "yp", "pg"),
-            pmos(0.26, 3.0, 1, "vdd", "pm", "pm"), dummy("pmos", 0.26, 4.0, "vdd")])
+            pmos(0.26, 3.0, 1, "vdd", "pm", "pm"), pmos(0.26, 1.0, 1, "vdd", "k", "cf"),
+            dummy("pmos", 0.26, 4.0, "vdd")])
 
 # CHANNELS
 # Each channel holds Metal2 tracks in the order listed (bottom first). A unit reaches a track
@@ -178,16 +184,16 @@ load = Row([dummy("pmos", 0.26, 4.0, "vdd"), pmos(0.26, 3.0, 1, "vdd", "pg", "pg
 # keep the gate and output tracks away from their neighbours.
 channels = [
     ["vss", "pg", "pm"],
-    ["vss", "tail", "cms", "vmid", "tgate"],
+    ["vss", "tail", "cms", "vmid", "tgate", "k"],
     ["gp", "", "xn", "xf", "xp", "", "gn"],
     ["outp", "", "cf", "vcn", "", "outn"],
-    ["yp", "yf", "yn", "pg", "pm", "vdd", "vcp"],
+    ["yp", "yf", "yn", "pg", "pm", "vdd", "vcp", "k"],
     ["cf", "pg", "pm", "vdd"],
 ]
 rows = [cmfb, pair, cascode, pcascode, load]
 TRACK = 0.7
 SPINES_LEFT = ["vss", "cf", "pg"]
-SPINES_RIGHT = ["vdd", "pm"]
+SPINES_RIGHT = ["k", "vdd", "pm"]
 
 array_width = max(row.width for row in rows)
 spine_x = {}
@@ -225,7 +231,15 @@ for number, row in enumerate(rows):
                 via(unit.bottom_x, below[unit.bottom_net], "Metal2", "Metal3")
                 track_x[number][unit.bottom_net].append(unit.bottom_x)
             continue
-        for x, y0, net in ((unit.gate_x, unit.gate_y, unit.gate_net), (unit.top_x, unit.top_y, unit.top_net)):
+        if unit.gate_down:
+            via(unit.gate_x, unit.gate_y, "Metal1", "Metal3")
+            vwire("Metal3", unit.gate_x, unit.gate_y, below[unit.gate_net])
+            via(unit.gate_x, below[unit.gate_net], "Metal2", "Metal3")
+            track_x[number][unit.gate_net].append(unit.gate_x)
+        up = [(unit.top_x, unit.top_y, unit.top_net)]
+        if not unit.gate_down:
+            up.insert(0, (unit.gate_x, unit.gate_y, unit.gate_net))
+        for x, y0, net in up:
             vwire("Metal1", x, y0, above[net])
             via(x, above[net], "Metal1", "Metal2")
             track_x[number + 1][net].append(x)

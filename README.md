@@ -31,7 +31,7 @@ centre tone, attenuated by 3 dB, matches the mean of the two edges.
 | Block | File | Function |
 |---|---|---|
 | svf_bias | cells/svf_bias.spice | Replica bias from the 100 uA reference: pair gate bias (vcm), CMFB reference (vmid), cascode biases (vcn, vcp), Q pad gate bias (vpg), mirror bias (nbias) |
-| svf_int | cells/svf_int.spice | AC-coupled, cascoded NMOS transconductor with common-mode feedforward and CMFB, node common mode at vdd/2 |
+| svf_int | cells/svf_int.spice | AC-coupled, cascoded NMOS transconductor with common-mode feedforward and CMFB, node common mode at vdd/2, gates' common mode clamped from above |
 | svf_gin | cells/svf_gin.spice | Cascoded input transconductor, gin = g/2, AC-coupled |
 | svf_qpad | cells/svf_qpad.spice | Damping transconductor: two weak-inversion pairs on 16-tap rppd strings (one-hot tap) with drain steering for the two low bits, a logarithmic 6-bit law |
 | svf_bank | cells/svf_bank.spice | 5-bit binary bank of one 125 fF MIM unit, 6 um of switch a unit |
@@ -52,14 +52,15 @@ block that is not drawn yet.
 `svf_int` and `svf_bank` are drawn, each once, by a KLayout script that places the kit's
 PCells and wires the cell by hand (`layout/svf_int.py`, `layout/svf_bank.py`). The top
 level places each twice. The integrator's pair, its common-mode feedforward copies, the
-CMFB pair and the PMOS loads are common-centroid rows with dummies, and its sense and bias
-resistors lie side by side. The bank is a 10 by 10 array of one MIM unit, 8 by 8 active
-inside a ring of dummies, with the n half the mirror image of the p half and every bit on
-pairs of units placed about the centre of its half. Its switches stand below the array.
+CMFB pair and the PMOS loads are common-centroid rows with dummies, its common-mode clamp
+stands at the row ends, and its sense and bias resistors lie side by side. The bank is a 10
+by 10 array of one MIM unit, 8 by 8 active inside a ring of dummies, with the n half the
+mirror image of the p half and every bit on pairs of units placed about the centre of its
+half. Its switches stand below the array.
 
 | Cell | Area | Picture |
 |---|---|---|
-| svf_int | 8,267 um2 | `doc/svf_int.png` |
+| svf_int | 8,511 um2 | `doc/svf_int.png` |
 | svf_bank | 22,043 um2 | `doc/svf_bank.png` |
 
 Both pass the kit's KLayout DRC deck (density rules aside, as for any block) and LVS, and
@@ -199,7 +200,10 @@ searches of the codes (`benches/lib/tune.ctl`), drives tones through 100 Ohm dif
 and loads the output with the mixer fixture of `benches/lib/mixer.sp`. The `system` bench is
 a script (`benches/system.py`) that powers the whole circuit up from 0 V with the controller
 running in ngspice's d_cosim (Icarus), lets it tune, and then measures f0 and Q by AC at the
-codes it left. Block testbenches are in `benches/blocks/`.
+codes it left. `startup` ramps the supply, the reference, the mixer's supply and the code pins
+together from 0 V over 1 or 10 us, and `release` lets node A and node B go from opposite rails
+with the supply up. Both judge the two nodes' common mode over the last 0.5 us of the 2 us
+that follow, with the detector off and no tone. Block testbenches are in `benches/blocks/`.
 
 The tuning transient uses trapezoidal integration at a fixed step of 8 points a cycle of the
 upper edge tone, and the synthesizer's tones are pre-warped for that step: a tone meant at f

@@ -25,6 +25,16 @@ its capacitor bank, varactor tap and Q pad against tones from the receiver's syn
 Digital inputs swing between vss and vdd. The tuning controller (`rtl/svf_ctrl.sv`) drives
 them and reads cmp_out.
 
+## Power-up
+
+The macro needs no start-up sequence. The supply, the reference current and the code pins
+may come up together from 0 V at any rate, and node A and node B settle near vdd/2 within
+2 us of the supply's arrival. They do the same after both nodes are pushed to opposite rails
+with the supply up. Each integrator clamps the common mode of its input gates from above, so
+a common-mode step on one filter node cannot drive the other node to a rail. The start-up
+rows of the performance table hold the codes of 300 MHz, Q 10 at tt. Bank codes 0 and 31
+with Q codes 0 and 63 also settled on the schematic core, outside CI.
+
 ## Controller ports (`rtl/svf_ctrl.sv`)
 
 | Port | Dir | Function |

@@ -564,3 +564,41 @@ costs part of that; the rest of the cores go to range (6 to 8 min a corner), qra
 10 min), p1db (5 to 6 min), dr, psr (10 samples of 2 to 3 min) and the 28 model runs (85 to
 159 s). range and qrange sweep every code at full resolution and dr repeats noise and p1db,
 which are the first places to trim. Not done yet.
+
+## Start-up
+
+- **The filter nodes locked into a common-mode oscillation after an ordinary power-up.** After
+  a supply ramp of 1 or 10 us, or a release of node A and node B from opposite rails, the
+  common modes of both nodes swung out of phase between about 0.14 and 1.1 V near 3 MHz and
+  never settled: 804 to 1025 mV peak to peak at every corner except ff_cold after a 10 us ramp
+  (`startup` and `release` benches, extracted core, commit bf70999). Ramps of 10 ns settled,
+  and the system bench ramps in 0.2 us, so no earlier bench reached the state.
+
+  Cause: an integrator holds its output's common mode only while its gates' common mode stays
+  within about 0.1 V of vcm. A DC sweep of the gate bias (scratch deck, schematic, not kept)
+  moved node B by 17 mV for +0.05 V at the gates and by 300 mV for +0.15 V, from tt to
+  ff_cold. Up, the pair sinks more than the feedforward mirror and the CMFB can return. Down,
+  pair and mirror cut off together and the output floats. The coupling caps carry a node's
+  common-mode step to the next integrator's gates, so a node that is off by more than that
+  drives the other node to a rail, and the caps recharging through the bias resistors set the
+  period. Attempts, on scratch copies of the cell with the start-up decks (schematic, 16 to 80
+  cases of corner, ramp or release and bank and Q code, not kept):
+
+  1. A sink on each output that the CMFB amplifier turns on above the operating point. It
+     settled at tt and still oscillated at ss_cold, where the Q pad's slow PMOS supply sources
+     about 90 uA more than the pad sinks while node A is high.
+  2. PMOS switches from the gates to vcm, closed while the CMFB amplifier is saturated. It
+     settled at the codes of the benches, and oscillated at bank 0, Q code 63 at ss_hot and
+     ss_cold. The switch races the node: it must absorb the coupling caps' current while the
+     node moves, and the charge it returns lands on the shared vcm line. An ideal window reset
+     failed at the same codes once its window or its conductance changed by a factor of 1.5.
+  3. Fix: a clamp on the gates' common mode from above. The feedforward current is the
+     gates' common mode as the pair sees it, so a copy of it (1/32 of xfd) is held against a
+     tail copy at about 1.5 times its operating value, and the excess pulls both gates down.
+     The pair can then never outrun the mirror, a node's step no longer drives the other node
+     to a rail, and a node that floats up is pulled back by the other integrator's CMFB. It
+     settled in all 80 cases of attempt 2 and for threshold and clamp sizes from 0.7 to 1.1
+     and 2 to 3 um. The clamp draws about 1 nA at the operating point, where its node sits
+     near 0.1 V, and adds about 2 fF to each gate: g at ss_hot fell from 2.93 to 2.917 mS
+     (int_g, extracted, against at least 2.9). The CMFB loops' margins moved by under 0.3 deg
+     and Q at code 63 by under 0.5% (stability and qrange, schematic, every corner).
