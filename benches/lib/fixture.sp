@@ -1,4 +1,6 @@
 * Filter under test, tones through 100 Ohm differential, mixer load, codes from sources
+* The macro's operating point converges only by gmin stepping, so Newton from a cold start is skipped.
+.options noopiter
 .include ../../cells/dansvf.spice
 .include mixer.sp
 

@@ -565,6 +565,17 @@ costs part of that; the rest of the cores go to range (6 to 8 min a corner), qra
 159 s). range and qrange sweep every code at full resolution and dr repeats noise and p1db,
 which are the first places to trim. Not done yet.
 
+Each AC step of a search solved the macro's operating point from a cold start, about 790
+iterations and 4.5 s, which made it the larger part of range, qrange and every bench that
+tunes with `benches/lib/tune.ctl`. Newton alone never converges there, and dynamic gmin
+stepping was the path taken. With `gminsteps=10` in the signoff options the operating point
+comes by spice3 gmin stepping and then source stepping in 210 to 830 iterations at the four
+corners, to the same solution (node A within 9 uV, scratch deck on the extracted core), and
+the fixture's benches skip the cold-start Newton as range and qrange did. qrange at tt went
+from 7 min 47 s to 4 min 51 s and range from 6 min 0 s to 3 min 23 s with the same figures
+(`signoff sim` at tt, extracted core, other runs on the machine), and skipping the cold-start
+Newton took noise from 1 min 42 s to 1 min 13 s, also with the same figure.
+
 ## Start-up
 
 - **The filter nodes locked into a common-mode oscillation after an ordinary power-up.** After
