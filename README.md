@@ -248,4 +248,5 @@ reports.
 Tools used as installed on the machine: ngspice 45 with the IHP SG13G2 models, Icarus
 Verilog 13, Verilator 5, Yosys, OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`, by default
 /opt/orfs/flow), KLayout with the kit's PCells and DRC deck, Magic and netgen (through
-`signoff extract`), Python 3 and `signoff`.
+`signoff extract`), Python 3 and `signoff`. `.ci/run` installs matplotlib from PyPI where
+Python lacks it, for `doc/plot_datasheet.py` and its test.
