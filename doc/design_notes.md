@@ -582,34 +582,36 @@ Newton took noise from 1 min 42 s to 1 min 13 s, also with the same figure.
   a supply ramp of 1 or 10 us, or a release of node A and node B from opposite rails, the
   common modes of both nodes swung out of phase between about 0.14 and 1.1 V near 3 MHz and
   never settled: 804 to 1025 mV peak to peak at every corner except ff_cold after a 10 us ramp
-  (`startup` and `release` benches, extracted core, commit bf70999). Ramps of 10 ns settled,
-  and the system bench ramps in 0.2 us, so no earlier bench reached the state.
+  (`startup` and `release` benches, extracted core, commit bf70999). The system bench ramps
+  the supply in 0.2 us, and no earlier bench ran a slower ramp or started the nodes away from
+  vdd/2.
 
   Cause: an integrator holds its output's common mode only while its gates' common mode stays
   within about 0.1 V of vcm. A DC sweep of the gate bias (scratch deck, schematic, not kept)
-  moved node B by 17 mV for +0.05 V at the gates and by 300 mV for +0.15 V, from tt to
-  ff_cold. Up, the pair sinks more than the feedforward mirror and the CMFB can return. Down,
-  pair and mirror cut off together and the output floats. The coupling caps carry a node's
-  common-mode step to the next integrator's gates, so a node that is off by more than that
-  drives the other node to a rail, and the caps recharging through the bias resistors set the
-  period. Attempts, on scratch copies of the cell with the start-up decks (schematic, 16 to 80
-  cases of corner, ramp or release and bank and Q code, not kept):
+  moved node B by 17 mV for +0.05 V at the gates and by 306 mV for +0.15 V at tt. Up, the pair
+  sinks more than the feedforward mirror and the CMFB can return. Down, pair and mirror cut off
+  together and the output floats. The coupling caps carry a node's common-mode step to the next
+  integrator's gates, so a node that is off by more than that drives the other node to a rail,
+  and the caps recharging through the bias resistors set the period. Attempts, on scratch
+  copies of the cell with the start-up decks (schematic, 16 to 80 cases of corner, ramp or
+  release and bank and Q code, not kept):
 
   1. A sink on each output that the CMFB amplifier turns on above the operating point. It
      settled at tt and still oscillated at ss_cold, where the Q pad's slow PMOS supply sources
-     about 90 uA more than the pad sinks while node A is high.
-  2. PMOS switches from the gates to vcm, closed while the CMFB amplifier is saturated. It
-     settled at the codes of the benches, and oscillated at bank 0, Q code 63 at ss_hot and
-     ss_cold. The switch races the node: it must absorb the coupling caps' current while the
-     node moves, and the charge it returns lands on the shared vcm line. An ideal window reset
-     failed at the same codes once its window or its conductance changed by a factor of 1.5.
-  3. Fix: a clamp on the gates' common mode from above. The feedforward current is the
-     gates' common mode as the pair sees it, so a copy of it (1/32 of xfd) is held against a
-     tail copy at about 1.5 times its operating value, and the excess pulls both gates down.
-     The pair can then never outrun the mirror, a node's step no longer drives the other node
-     to a rail, and a node that floats up is pulled back by the other integrator's CMFB. It
-     settled in all 80 cases of attempt 2 and for threshold and clamp sizes from 0.7 to 1.1
-     and 2 to 3 um. The clamp draws about 1 nA at the operating point, where its node sits
-     near 0.1 V, and adds about 2 fF to each gate: g at ss_hot fell from 2.93 to 2.917 mS
-     (int_g, extracted, against at least 2.9). The CMFB loops' margins moved by under 0.3 deg
-     and Q at code 63 by under 0.5% (stability and qrange, schematic, every corner).
+     about 90 uA more than the pad sinks while node A is high. 2. PMOS switches from the gates
+     to vcm, closed while the CMFB amplifier is saturated. It settled at the codes of the
+     benches, and oscillated at bank 0, Q code 63 at ss_hot and ss_cold. The switch races the
+     node: it must absorb the coupling caps' current while the node moves, and the charge it
+     returns lands on the shared vcm line. An ideal window reset failed at the same codes once
+     its window grew from 0.1 to 0.15 V or its conductance fell from 200 to 50 uS. 3. Fix: a
+     clamp on the gates' common mode from above. The feedforward current is the gates' common
+     mode as the pair sees it, so a copy of it (1/32 of xfd) is held against a tail copy at
+     about 1.5 times its operating value, and the excess pulls both gates down. The pair then
+     cannot outrun the mirror by much, and a node's step no longer drives the other node to a
+     rail. It settled in all 80 cases (four corners, both ramps, both releases, a 100 ns dip of
+     the supply to vdd/2, bank 0 or 31 with Q code 0 or 63), and in the 24 hardest of them with
+     reference widths from 0.7 to 1.1 um and clamp widths of 2 and 3 um. The clamp draws about
+     1 nA at the operating point, where its node sits near 0.1 V, and adds about 2 fF to each
+     gate: g at ss_hot fell from 2.93 to 2.917 mS (int_g, extracted, against at least 2.9). The
+     CMFB loops' margins moved by 0.6 deg or less and Q at code 63 fell by 0.4 to 1.5%
+     (stability and qrange, schematic, every corner).
