@@ -1,7 +1,8 @@
 dansvf centre frequency range and overlap of neighbouring bank codes
 .include ../cells/dansvf.spice
 .include lib/mixer.sp
-.options noopiter
+* as in lib/fixture.sp
+.options noopiter gminsteps=10
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0

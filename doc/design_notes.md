@@ -568,13 +568,20 @@ which are the first places to trim. Not done yet.
 Each AC step of a search solved the macro's operating point from a cold start, about 790
 iterations and 4.5 s, which made it the larger part of range, qrange and every bench that
 tunes with `benches/lib/tune.ctl`. Newton alone never converges there, and dynamic gmin
-stepping was the path taken. With `gminsteps=10` in the signoff options the operating point
-comes by spice3 gmin stepping and then source stepping in 210 to 830 iterations at the four
-corners, to the same solution (node A within 9 uV, scratch deck on the extracted core), and
-the fixture's benches skip the cold-start Newton as range and qrange did. qrange at tt went
-from 7 min 47 s to 4 min 51 s and range from 6 min 0 s to 3 min 23 s with the same figures
-(`signoff sim` at tt, extracted core, other runs on the machine), and skipping the cold-start
-Newton took noise from 1 min 42 s to 1 min 13 s, also with the same figure.
+stepping was the path taken. With `gminsteps=10` the operating point comes by spice3 gmin
+stepping and then source stepping in 210 to 830 iterations at the four corners, to the same
+solution (node A within 9 uV, scratch deck on the extracted core). qrange at tt went from
+7 min 47 s to 4 min 51 s and range from 6 min 0 s to 3 min 23 s with the same figures
+(`signoff sim` at tt, extracted core, other runs on the machine).
+
+- **gminsteps=10 everywhere broke the model bench.** Set in the signoff options, it took the
+  `.ci/run` of 795f8dd to 46 min 58 s, but spice3 gmin stepping prints a singular-matrix
+  warning at the varactor's internal node, which the model bench reads as a failed run, so
+  model_fpeak and most loop runs gave no figure. qrange and stability at ss_cold also fell
+  back to ngspice's transient operating point for 4 of 75 and 8 of 21 solutions, where
+  source stepping failed too. The option now stands only in the fixture (noise, p1db, dr, psr,
+  idd) and in range, whose runs took it at every corner and sample in that run with no
+  fallback, and the fixture's benches skip the cold-start Newton as range and qrange do.
 
 ## Start-up
 
