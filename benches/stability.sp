@@ -225,7 +225,7 @@ alter vb dc = 0
 alter vq0 dc = 0
 alter vq15 dc = $&vsup
 alter vqs dc = $&vsup
-tran 0.04n 340n 0 0.04n
+tran 0.04n 340.02n 0 0.04n
 let m_cma = (v(ap) + v(an))/2
 let m_cmb = (v(bp) + v(bn))/2
 let m_dma = v(ap) - v(an)

@@ -622,3 +622,8 @@ solution (node A within 9 uV, scratch deck on the extracted core). qrange at tt 
      gate: g at ss_hot fell from 2.93 to 2.917 mS (int_g, extracted, against at least 2.9). The
      CMFB loops' margins moved by 0.6 deg or less and Q at code 63 fell by 0.4 to 1.5%
      (stability and qrange, schematic, every corner).
+- **The stability bench's kick transient stopped on its last point.** With the clamp drawn
+  in, the 340 ns transient at ss_hot ended with "timestep too small" at exactly 340 ns, on
+  its last step of the 0.04 ns grid, which voided cmfb_pm there (`.ci/run` of b8437db). The
+  run now ends at 340.02 ns, past every measurement window, and gives 58.9 (ff_cold) to
+  75.0 deg (ss_hot) at the four corners (`signoff sim`, extracted core).
