@@ -77,60 +77,66 @@ does not extract the kit's varicap.
 The figures below were simulated on the extracted `svf_int` and `svf_bank` (Magic's
 capacitance extraction, parallel fingers merged) with every other block a hand-written
 schematic and its estimated wire load. They come from `signoff run signoff/dansvf.toml` in
-the `.ci/run` of commit 3729a7a in a clean clone with an empty HOME (2026-12-21), which ended
-SIGNOFF OPEN and took 61 min 12 s. signoff marks the analog figures "schematic" in its table,
+the `.ci/run` of commit ee3522a in a clean clone with an empty HOME (2026-12-21), which ended
+SIGNOFF OPEN and took 47 min 2 s. signoff marks the analog figures "schematic" in its table,
 since most blocks have no layout. The loop errors come from the real-number model with tables
 from that run's block simulations, and the controller's rows from Icarus and the stock flow.
 Every corner runs on the kit copy (below). "Worst" is the worst corner.
 
 | Row | Limit | Worst figure (corner) | Other corners | Status |
 |---|---|---|---|---|
-| Centre frequency, low end | at most 150 MHz | 132.5 MHz (ff_cold) | tt 108.8, ss_hot 85.3, ss_cold 100.7 | met |
-| Centre frequency, high end | at least 450 MHz | 407.3 MHz (ss_hot) | tt 498.1, ss_cold 489.9, ff_cold 578.0 | open: missed at ss_hot |
-| Bank overlap | at least 0% | 1.72% (ss_hot) | tt 2.96, ss_cold 1.81, ff_cold 4.46 | met |
-| Q at code 0, 300 MHz | at most 2 | 1.87 (ss_cold) | tt 1.85, ss_hot 1.82, ff_cold 1.84 | met |
-| Highest stable Q, 300 MHz | at least 20 | 21.5 (ss_hot) | tt 33.9, ss_cold 39.1, ff_cold 43.4 | met |
-| Input noise, 300 MHz, Q 10 | at most 200 uV | 103.3 uV (ss_hot) | tt 86.6, ss_cold 71.9, ff_cold 72.2 | met |
-| Input P1dB, 300 MHz, Q 10 | at least 25 mV | 30.8 mV (ff_cold) | tt 37.0, ss_hot 42.7, ss_cold 39.8 | met |
-| Supply-tone rejection | at least 30 dB | 15.2 dB (tt, sample 1 of 10) | samples 15.2 to 50.6, 8 under 30 | open: missed |
-| Supply current, tt, detector off | at most 16 mA | 6.23 mA (tt) | | met |
+| Centre frequency, low end | at most 150 MHz | 132.1 MHz (ff_cold) | tt 108.4, ss_hot 84.9, ss_cold 100.4 | met |
+| Centre frequency, high end | at least 450 MHz | 405.0 MHz (ss_hot) | tt 495.5, ss_cold 487.8, ff_cold 575.1 | open: missed at ss_hot |
+| Bank overlap | at least 0% | 1.72% (ss_hot) | tt 2.96, ss_cold 1.81, ff_cold 4.45 | met |
+| Q at code 0, 300 MHz | at most 2 | 1.87 (ss_cold) | tt 1.85, ss_hot 1.81, ff_cold 1.84 | met |
+| Highest stable Q, 300 MHz | at least 20 | 21.5 (ss_hot) | tt 35.6, ss_cold 39.0, ff_cold 43.3 | met |
+| Input noise, 300 MHz, Q 10 | at most 200 uV | 103.4 uV (ss_hot) | tt 84.3, ss_cold 72.0, ff_cold 72.3 | met |
+| Input P1dB, 300 MHz, Q 10 | at least 25 mV | 31.2 mV (ff_cold) | tt 35.7, ss_hot 42.9, ss_cold 41.0 | met |
+| Supply-tone rejection | at least 30 dB | 12.8 dB (tt, sample 1 of 10) | samples 12.8 to 32.7, 9 under 30 | open: missed |
+| Supply current, tt, detector off | at most 16 mA | 6.11 mA (tt) | | met |
 | Phase margin of every feedback amplifier | at least 45 deg | 58.9 deg (ff_cold) | tt 66.2, ss_hot 75.0, ss_cold 64.7 | met |
-| Whole circuit: 450 MHz, Q 5, f0 error | at most 1.5% | no figure (ss_hot: out of range) | tt 0.219, ss_cold 1.471, ff_cold 0.207 | open: missed at ss_hot |
-| Whole circuit: 450 MHz, Q 5, Q error | at most 10% | no figure (ss_hot: out of range) | tt 2.420, ss_cold 3.700, ff_cold 0.796 | open: missed at ss_hot |
-| Whole circuit: 300 MHz, Q 10, f0 error | at most 1.5% | 0.237% (tt) | | met |
-| Whole circuit: 300 MHz, Q 10, Q error | at most 10% | 4.779% (tt) | | met |
-| Loop f0 error on the model, 6 samples | at most 1.5% | 1.633% (ff_cold, sample 6); no figure at ss_hot | tt 0.934, ss_cold 0.990 | open: missed |
-| Loop Q error on the model, 6 samples | at most 10% | 10.983% (ff_cold, sample 3); no figure at ss_hot | tt 9.609, ss_cold 7.097 | open: missed |
-| Model peak against the extracted filter | at most 3% | 0.362% (ff_cold) | tt 0.272, ss_hot 0.178, ss_cold 0.164 | met |
+| Start-up: node common-mode swing, 1 and 10 us ramps | at most 50 mV | 0.28 mV (ss_hot, 1 us) | 0.02 to 0.25 elsewhere | met |
+| Start-up: node common mode from vdd/2, 1 and 10 us ramps | at most 100 mV | 32.8 mV (ff_cold, 1 us) | 10.9 to 32.5 elsewhere | met |
+| Release from opposite rails: common-mode swing | at most 50 mV | 2.62 mV (ss_cold) | 0.14 to 2.52 elsewhere | met |
+| Release from opposite rails: common mode from vdd/2 | at most 100 mV | 32.8 mV (ff_cold) | 8.8 to 32.2 elsewhere | met |
+| Whole circuit: 450 MHz, Q 5, f0 error | at most 1.5% | no figure (ss_hot: out of range); 1.905% (ss_cold) | tt 0.755, ff_cold 0.719 | open: missed at ss_hot and ss_cold |
+| Whole circuit: 450 MHz, Q 5, Q error | at most 10% | no figure (ss_hot: out of range) | tt 2.515, ss_cold 1.538, ff_cold 0.861 | open: missed at ss_hot |
+| Whole circuit: 300 MHz, Q 10, f0 error | at most 1.5% | 0.483% (tt) | | met |
+| Whole circuit: 300 MHz, Q 10, Q error | at most 10% | 4.512% (tt) | | met |
+| Loop f0 error on the model, 6 samples | at most 1.5% | no figure at ss_hot (out of range) | tt 0.914, ss_cold 0.878, ff_cold 0.827 | open: missed at ss_hot |
+| Loop Q error on the model, 6 samples | at most 10% | 16.077% (ff_cold, sample 3); no figure at ss_hot | tt 13.559 (sample 3), ss_cold 5.046 | open: missed |
+| Model peak against the extracted filter | at most 3% | 0.352% (ff_cold) | tt 0.257, ss_hot 0.191, ss_cold 0.165 | met |
 | Controller bench failures | 0 | 1 of 24 cases (ss_hot tables, 450 MHz out of range) | | open: missed |
 | Controller outputs unknown after reset | 0 | 0 | | met |
 | Setup slack, slow corner, 5% derate | at least 0 ns | 7.299 ns | | met |
 | Hold slack, fast corner, 5% derate | at least 0 ns | 0.103 ns | | met |
 | Routing violations | 0 | 0 | | met |
-| Dynamic range (stretch) | at least 44 dB | 49.3 dB (ss_hot) | tt 49.6, ss_cold 51.9, ff_cold 49.6 | met |
-| Stable Q of 40 (stretch) | at least 40 | 21.5 (ss_hot) | tt 33.9, ss_cold 39.1, ff_cold 43.4 | printed, missed at three corners |
+| Dynamic range (stretch) | at least 44 dB | 49.4 dB (ss_hot) | tt 49.5, ss_cold 52.1, ff_cold 49.7 | met |
+| Stable Q of 40 (stretch) | at least 40 | 21.5 (ss_hot) | tt 35.6, ss_cold 39.0, ff_cold 43.3 | printed, missed at three corners |
 
 The drawn cells' own rows, from the same CI run:
 
 | Row | Limit | Worst figure (corner) | Status |
 |---|---|---|---|
-| svf_int transconductance at 300 MHz | 2.9 to 4.3 mS | 2.93 mS (ss_hot) | met; tt 3.47, ss_cold 3.46, ff_cold 3.92 (SIGNOFF PASS) |
+| svf_int transconductance at 300 MHz | 2.9 to 4.3 mS | 2.917 mS (ss_hot) | met; tt 3.46, ss_cold 3.45, ff_cold 3.91 (SIGNOFF PASS) |
 | svf_bank largest step | at most 1.25 mean steps | 1.38 (ff_cold), 1.32 to 1.38 | open: missed |
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
 Drawing the core moved the range most. The bank's wiring and switch strips doubled its off
-capacitance, so the top of the range at ss_hot fell to 407 MHz and 450 MHz, Q 5 is out of
-reach there, in the whole circuit and on the model alike. At the other three corners the
-whole circuit tunes itself to 450 MHz within 0.21 to 1.47% in f0 and 0.80 to 3.70% in Q, and
-to 300 MHz, Q 10 within 0.24% and 4.8% at tt. Its earlier wrong decisions at 300 MHz came from
-the fixed-step transient flipping the comparator's latch, not from the circuit (design notes,
-Whole circuit at the four corners). On the model the loop misses 10% of Q on the mismatch
-sample with the largest comparator offset, because the Q decisions rest on a vdet difference
-of a few mV (design notes, Model). Each whole-circuit run took 875 to 2475 s on one thread,
-with five running beside the other benches on 8 cores. `doc/tuning.png` shows the run at
-450 MHz and Q 5 at tt on the extracted core (system bench at 03adff4, before the strobe window
-was lengthened).
+capacitance, so the top of the range at ss_hot fell to 405 MHz and 450 MHz, Q 5 is out of
+reach there, in the whole circuit and on the model alike. At tt and ff_cold the whole circuit
+tunes itself to 450 MHz within 0.76% in f0 and 2.5% in Q, and to 300 MHz, Q 10 within 0.48%
+and 4.5% at tt. At ss_cold it stopped one varactor tap short of 450 MHz (1.905%), because the
+last tap decision there rests on a few mV while a tap moves f0 by about 1% at the top of the
+range. On the model the loop misses 10% of Q on the mismatch sample with the largest
+comparator offset, because the Q decisions rest on a vdet difference of a few mV (design
+notes, Model). Before the integrator's common-mode clamp the ss_cold run (1.471%) and the
+model's Q at tt (9.609%) were met by those small margins. The clamp lowered g by 0.45%, which
+moved where the codes fall (design notes, Start-up). Each whole-circuit run took 623 to
+2140 s on one thread, with five running beside the other benches on 8 cores. `doc/tuning.png`
+shows the run at 450 MHz and Q 5 at tt on the extracted core (system bench at 03adff4,
+before the strobe window was lengthened).
 
 ## Model
 

@@ -581,7 +581,8 @@ solution (node A within 9 uV, scratch deck on the extracted core). qrange at tt 
   back to ngspice's transient operating point for 4 of 75 and 8 of 21 solutions, where
   source stepping failed too. The option now stands only in the fixture (noise, p1db, dr, psr,
   idd) and in range, whose runs took it at every corner and sample in that run with no
-  fallback, and the fixture's benches skip the cold-start Newton as range and qrange do.
+  fallback, and the fixture's benches skip the cold-start Newton as range and qrange do. The
+  `.ci/run` of ee3522a took 47 min 2 s, with the whole-circuit runs at 623 to 2140 s.
 
 ## Start-up
 
@@ -627,3 +628,11 @@ solution (node A within 9 uV, scratch deck on the extracted core). qrange at tt 
   its last step of the 0.04 ns grid, which voided cmfb_pm there (`.ci/run` of b8437db). The
   run now ends at 340.02 ns, past every measurement window, and gives 58.9 (ff_cold) to
   75.0 deg (ss_hot) at the four corners (`signoff sim`, extracted core).
+- **What the clamp moved elsewhere.** Its devices lowered g by 0.45% (int_g), and the top of
+  the range at ss_hot fell from 407.3 to 405.0 MHz. Two figures that were met by a small
+  margin now miss: the whole circuit at 450 MHz, Q 5 at ss_cold stopped one varactor tap short
+  (bank 0, vtap 7, 1.905% against 1.471% before), and the model's worst Q error at tt, on the
+  sample with the largest comparator offset, rose from 9.609% to 13.559%. Both rest on
+  decisions over a few mV at a code step (Model above, and signoff/pending). The same circuit
+  gave 1.053% at ss_cold when its operating points took another path (`.ci/run` of 795f8dd):
+  that run moves by a tap on a numerical difference. Figures from the `.ci/run` of ee3522a.
