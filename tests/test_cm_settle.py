@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 import tempfile
 import unittest
@@ -40,7 +39,6 @@ def run(text):
     return figures, bool(re.search(r"(?m)^Error", output))
 
 
-@unittest.skipIf(shutil.which("ngspice") is None, "ngspice is not installed")
 class KnownAnswer(unittest.TestCase):
     # node A: 20 mV peak to peak of common mode at vdd/2; node B: 4 mV at 50 mV above vdd/2,
     # carrying 200 mV of differential swing that the common mode must not see
