@@ -2,7 +2,8 @@
 
 dansvf is a self-tuning Gm-C state-variable bandpass filter for IHP SG13G2. It is the channel
 preselector of an industrial telemetry receiver: 150 to 450 MHz, Q 2 to 20, 1.08 to 1.32 V,
--40 to 105 C, at most 16 mA. A magnitude-detection loop tunes it. Two tones at the target's
+-40 to 105 C, at most 16 mA. Q 20 is missed at 300 MHz at 1.08 V and 105 C with typical and
+with fast transistors (19.02 and 16.33, results below). A magnitude-detection loop tunes it. Two tones at the target's
 -3 dB edges, f0(sqrt(1+1/4Q^2) +/- 1/2Q), are balanced at the output by a binary search of
 the capacitor bank and the varactor tap, and Q is then raised from a low code until the
 centre tone, attenuated by 3 dB, matches the mean of the two edges.
@@ -90,6 +91,7 @@ Every corner runs on the kit copy (below). "Worst" is the worst corner.
 | Bank overlap | at least 0% | 1.72% (ss_hot) | tt 2.96, ss_cold 1.81, ff_cold 4.45 | met |
 | Q at code 0, 300 MHz | at most 2 | 1.87 (ss_cold) | tt 1.85, ss_hot 1.81, ff_cold 1.84 | met |
 | Highest stable Q, 300 MHz | at least 20 | 21.5 (ss_hot) | tt 35.6, ss_cold 39.0, ff_cold 43.3 | met |
+| Highest stable Q, 300 MHz, 1.08 V, 105 C, tt and ff transistors (project row) | at least 20 | 16.33 (ff_hot_low) | tt_hot_low 19.02 | open: missed at both |
 | Input noise, 300 MHz, Q 10 | at most 200 uV | 103.4 uV (ss_hot) | tt 84.3, ss_cold 72.0, ff_cold 72.3 | met |
 | Input P1dB, 300 MHz, Q 10 | at least 25 mV | 31.2 mV (ff_cold) | tt 35.7, ss_hot 42.9, ss_cold 41.0 | met |
 | Supply-tone rejection | at least 30 dB | 12.8 dB (tt, sample 1 of 10) | samples 12.8 to 32.7, 9 under 30 | open: missed |
@@ -120,6 +122,9 @@ The drawn cells' own rows, from the same CI run:
 |---|---|---|---|
 | svf_int transconductance at 300 MHz | 2.9 to 4.3 mS | 2.917 mS (ss_hot) | met; tt 3.46, ss_cold 3.45, ff_cold 3.91 (SIGNOFF PASS) |
 | svf_bank largest step | at most 1.25 mean steps | 1.38 (ff_cold), 1.32 to 1.38 | open: missed |
+
+The row at 1.08 V and 105 C with tt and ff transistors comes from `signoff run
+signoff/dansvf_hot_low.toml` at commit 6090230 with this row added (2026-12-21), outside CI.
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
@@ -240,7 +245,10 @@ specification's limits (`signoff/dansvf.limits.toml`, an identical copy of the l
 through the configuration `signoff/dansvf.toml`. Each drawn cell has a configuration of its
 own (`signoff/svf_int.toml`, `signoff/svf_bank.toml`) with DRC, LVS, extraction and one row on
 a short bench of that cell alone: the integrator's transconductance at 300 MHz, between 2.9
-and 4.3 mS, and the bank's largest step, at most 1.25 mean steps. Its last line is the verdict, and only
+and 4.3 mS, and the bank's largest step, at most 1.25 mean steps. A project configuration,
+`signoff/dansvf_hot_low.toml`, runs the qrange bench where 1.08 V and 105 C meet typical
+transistors (tt_hot_low) and fast transistors with best-case passives (ff_hot_low), which the
+locked corners leave out, against the same Q of at least 20 (row q_high_hot_low). Its last line is the verdict, and only
 SIGNOFF PASS is signed off. While any row or part stands in `signoff/pending` the verdict is
 at best SIGNOFF OPEN. CI (`.ci/run`) builds everything from source, runs `make test` with
 `make tune` and `make tester` beside it, and fails on SIGNOFF FAIL or ERROR or a failed target.
