@@ -28,8 +28,12 @@ xnc vcn vcn xr vss sg13_lv_nmos w=0.5u l=0.13u
 xna xr vcm vss vss sg13_lv_nmos w=2.4u l=0.13u
 
 * PMOS CASCODE BIAS
+* At 1.08 V and 105 C the PMOS side of each transconductor has about 0.53 V for a source and a
+* cascode. At 1.3 um vcp sits high enough that the cascodes get that room with tt and ff
+* transistors, and the sources move a little toward triode at the cold corners, where the node
+* loss is least and the added loss damps bank code 0.
 xns vcp nbias vss vss sg13_lv_nmos w=2u l=0.5u
-xpc vcp vcp vdd vdd sg13_lv_pmos w=1u l=0.26u
+xpc vcp vcp vdd vdd sg13_lv_pmos w=1.3u l=0.26u
 
 * Q PAD GATE BIAS
 * A copy of the pad device at the density of its lowest tap, standing on 2 kOhm at 50 uA, so

@@ -49,9 +49,11 @@ xw1na kn qsb1 d1n vss sg13_lv_nmos w=4.6u l=0.13u ng=2
 xw1nb kp qs1 d1n vss sg13_lv_nmos w=4.6u l=0.13u ng=2
 
 * OUTPUT CASCODES
-* Wide, so that their sources leave the pair enough drain voltage at ss_cold.
-xkp outp vcn kp vss sg13_lv_nmos w=46u l=0.13u ng=10
-xkn outn vcn kn vss sg13_lv_nmos w=46u l=0.13u ng=10
+* Wide enough that at code 0 at ss_cold their sources leave the pair its drain voltage (q_low
+* 1.87 there; 23 um gives 1.96), narrow enough that at code 63, hot at 1.08 V, where the current
+* is least, they sit less deep in triode than wider ones.
+xkp outp vcn kp vss sg13_lv_nmos w=27.6u l=0.13u ng=6
+xkn outn vcn kn vss sg13_lv_nmos w=27.6u l=0.13u ng=6
 
 * DC SUPPLY
 * The two sense fingers carry 2/42 of a side's current into a PMOS mirror of 1:19, whose outputs
@@ -73,7 +75,10 @@ xi1n qsb1 qs1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * DEGENERATION STRINGS
 * One string a side and pair, tapped to ground. The tap switches scale with the tap's
-* resistance, so their share of it is the same at every tap.
+* resistance, so their share of it is the same at every tap. From tap 5 on, each tap of the
+* high-Q string carries 3% more resistance than a uniform law would give it (1.34 times at
+* tap 15), which widens the code's range at the top, where the node loss hot at 1.08 V
+* leaves the pad the least to give.
 xrp0 slp p0 vss rppd w=2.3u l=1.247u
 xsp0 p0 qt0 vss vss sg13_lv_nmos w=69u l=0.13u ng=15
 xrp1 p0 p1 vss rppd w=4.6u l=0.6734u
@@ -86,26 +91,26 @@ xrp4 p3 p4 vss rppd w=4.6u l=1.64u
 xsp4 p4 qt4 vss vss sg13_lv_nmos w=23.11u l=0.13u ng=5
 xrp5 shp p5 vss rppd w=1.15u l=2.384u
 xsp5 p5 qt5 vss vss sg13_lv_nmos w=18.63u l=0.13u ng=4
-xrp6 p5 p6 vss rppd w=2.3u l=1.167u
-xsp6 p6 qt6 vss vss sg13_lv_nmos w=14.37u l=0.13u ng=3
-xrp7 p6 p7 vss rppd w=2.3u l=1.542u
-xsp7 p7 qt7 vss vss sg13_lv_nmos w=11.12u l=0.13u ng=2
-xrp8 p7 p8 vss rppd w=1.15u l=0.8218u
-xsp8 p8 qt8 vss vss sg13_lv_nmos w=8.671u l=0.13u ng=2
-xrp9 p8 p9 vss rppd w=1.15u l=1.095u
-xsp9 p9 qt9 vss vss sg13_lv_nmos w=6.785u l=0.13u ng=1
-xrp10 p9 p10 vss rppd w=1.15u l=1.359u
-xsp10 p10 qt10 vss vss sg13_lv_nmos w=5.348u l=0.13u ng=1
-xrp11 p10 p11 vss rppd w=1.15u l=1.769u
-xsp11 p11 qt11 vss vss sg13_lv_nmos w=4.232u l=0.13u ng=1
-xrp12 p11 p12 vss rppd w=1.15u l=2.235u
-xsp12 p12 qt12 vss vss sg13_lv_nmos w=3.358u l=0.13u ng=1
-xrp13 p12 p13 vss rppd w=1.15u l=2.74u
-xsp13 p13 qt13 vss vss sg13_lv_nmos w=2.656u l=0.13u ng=1
-xrp14 p13 p14 vss rppd w=1.15u l=3.463u
-xsp14 p14 qt14 vss vss sg13_lv_nmos w=2.093u l=0.13u ng=1
-xrp15 p14 p15 vss rppd w=1.15u l=4.369u
-xsp15 p15 qt15 vss vss sg13_lv_nmos w=1.633u l=0.13u ng=1
+xrp6 p5 p6 vss rppd w=2.3u l=1.345u
+xsp6 p6 qt6 vss vss sg13_lv_nmos w=13.95u l=0.13u ng=3
+xrp7 p6 p7 vss rppd w=2.3u l=1.819u
+xsp7 p7 qt7 vss vss sg13_lv_nmos w=10.48u l=0.13u ng=2
+xrp8 p7 p8 vss rppd w=1.15u l=1.017u
+xsp8 p8 qt8 vss vss sg13_lv_nmos w=7.935u l=0.13u ng=2
+xrp9 p8 p9 vss rppd w=1.15u l=1.382u
+xsp9 p9 qt9 vss vss sg13_lv_nmos w=6.028u l=0.13u ng=1
+xrp10 p9 p10 vss rppd w=1.15u l=1.766u
+xsp10 p10 qt10 vss vss sg13_lv_nmos w=4.613u l=0.13u ng=1
+xrp11 p10 p11 vss rppd w=1.15u l=2.356u
+xsp11 p11 qt11 vss vss sg13_lv_nmos w=3.544u l=0.13u ng=1
+xrp12 p11 p12 vss rppd w=1.15u l=3.063u
+xsp12 p12 qt12 vss vss sg13_lv_nmos w=2.73u l=0.13u ng=1
+xrp13 p12 p13 vss rppd w=1.15u l=3.877u
+xsp13 p13 qt13 vss vss sg13_lv_nmos w=2.097u l=0.13u ng=1
+xrp14 p13 p14 vss rppd w=1.15u l=5.041u
+xsp14 p14 qt14 vss vss sg13_lv_nmos w=1.604u l=0.13u ng=1
+xrp15 p14 p15 vss rppd w=1.15u l=6.546u
+xsp15 p15 qt15 vss vss sg13_lv_nmos w=1.215u l=0.13u ng=1
 xrn0 sln n0 vss rppd w=2.3u l=1.247u
 xsn0 n0 qt0 vss vss sg13_lv_nmos w=69u l=0.13u ng=15
 xrn1 n0 n1 vss rppd w=4.6u l=0.6734u
@@ -118,24 +123,24 @@ xrn4 n3 n4 vss rppd w=4.6u l=1.64u
 xsn4 n4 qt4 vss vss sg13_lv_nmos w=23.11u l=0.13u ng=5
 xrn5 shn n5 vss rppd w=1.15u l=2.384u
 xsn5 n5 qt5 vss vss sg13_lv_nmos w=18.63u l=0.13u ng=4
-xrn6 n5 n6 vss rppd w=2.3u l=1.167u
-xsn6 n6 qt6 vss vss sg13_lv_nmos w=14.37u l=0.13u ng=3
-xrn7 n6 n7 vss rppd w=2.3u l=1.542u
-xsn7 n7 qt7 vss vss sg13_lv_nmos w=11.12u l=0.13u ng=2
-xrn8 n7 n8 vss rppd w=1.15u l=0.8218u
-xsn8 n8 qt8 vss vss sg13_lv_nmos w=8.671u l=0.13u ng=2
-xrn9 n8 n9 vss rppd w=1.15u l=1.095u
-xsn9 n9 qt9 vss vss sg13_lv_nmos w=6.785u l=0.13u ng=1
-xrn10 n9 n10 vss rppd w=1.15u l=1.359u
-xsn10 n10 qt10 vss vss sg13_lv_nmos w=5.348u l=0.13u ng=1
-xrn11 n10 n11 vss rppd w=1.15u l=1.769u
-xsn11 n11 qt11 vss vss sg13_lv_nmos w=4.232u l=0.13u ng=1
-xrn12 n11 n12 vss rppd w=1.15u l=2.235u
-xsn12 n12 qt12 vss vss sg13_lv_nmos w=3.358u l=0.13u ng=1
-xrn13 n12 n13 vss rppd w=1.15u l=2.74u
-xsn13 n13 qt13 vss vss sg13_lv_nmos w=2.656u l=0.13u ng=1
-xrn14 n13 n14 vss rppd w=1.15u l=3.463u
-xsn14 n14 qt14 vss vss sg13_lv_nmos w=2.093u l=0.13u ng=1
-xrn15 n14 n15 vss rppd w=1.15u l=4.369u
-xsn15 n15 qt15 vss vss sg13_lv_nmos w=1.633u l=0.13u ng=1
+xrn6 n5 n6 vss rppd w=2.3u l=1.345u
+xsn6 n6 qt6 vss vss sg13_lv_nmos w=13.95u l=0.13u ng=3
+xrn7 n6 n7 vss rppd w=2.3u l=1.819u
+xsn7 n7 qt7 vss vss sg13_lv_nmos w=10.48u l=0.13u ng=2
+xrn8 n7 n8 vss rppd w=1.15u l=1.017u
+xsn8 n8 qt8 vss vss sg13_lv_nmos w=7.935u l=0.13u ng=2
+xrn9 n8 n9 vss rppd w=1.15u l=1.382u
+xsn9 n9 qt9 vss vss sg13_lv_nmos w=6.028u l=0.13u ng=1
+xrn10 n9 n10 vss rppd w=1.15u l=1.766u
+xsn10 n10 qt10 vss vss sg13_lv_nmos w=4.613u l=0.13u ng=1
+xrn11 n10 n11 vss rppd w=1.15u l=2.356u
+xsn11 n11 qt11 vss vss sg13_lv_nmos w=3.544u l=0.13u ng=1
+xrn12 n11 n12 vss rppd w=1.15u l=3.063u
+xsn12 n12 qt12 vss vss sg13_lv_nmos w=2.73u l=0.13u ng=1
+xrn13 n12 n13 vss rppd w=1.15u l=3.877u
+xsn13 n13 qt13 vss vss sg13_lv_nmos w=2.097u l=0.13u ng=1
+xrn14 n13 n14 vss rppd w=1.15u l=5.041u
+xsn14 n14 qt14 vss vss sg13_lv_nmos w=1.604u l=0.13u ng=1
+xrn15 n14 n15 vss rppd w=1.15u l=6.546u
+xsn15 n15 qt15 vss vss sg13_lv_nmos w=1.215u l=0.13u ng=1
 .ends svf_qpad

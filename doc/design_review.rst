@@ -311,3 +311,9 @@ Later findings
      - high
      - Each integrator clamps its gates' common mode from above.
      - `startup` and `release` at every corner.
+   * - L2
+     - Q 20 missed at 300 MHz, 1.08 V, 105 C with tt (19.0) and ff (16.3) transistors.
+     - high
+     - Node A's flat loss made to grow as f squared; input-stage cascodes and vcp given room;
+       high-Q taps spread.
+     - `q_high_hot_low`; `stability` at ff_cold.

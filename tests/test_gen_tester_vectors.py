@@ -23,7 +23,7 @@ class Words(unittest.TestCase):
         self.assertEqual(gen.frame(0, gen.SETTLE, 0xFFF), 0x3FFF)
 
     def test_level_table(self):
-        self.assertEqual([gen.level_of(code) for code in (0, 1, 2, 8, 9, 33, 60, 61, 63)],
+        self.assertEqual([gen.level_of(code) for code in (0, 1, 2, 8, 9, 33, 57, 58, 63)],
                          [0, 0, 1, 1, 2, 5, 8, 9, 9])
 
     def test_out_of_range_fails(self):

@@ -15,7 +15,7 @@ xna xr vcm 0 0 sg13_lv_nmos w=2.4u l=0.13u
 xpo nbias pmir vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xnb nbias nbias 0 0 sg13_lv_nmos w=2u l=0.5u
 xns vcp nbias 0 0 sg13_lv_nmos w=2u l=0.5u
-xpc vcp vcp vdd vdd sg13_lv_pmos w=1u l=0.26u
+xpc vcp vcp vdd vdd sg13_lv_pmos w=1.3u l=0.26u
 
 * OUTPUTS HELD AT MID-SUPPLY
 * The sense ties cm to cms as in the core, so the CMFB holds the pair's bias.

@@ -2,8 +2,7 @@
 
 dansvf is a self-tuning Gm-C state-variable bandpass filter for IHP SG13G2. It is the channel
 preselector of an industrial telemetry receiver: 150 to 450 MHz, Q 2 to 20, 1.08 to 1.32 V,
--40 to 105 C, at most 16 mA. Q 20 is missed at 300 MHz at 1.08 V and 105 C with typical and
-with fast transistors (19.02 and 16.33, results below). A magnitude-detection loop tunes it. Two tones at the target's
+-40 to 105 C, at most 16 mA. A magnitude-detection loop tunes it. Two tones at the target's
 -3 dB edges, f0(sqrt(1+1/4Q^2) +/- 1/2Q), are balanced at the output by a binary search of
 the capacitor bank and the varactor tap, and Q is then raised from a low code until the
 centre tone, attenuated by 3 dB, matches the mean of the two edges.
@@ -38,7 +37,7 @@ centre tone, attenuated by 3 dB, matches the mean of the two edges.
 | svf_bank | cells/svf_bank.spice | 5-bit binary bank of one 125 fF MIM unit, 6 um of switch a unit |
 | svf_var | cells/svf_var.spice | SVaricap pair on each node |
 | svf_vdac | cells/svf_vdac.spice | 5-bit R-2R ladder with inverter leg drivers for vtune |
-| svf_out | cells/svf_out.spice | Degenerated pair with rppd loads, gain about 0.2 |
+| svf_out | cells/svf_out.spice | Degenerated pair with rppd loads, gain about 0.2; a series RC at its input damps node A with a loss that grows as f squared |
 | det_att | cells/det_att.spice | rppd ladder, 0 dB or 2.89 dB |
 | det_sq | cells/det_sq.spice | Two-stage preamp flat across the edge tones, Gilbert squarer, transimpedance amplifier with a multiple-feedback lowpass |
 | det_store | cells/det_store.spice | Two 1.35 pF store halves with samplers and a share switch |
@@ -91,7 +90,7 @@ Every corner runs on the kit copy (below). "Worst" is the worst corner.
 | Bank overlap | at least 0% | 1.72% (ss_hot) | tt 2.96, ss_cold 1.81, ff_cold 4.45 | met |
 | Q at code 0, 300 MHz | at most 2 | 1.87 (ss_cold) | tt 1.85, ss_hot 1.81, ff_cold 1.84 | met |
 | Highest stable Q, 300 MHz | at least 20 | 21.5 (ss_hot) | tt 35.6, ss_cold 39.0, ff_cold 43.3 | met |
-| Highest stable Q, 300 MHz, 1.08 V, 105 C, tt and ff transistors (project row) | at least 20 | 16.33 (ff_hot_low) | tt_hot_low 19.02 | open: missed at both |
+| Highest stable Q, 300 MHz, 1.08 V, 105 C, tt and ff transistors (project row) | at least 20 | 20.47 (ff_hot_low) | tt_hot_low 21.72 | met |
 | Input noise, 300 MHz, Q 10 | at most 200 uV | 103.4 uV (ss_hot) | tt 84.3, ss_cold 72.0, ff_cold 72.3 | met |
 | Input P1dB, 300 MHz, Q 10 | at least 25 mV | 31.2 mV (ff_cold) | tt 35.7, ss_hot 42.9, ss_cold 41.0 | met |
 | Supply-tone rejection | at least 30 dB | 12.8 dB (tt, sample 1 of 10) | samples 12.8 to 32.7, 9 under 30 | open: missed |
@@ -248,7 +247,8 @@ a short bench of that cell alone: the integrator's transconductance at 300 MHz, 
 and 4.3 mS, and the bank's largest step, at most 1.25 mean steps. A project configuration,
 `signoff/dansvf_hot_low.toml`, runs the qrange bench where 1.08 V and 105 C meet typical
 transistors (tt_hot_low) and fast transistors with best-case passives (ff_hot_low), which the
-locked corners leave out, against the same Q of at least 20 (row q_high_hot_low). Its last line is the verdict, and only
+locked corners leave out, against the same Q of at least 20 (row q_high_hot_low). The
+verdict is the last line of each configuration's run, and only
 SIGNOFF PASS is signed off. While any row or part stands in `signoff/pending` the verdict is
 at best SIGNOFF OPEN. CI (`.ci/run`) builds everything from source, runs `make test` with
 `make tune` and `make tester` beside it, and fails on SIGNOFF FAIL or ERROR or a failed target.

@@ -1,8 +1,7 @@
 # dansvf datasheet
 
 dansvf is a self-tuning Gm-C state-variable bandpass filter for IHP SG13G2, 150 to 450 MHz,
-Q 2 to 20, on one 1.08 to 1.32 V supply from -40 to 105 C. Q 20 is missed at 300 MHz at 1.08 V
-and 105 C with typical and with fast transistors (19.02 and 16.33, Performance). A magnitude-detection loop tunes
+Q 2 to 20, on one 1.08 to 1.32 V supply from -40 to 105 C. A magnitude-detection loop tunes
 its capacitor bank, varactor tap and Q pad against tones from the receiver's synthesizer.
 
 ## Analog macro pins (`cells/dansvf.spice`)
@@ -63,7 +62,7 @@ with Q codes 0 and 63 also settled on the schematic core, outside CI.
 | IDLE_LIMIT | 32 | 32 | Cycles without an sclk edge that end a serial frame |
 | Q_START | 0 | 0 | First Q code |
 | MAX_RESTEPS | 4 | 4 | Bank steps that one vtap search may take |
-| LEVEL_EDGES | 2, 9, 16, 23, 30, 37, 45, 52, 61 | same | First Q code of each 3 dB tone level, on the pad's Q law at tt |
+| LEVEL_EDGES | 2, 9, 16, 23, 30, 36, 43, 50, 58 | same | First Q code of each 3 dB tone level, on the pad's Q law at tt |
 
 The bench column gives the values that the system bench builds with (Makefile).
 
@@ -199,7 +198,7 @@ block tables, and the controller's rows from Icarus and the stock OpenROAD flow.
 | Bank overlap | at least 0% | 1.72% (ss_hot) | tt 2.96, ss_cold 1.81, ff_cold 4.45 | met |
 | Q at code 0, 300 MHz | at most 2 | 1.87 (ss_cold) | tt 1.85, ss_hot 1.81, ff_cold 1.84 | met |
 | Highest stable Q, 300 MHz | at least 20 | 21.5 (ss_hot) | tt 35.6, ss_cold 39.0, ff_cold 43.3 | met |
-| Highest stable Q, 300 MHz, 1.08 V, 105 C, tt and ff transistors (project row) | at least 20 | 16.33 (ff_hot_low) | tt_hot_low 19.02 | open: missed at both |
+| Highest stable Q, 300 MHz, 1.08 V, 105 C, tt and ff transistors (project row) | at least 20 | 20.47 (ff_hot_low) | tt_hot_low 21.72 | met |
 | Input noise, 300 MHz, Q 10 | at most 200 uV | 103.4 uV (ss_hot) | tt 84.3, ss_cold 72.0, ff_cold 72.3 | met |
 | Input P1dB, 300 MHz, Q 10 | at least 25 mV | 31.2 mV (ff_cold) | tt 35.7, ss_hot 42.9, ss_cold 41.0 | met |
 | Supply-tone rejection | at least 30 dB | 12.8 dB (tt, sample 1 of 10) | samples 12.8 to 32.7, 9 under 30 | open: missed |

@@ -369,8 +369,8 @@ way round from the locked corners (`benches/crossed.toml`, outside CI). The tabl
 What failed, in bold, is listed in `signoff/pending`:
 
 - q_high is 17.97 at ff_hot_low against at least 20. Like ss_hot (q_high 20.9), it is a hot
-  corner, where the node loss is highest (above). Not mended, and its cause there has not been
-  split further.
+  corner, where the node loss is highest (above). With the fix of Q at 1.08 V and 105 C
+  (below) the same bench reads 23.67 there.
 - det_sq's rise at 14 mV falls to 38.6 mV at ss_cold_bcs (109 mV at ss_cold with wcs
   passives) and its ripple is 0.60% against 0.3%. Only the passives differ from ss_cold, and
   the preamp's gain rests on rsil loads, but the cause has not been run down. The comparator's
@@ -636,3 +636,68 @@ solution (node A within 9 uV, scratch deck on the extracted core). qrange at tt 
   decisions over a few mV at a code step (Model above, and signoff/pending). The same circuit
   gave 1.053% at ss_cold when its operating points took another path (`.ci/run` of 795f8dd):
   that run moves by a tap on a numerical difference. Figures from the `.ci/run` of ee3522a.
+
+## Q at 1.08 V and 105 C
+
+- **Q 20 was missed at 300 MHz at 1.08 V and 105 C with typical and with fast transistors.**
+  The locked corners take 105 C only with slow transistors. The project's row
+  q_high_hot_low (`signoff/dansvf_hot_low.toml`: qrange at tt_hot_low, tt at 1.08 V and 105 C,
+  and at ff_hot_low, ff with best-case passives) read 19.02 and 16.33 against at least 20
+  (`signoff run`, extracted core, commit 6090230).
+
+  Cause: node A's loss at Q code 63. A scratch deck (not kept) split node A's admittance at
+  the resonance by block, with a zero-volt source on each block's pins. Its total was
+  0.104 mS at tt, 0.089 at ss_cold, 0.096 at ff_cold, 0.138 at ss_hot, 0.169 at tt_hot_low
+  and 0.193 at ff_hot_low. Most of the rise hot at 1.08 V comes from the integrators' output
+  conductance, node B's reflected into node A through integrator 2. Each transconductor has
+  about 0.53 V for its PMOS source and cascode and 0.55 V for its NMOS pair and cascode at
+  1.08 V. At tt_hot_low the integrators' PMOS cascodes sat 16 mV above their saturation
+  voltage, at ff_hot_low 9 mV below it. The input stage's cascodes, and the pad's, sat 5 to
+  80 mV inside triode there. The output stage's 30 kOhm gate bias put a further 0.033 mS on
+  node A at every corner.
+
+  What bounds the mend: at bank code 0, Q code 63, ff_cold, node A's loss at its resonance
+  (475 MHz) was +0.0015 mS (the integrators' phase lead runs ahead of their lag there), and
+  the stability bench's kick fell only to 0.49 of its size in 250 ns. Whatever lowers the
+  loss at code 63 at 300 MHz at every corner alike lowers it there too and starts that ring.
+  Attempts, each on the extracted core with the scratch deck and the benches named:
+  1. The output stage's gate bias four times longer and the input stage's NMOS cascodes
+     at L 0.13 um: q_high 20.55 at ff_hot_low, but the kick at bank 0, Q code 63, ff_cold
+     grew 27.7 times (stability, voided): the flat 0.033 mS had held that corner.
+  2. The pad's tap switches a third as wide: 14% less pad loss at code 63 at ff_hot_low but
+     21% less at ss_cold at 421 MHz, where bank code 0 needs it: the switches' share of the
+     string is as large cold as hot.
+  3. vcn 25 mV lower (svf_bias's cascode replica wider): the pad's cascodes gained room hot,
+     but the integrator's g at ss_hot fell from 2.917 to 2.828 mS (int_g, against at least
+     2.9).
+  4. A series-RC damper whose loss grows as f squared on node A in place of the flat loss,
+     with rhigh (whose resistance falls hot), and the high-Q taps 3% further apart each:
+     20.37 at ff_hot_low, steps up to 9.2% at ff_cold. rhigh's slow corner is 1.66 times its
+     fast one, so at ss_hot a damper of that size cost as much as the flat loss had.
+  5. vcp swept by the width of its diode (1 to 3 um): near 1.3 um it adds loss cold and
+     takes it away at ff_hot_low; beyond 2 um it costs the hot corners 0.74 of what it gives
+     the cold ones.
+  6. The set below with the input stage's replica left as it was: 20.82 at ff_hot_low, but
+     only because that replica no longer matched the new cascodes and its sources lifted
+     node A 47 mV above vdd/2 at tt (startup), which gave the NMOS cascodes on node A room.
+     With the replica scaled to the new devices node A sits 22 mV up, as before, and
+     ff_hot_low read 19.92.
+
+  Fix, in the blocks not drawn (svf_int and svf_bank are unchanged):
+  - svf_out: the gate bias is 0.5/100 um rhigh (0.2 to 0.47 MOhm), and a series RC across
+    node A (two 6.4 um MIMs, rhigh 1/3.4 um) damps it with a loss that at ff_cold is 2.5
+    times larger at 475 than at 300 MHz.
+  - svf_gin: NMOS cascodes at L 0.13 um and PMOS cascodes half as wide, each scaled to the
+    stage's current as in the integrator, and the replica's copies scaled with them.
+  - svf_bias: vcp's diode 1.3 um wide (was 1 um).
+  - svf_qpad: cascodes 27.6 um (was 46), and from tap 5 on each high-Q tap 3% further from
+    the last than before (1.34 times at tap 15), switches scaled with their taps. The
+    controller's tone-level edges follow the new law at tt (2, 9, 16, 23, 30, 36, 43, 50,
+    58, from 2, 9, 16, 23, 30, 37, 45, 52, 61), and the model's tables were made again
+    (`make tables`).
+
+  Figures (signoff sim, extracted core, these cells): q_high 20.47 at ff_hot_low, 21.72 at
+  tt_hot_low, 21.79 at ss_hot, 40.30 at tt, 33.98 at ss_cold, 59.04 at ff_cold; q_low 1.86
+  to 1.87 at the locked corners (1.73 and 1.80 at the crossed ones); the largest Q step is
+  8.2% (ff_cold, 5.9% before), at each tap's first code. At ff, 1.08 V, 105 C with slow
+  passives (`make crossed`, schematic) q_high is 23.67 (17.97 before).
