@@ -43,7 +43,7 @@ with Q codes 0 and 63 also settled on the schematic core, outside CI.
 | bank[4:0], vtap[4:0] | out | Codes to the macro (b0..b4, t0..t4) |
 | qcode[5:0] | out | Q code; qcode[1:0] drives qs0 and qs1 |
 | qtap[15:0] | out | One-hot Q pad tap, 1 << qcode[5:2], drives qt0..qt15 |
-| tone[1:0], tone_lvl[3:0] | out | Synthesizer request: 0 off, 1 lower edge, 2 centre, 3 upper edge, 3 dB a level |
+| tone[1:0], tone_lvl[3:0] | out | Synthesizer request: 0 off, 1 lower edge, 2 centre, 3 upper edge. tone_lvl 0 is 118 mV peak differential (EMF behind 100 Ohm), each level 3 dB less; the loop's figures are taken at that level |
 | tone_ready | in | Synthesizer answer, a one-cycle pulse once the requested tone is present |
 | att_en, det_en, samp1, samp2, share, cmp_clk | out | Detector controls |
 | cmp_out | in | Comparator decision, through a two-flop synchroniser |
@@ -85,6 +85,15 @@ A frequency decision stores the lower edge and compares the upper edge, both
 unattenuated. A Q decision stores both edges unattenuated on the two store halves, shares
 them, and compares the attenuated centre with their mean. A search that ends at a code
 limit with the decision still pointing outward sets oor.
+
+The synthesizer's tone at tone_lvl 0 is 118 mV peak differential, as the EMF behind the
+100 Ohm source, and each level is 3 dB less. The loop's figures (Performance) are taken at
+that level.
+
+The codes hold the centre frequency and Q only at the supply and temperature at which the
+loop ran. The detector is powered down once the filter is tuned and the codes stay put, but
+the integrators' g moves with the supply and with temperature. After either moves, run the
+loop again.
 
 ## Tone hops
 
