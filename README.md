@@ -77,53 +77,53 @@ does not extract the kit's varicap.
 The figures below were simulated on the extracted `svf_int` and `svf_bank` (Magic's
 capacitance extraction, parallel fingers merged) with every other block a hand-written
 schematic and its estimated wire load. They come from `signoff run signoff/dansvf.toml` in
-the `.ci/run` of commit ee3522a in a clean clone with an empty HOME (2026-12-21), which ended
-SIGNOFF OPEN and took 47 min 2 s. signoff marks the analog figures "schematic" in its table,
+the `.ci/run` of commit 8f8557a in a clean clone with an empty HOME (2026-12-21), which ended
+SIGNOFF OPEN and took 46 min 18 s. signoff marks the analog figures "schematic" in its table,
 since most blocks have no layout. The loop errors come from the real-number model with tables
 from that run's block simulations, and the controller's rows from Icarus and the stock flow.
 Every corner runs on the kit copy (below). "Worst" is the worst corner.
 
 | Row | Limit | Worst figure (corner) | Other corners | Status |
 |---|---|---|---|---|
-| Centre frequency, low end | at most 150 MHz | 132.1 MHz (ff_cold) | tt 108.4, ss_hot 84.9, ss_cold 100.4 | met |
-| Centre frequency, high end | at least 450 MHz | 405.0 MHz (ss_hot) | tt 495.5, ss_cold 487.8, ff_cold 575.1 | open: missed at ss_hot |
-| Bank overlap | at least 0% | 1.72% (ss_hot) | tt 2.96, ss_cold 1.81, ff_cold 4.45 | met |
-| Q at code 0, 300 MHz | at most 2 | 1.87 (ss_cold) | tt 1.85, ss_hot 1.81, ff_cold 1.84 | met |
-| Highest stable Q, 300 MHz | at least 20 | 21.5 (ss_hot) | tt 35.6, ss_cold 39.0, ff_cold 43.3 | met |
+| Centre frequency, low end | at most 150 MHz | 132.0 MHz (ff_cold) | tt 108.3, ss_hot 84.8, ss_cold 100.2 | met |
+| Centre frequency, high end | at least 450 MHz | 406.1 MHz (ss_hot) | tt 495.9, ss_cold 488.4, ff_cold 574.7 | open: missed at ss_hot |
+| Bank overlap | at least 0% | 1.76% (ss_hot) | tt 2.96, ss_cold 1.83, ff_cold 4.45 | met |
+| Q at code 0, 300 MHz | at most 2 | 1.874 (tt) | ss_hot 1.859, ss_cold 1.873, ff_cold 1.865 | met |
+| Highest stable Q, 300 MHz | at least 20 | 21.8 (ss_hot) | tt 40.3, ss_cold 34.0, ff_cold 59.0 | met |
 | Highest stable Q, 300 MHz, 1.08 V, 105 C, tt and ff transistors (project row) | at least 20 | 20.47 (ff_hot_low) | tt_hot_low 21.72 | met |
-| Input noise, 300 MHz, Q 10 | at most 200 uV | 103.4 uV (ss_hot) | tt 84.3, ss_cold 72.0, ff_cold 72.3 | met |
-| Input P1dB, 300 MHz, Q 10 | at least 25 mV | 31.2 mV (ff_cold) | tt 35.7, ss_hot 42.9, ss_cold 41.0 | met |
-| Supply-tone rejection | at least 30 dB | 12.8 dB (tt, sample 1 of 10) | samples 12.8 to 32.7, 9 under 30 | open: missed |
-| Supply current, tt, detector off | at most 16 mA | 6.11 mA (tt) | | met |
-| Phase margin of every feedback amplifier | at least 45 deg | 58.9 deg (ff_cold) | tt 66.2, ss_hot 75.0, ss_cold 64.7 | met |
-| Start-up: node common-mode swing, 1 and 10 us ramps | at most 50 mV | 0.28 mV (ss_hot, 1 us) | 0.02 to 0.25 elsewhere | met |
-| Start-up: node common mode from vdd/2, 1 and 10 us ramps | at most 100 mV | 32.8 mV (ff_cold, 1 us) | 10.9 to 32.5 elsewhere | met |
-| Release from opposite rails: common-mode swing | at most 50 mV | 2.62 mV (ss_cold) | 0.14 to 2.52 elsewhere | met |
-| Release from opposite rails: common mode from vdd/2 | at most 100 mV | 32.8 mV (ff_cold) | 8.8 to 32.2 elsewhere | met |
-| Whole circuit: 450 MHz, Q 5, f0 error | at most 1.5% | no figure (ss_hot: out of range); 1.905% (ss_cold) | tt 0.755, ff_cold 0.719 | open: missed at ss_hot and ss_cold |
-| Whole circuit: 450 MHz, Q 5, Q error | at most 10% | no figure (ss_hot: out of range) | tt 2.515, ss_cold 1.538, ff_cold 0.861 | open: missed at ss_hot |
-| Whole circuit: 300 MHz, Q 10, f0 error | at most 1.5% | 0.483% (tt) | | met |
-| Whole circuit: 300 MHz, Q 10, Q error | at most 10% | 4.512% (tt) | | met |
-| Loop f0 error on the model, 6 samples | at most 1.5% | no figure at ss_hot (out of range) | tt 0.914, ss_cold 0.878, ff_cold 0.827 | open: missed at ss_hot |
-| Loop Q error on the model, 6 samples | at most 10% | 16.077% (ff_cold, sample 3); no figure at ss_hot | tt 13.559 (sample 3), ss_cold 5.046 | open: missed |
-| Model peak against the extracted filter | at most 3% | 0.352% (ff_cold) | tt 0.257, ss_hot 0.191, ss_cold 0.165 | met |
+| Input noise, 300 MHz, Q 10 | at most 200 uV | 107.8 uV (ss_hot) | tt 86.6, ss_cold 78.4, ff_cold 74.9 | met |
+| Input P1dB, 300 MHz, Q 10 | at least 25 mV | 31.4 mV (ff_cold) | tt 39.9, ss_hot 51.9, ss_cold 52.3 | met |
+| Supply-tone rejection | at least 30 dB | 15.6 dB (tt, sample 1 of 10) | samples 15.6 to 39.6, 8 under 30 | open: missed |
+| Supply current, tt, detector off | at most 16 mA | 6.10 mA (tt) | | met |
+| Phase margin of every feedback amplifier | at least 45 deg | 58.9 deg (ff_cold) | tt 66.2, ss_hot 63.4, ss_cold 64.7 | met |
+| Start-up: node common-mode swing, 1 and 10 us ramps | at most 50 mV | 1.63 mV (ss_cold, 1 us) | 0.02 to 0.24 elsewhere | met |
+| Start-up: node common mode from vdd/2, 1 and 10 us ramps | at most 100 mV | 30.6 mV (ff_cold, 1 us) | 12.3 to 30.3 elsewhere | met |
+| Release from opposite rails: common-mode swing | at most 50 mV | 3.80 mV (ss_hot) | 0.14 to 3.73 elsewhere | met |
+| Release from opposite rails: common mode from vdd/2 | at most 100 mV | 30.6 mV (ff_cold) | 10.2 to 30.0 elsewhere | met |
+| Whole circuit: 450 MHz, Q 5, f0 error | at most 1.5% | no figure (ss_hot: out of range) | tt 0.769, ss_cold 0.814, ff_cold 0.530 | open: missed at ss_hot |
+| Whole circuit: 450 MHz, Q 5, Q error | at most 10% | no figure (ss_hot: out of range) | tt 6.788, ss_cold 3.017, ff_cold 2.711 | open: missed at ss_hot |
+| Whole circuit: 300 MHz, Q 10, f0 error | at most 1.5% | 0.173% (tt) | | met |
+| Whole circuit: 300 MHz, Q 10, Q error | at most 10% | 0.650% (tt) | | met |
+| Loop f0 error on the model, 6 samples | at most 1.5% | no figure at ss_hot (out of range) | tt 1.076, ss_cold 0.972, ff_cold 0.746 | open: missed at ss_hot |
+| Loop Q error on the model, 6 samples | at most 10% | 17.543% (ff_cold, sample 3); no figure at ss_hot | tt 10.746 (sample 3), ss_cold 11.337 (sample 3) | open: missed |
+| Model peak against the extracted filter | at most 3% | 0.392% (ff_cold) | tt 0.210, ss_hot 0.159, ss_cold 0.125 | met |
 | Controller bench failures | 0 | 1 of 24 cases (ss_hot tables, 450 MHz out of range) | | open: missed |
 | Controller outputs unknown after reset | 0 | 0 | | met |
-| Setup slack, slow corner, 5% derate | at least 0 ns | 7.299 ns | | met |
-| Hold slack, fast corner, 5% derate | at least 0 ns | 0.103 ns | | met |
+| Setup slack, slow corner, 5% derate | at least 0 ns | 7.397 ns | | met |
+| Hold slack, fast corner, 5% derate | at least 0 ns | 0.093 ns | | met |
 | Routing violations | 0 | 0 | | met |
-| Dynamic range (stretch) | at least 44 dB | 49.4 dB (ss_hot) | tt 49.5, ss_cold 52.1, ff_cold 49.7 | met |
-| Stable Q of 40 (stretch) | at least 40 | 21.5 (ss_hot) | tt 35.6, ss_cold 39.0, ff_cold 43.3 | printed, missed at three corners |
+| Dynamic range (stretch) | at least 44 dB | 49.4 dB (ff_cold) | tt 50.3, ss_hot 50.6, ss_cold 53.5 | met |
+| Stable Q of 40 (stretch) | at least 40 | 21.8 (ss_hot) | tt 40.3, ss_cold 34.0, ff_cold 59.0 | printed, missed at ss_hot and ss_cold |
 
 The drawn cells' own rows, from the same CI run:
 
 | Row | Limit | Worst figure (corner) | Status |
 |---|---|---|---|
-| svf_int transconductance at 300 MHz | 2.9 to 4.3 mS | 2.917 mS (ss_hot) | met; tt 3.46, ss_cold 3.45, ff_cold 3.91 (SIGNOFF PASS) |
+| svf_int transconductance at 300 MHz | 2.9 to 4.3 mS | 2.916 mS (ss_hot) | met; tt 3.46, ss_cold 3.45, ff_cold 3.91 (SIGNOFF PASS) |
 | svf_bank largest step | at most 1.25 mean steps | 1.38 (ff_cold), 1.32 to 1.38 | open: missed |
 
 The row at 1.08 V and 105 C with tt and ff transistors comes from `signoff run
-signoff/dansvf_hot_low.toml` at commit 6090230 with this row added (2026-12-21), outside CI.
+signoff/dansvf_hot_low.toml` in the same `.ci/run` (SIGNOFF PASS).
 
 Every open item, with its reason, is in `signoff/pending`, which CI prints.
 

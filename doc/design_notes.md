@@ -582,7 +582,9 @@ solution (node A within 9 uV, scratch deck on the extracted core). qrange at tt 
   source stepping failed too. The option now stands only in the fixture (noise, p1db, dr, psr,
   idd) and in range, whose runs took it at every corner and sample in that run with no
   fallback, and the fixture's benches skip the cold-start Newton as range and qrange do. The
-  `.ci/run` of ee3522a took 47 min 2 s, with the whole-circuit runs at 623 to 2140 s.
+  `.ci/run` of ee3522a took 47 min 2 s, with the whole-circuit runs at 623 to 2140 s. The
+  `.ci/run` of 8f8557a took 46 min 18 s, with the whole-circuit runs at 860 to 2192 s and the
+  configuration of 1.08 V and 105 C (two qrange runs, 1025 s on one core) beside the main one.
 
 ## Start-up
 
@@ -694,10 +696,24 @@ solution (node A within 9 uV, scratch deck on the extracted core). qrange at tt 
     the last than before (1.34 times at tap 15), switches scaled with their taps. The
     controller's tone-level edges follow the new law at tt (2, 9, 16, 23, 30, 36, 43, 50,
     58, from 2, 9, 16, 23, 30, 37, 45, 52, 61), and the model's tables were made again
-    (`make tables`).
+    (the model bench at each corner's nominal sample, as `make tables` runs it).
 
-  Figures (signoff sim, extracted core, these cells): q_high 20.47 at ff_hot_low, 21.72 at
-  tt_hot_low, 21.79 at ss_hot, 40.30 at tt, 33.98 at ss_cold, 59.04 at ff_cold; q_low 1.86
-  to 1.87 at the locked corners (1.73 and 1.80 at the crossed ones); the largest Q step is
-  8.2% (ff_cold, 5.9% before), at each tap's first code. At ff, 1.08 V, 105 C with slow
-  passives (`make crossed`, schematic) q_high is 23.67 (17.97 before).
+  Figures (`.ci/run` of 8f8557a, extracted core): q_high 20.47 at ff_hot_low, 21.72 at
+  tt_hot_low, 21.79 at ss_hot, 40.30 at tt, 33.98 at ss_cold, 59.04 at ff_cold; q_low 1.86 to
+  1.87 at the locked corners (1.73 and 1.80 at the crossed ones); the largest Q step is 8.2%
+  (ff_cold, 5.9% before), at a high-Q tap's first code. At ff, 1.08 V, 105 C with slow
+  passives (`make crossed`'s qrange, schematic, signoff sim) q_high is 23.67 (17.97 before).
+  The kick at bank 0, Q code 63, ff_cold falls to 0.39 of its size in 250 ns (0.49 before).
+  What else moved, against the `.ci/run` of ee3522a: noise up 3 to 9% (107.8 uV at ss_hot),
+  f_high within 0.3% (406.1 MHz at ss_hot), the least CMFB margin at ss_hot 63.4 deg (75.0),
+  the supply rejection's worst sample 15.6 dB (12.8), the whole circuit at 450 MHz, Q 5 at
+  ss_cold 0.814% (1.905%), and the model's loop Q error 10.746% at tt (13.559%), 17.543% at
+  ff_cold (16.077%) and 11.337% at ss_cold (5.046%), each on the sample with the largest
+  positive comparator offset. The last is a row that held at ss_cold and no longer does; its
+  cause there has not been run down beyond the larger Q steps near the code the loop ends on.
+- **The stability bench's kick transient failed on its last step.** In the `.ci/run` of
+  14e88a9 ngspice's last step onto tstop (350 ns), of 5e-23 s, failed with "timestep too
+  small" at ss_hot, which voided cmfb_pm there, as the same step had at 340 ns (b8437db) and at
+  340.02 ns (ff_cold, with an earlier pad of this fix). A rerun of that corner's deck gave the
+  same failure. A stop condition now ends the run at 345 ns, past its last window, on a normal
+  timepoint; the same deck then gave the same decay figures and no error.
