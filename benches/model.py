@@ -641,13 +641,12 @@ def compile_model(folder):
     return binary
 
 
-def run_model(binary, arguments, what, allow_failure=False):
-    """Output of the testbench. A loop that ends without done prints an Error line, which raises
-    unless allow_failure is set; a fatal or a crash always raises."""
+def run_model(binary, arguments, what):
+    """Output of the testbench. An Error line (a loop that ended neither done nor out of range),
+    a fatal or a crash raises."""
     done = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True)
     text = done.stdout + done.stderr
-    bad = r"(?mi)^(fatal|vvp error)|\bfatal\b" if allow_failure else r"(?mi)^(error|fatal|vvp error)|\bfatal\b"
-    if done.returncode != 0 or re.search(bad, text):
+    if done.returncode != 0 or re.search(r"(?mi)^(error|fatal|vvp error)|\bfatal\b", text):
         raise RuntimeError(f"{what}: {text.strip().splitlines()[-1] if text.strip() else 'no output'}")
     return text
 
@@ -714,27 +713,24 @@ def main():
     characterised = time.monotonic()
 
     # LOOP
-    # A loop that ends out of range is the circuit's answer, not a failed simulation: it leaves
-    # no error to print, so neither loop figure is printed and the loop rows go unmeasured,
-    # while the model's agreement with the transistors is still judged.
+    # A loop that ends out of range is the circuit's answer, not a failed simulation: the filter
+    # stays at the codes where the loop stopped, and its centre and Q there are the loop's
+    # figures for that target, as for a loop that ends done.
     binary = compile_model(folder)
-    f_errors, q_errors, failures = [], [], []
+    f_errors, q_errors, out_of_range = [], [], []
     for f_target, q_target in TARGETS:
         tag = f"{f_target / 1e6:g}mhz_q{q_target:g}"
         text = run_model(binary, [f"+table={table}", f"+f={f_target:g}", f"+q={q_target:g}", f"+hop={HOP_CYCLES}"],
-                         f"the loop at {f_target / 1e6:g} MHz, Q {q_target:g}", allow_failure=True)
-        result = read_values(text, ["final_bank", "final_vtap", "final_qcode", "tuning_time_us"])
-        for name in ("final_bank", "final_vtap", "final_qcode"):
+                         f"the loop at {f_target / 1e6:g} MHz, Q {q_target:g}")
+        result = read_values(text, ["final_bank", "final_vtap", "final_qcode", "tuning_time_us", "out_of_range",
+                                    "f_err_pct", "q_err_pct"])
+        for name in ("final_bank", "final_vtap", "final_qcode", "out_of_range"):
             print(f"{name}_{tag} = {result[name]:.0f}")
         print(f"tuning_time_us_{tag} = {result['tuning_time_us']:.2f}")
-        if failed := re.search(r"(?m)^Error: (.*)$", text):
-            if "(oor 1)" not in failed.group(1):
-                raise RuntimeError(f"the loop at {f_target / 1e6:g} MHz, Q {q_target:g} hung: {failed.group(1)}")
-            failures.append(f"at {f_target / 1e6:g} MHz, Q {q_target:g} ({failed.group(1)})")
-            continue
-        result = read_values(text, ["f_err_pct", "q_err_pct"])
         print(f"f_err_pct_{tag} = {result['f_err_pct']:.3f}")
         print(f"q_err_pct_{tag} = {result['q_err_pct']:.3f}")
+        if result["out_of_range"]:
+            out_of_range.append(f"{f_target / 1e6:g} MHz, Q {q_target:g}")
         f_errors.append(result["f_err_pct"])
         q_errors.append(result["q_err_pct"])
 
@@ -768,9 +764,8 @@ def main():
     print(f"cmp_offset_mv = {offset_mv:.4f}")
     print(f"characterisation_s = {characterised - started:.1f}")
     print(f"run_time_s = {time.monotonic() - started:.1f}")
-    if failures:
-        print("Loop out of range, no loop figure " + "; ".join(failures))
-        return
+    if out_of_range:
+        print("Loop out of range at " + "; ".join(out_of_range) + ", its figures read at the codes where it stopped")
     print(f"loop_f_err_pct = {abs(worst(f_errors)):.3f}")
     print(f"loop_q_err_pct = {abs(worst(q_errors)):.3f}")
 

@@ -97,10 +97,13 @@ module svf_tune_tb;
     $display("final_vtap = %0d", vtap);
     $display("final_qcode = %0d", qcode);
     $display("tuning_time_us = %.3f", cycles*0.02);
-    if (!done) begin
-      $display("Error: the loop ended without done (oor %0d) after %0d cycles", oor, cycles);
+    if (!done && !oor) begin
+      $display("Error: the loop ended neither done nor out of range after %0d cycles", cycles);
       $finish;
     end
+    // A loop that ends out of range leaves the filter at the codes where it stopped, and the
+    // figures are read there as after any other loop.
+    $display("out_of_range = %0d", oor);
     f_error = 100.0*(analog.f0_hz() - f_target)/f_target;
     q_error = 100.0*(analog.q() - q_target)/q_target;
     $display("model_f0_hz = %.6e", analog.f0_hz());

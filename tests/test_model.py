@@ -1,5 +1,6 @@
 import math
 import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -87,11 +88,24 @@ class ModelAtFixedCodes(unittest.TestCase):
         errors = model.read_values(text, ["f_err_pct", "q_err_pct"])
         self.assertLess(abs(errors["f_err_pct"]), 1.5)
         self.assertLess(abs(errors["q_err_pct"]), 10)
-        stuck = arguments + ["+cmp_stuck=1"]
+        self.assertEqual(model.read_values(text, ["out_of_range"])["out_of_range"], 0)
+        # A comparator stuck either way ends the loop out of range, with figures at its last codes.
+        for level in (0, 1):
+            text = model.run_model(self.binary, arguments + [f"+cmp_stuck={level}"], "loop")
+            values = model.read_values(text, ["out_of_range", "f_err_pct", "q_err_pct"])
+            self.assertEqual(values["out_of_range"], 1)
+            self.assertGreater(max(abs(values["f_err_pct"]), abs(values["q_err_pct"])), 10)
+
+    def test_error_line_fails(self):
+        # the testbench's line for a loop that ended neither done nor out of range
+        source = self.folder / "hung.v"
+        source.write_text('module hung; initial begin $display("final_bank = 0");\n'
+                          '$display("Error: the loop ended neither done nor out of range after 50000 cycles");'
+                          ' $finish; end endmodule\n')
+        binary = self.folder / "hung.vvp"
+        subprocess.run(["iverilog", "-o", str(binary), str(source)], check=True)
         with self.assertRaises(RuntimeError):
-            model.run_model(self.binary, stuck, "loop")
-        text = model.run_model(self.binary, stuck, "loop", allow_failure=True)
-        self.assertIn("without done", text)
+            model.run_model(binary, [], "loop")
 
     def test_missing_entry_fails(self):
         tables = synthetic_tables()

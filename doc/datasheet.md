@@ -221,8 +221,8 @@ signoff/dansvf_hot_low.toml`.
 | Whole circuit: 450 MHz, Q 5, Q error | at most 10% | no figure (ss_hot: out of range) | tt 6.788, ss_cold 3.017, ff_cold 2.711 | open: missed at ss_hot |
 | Whole circuit: 300 MHz, Q 10, f0 error | at most 1.5% | 0.173% (tt) | | met |
 | Whole circuit: 300 MHz, Q 10, Q error | at most 10% | 0.650% (tt) | | met |
-| Loop f0 error on the model, 6 samples | at most 1.5% | no figure at ss_hot (out of range) | tt 1.076, ss_cold 0.972, ff_cold 0.746 | open: missed at ss_hot |
-| Loop Q error on the model, 6 samples | at most 10% | 17.543% (ff_cold, sample 3); no figure at ss_hot | tt 10.746 (sample 3), ss_cold 11.337 (sample 3) | open: missed |
+| Loop f0 error on the model, 6 samples | at most 1.5% | 12.398% (ss_hot, 450 MHz out of range) | tt 1.076, ss_cold 0.972, ff_cold 0.746 | open: missed at ss_hot |
+| Loop Q error on the model, 6 samples | at most 10% | 63.346% (ss_hot, 450 MHz out of range, Q code 0); 48.077% at ss_hot, 300 MHz, Q 10 (sample 3) | ff_cold 17.543, ss_cold 11.337, tt 10.746 (each sample 3) | open: missed at every corner |
 | Model peak against the extracted filter | at most 3% | 0.392% (ff_cold) | tt 0.210, ss_hot 0.159, ss_cold 0.125 | met |
 | Controller bench failures | 0 | 1 of 24 cases (ss_hot tables, 450 MHz out of range) | | open: missed |
 | Controller outputs unknown after reset | 0 | 0 | | met |
@@ -231,6 +231,8 @@ signoff/dansvf_hot_low.toml`.
 | Routing violations | 0 | 0 | | met |
 | Dynamic range (stretch) | at least 44 dB | 49.4 dB (ff_cold) | tt 50.3, ss_hot 50.6, ss_cold 53.5 | met |
 | Stable Q of 40 (stretch) | at least 40 | 21.8 (ss_hot) | tt 40.3, ss_cold 34.0, ff_cold 59.0 | printed, missed at ss_hot and ss_cold |
+
+The two loop rows' ss_hot figures come from `signoff sim signoff/dansvf.toml model --corner ss_hot --samples 6` at the commit where the model bench began to read a loop that ends out of range at the codes where it stopped; before, it printed no figure there.
 
 | Curve | Picture | Run |
 |---|---|---|
