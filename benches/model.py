@@ -197,6 +197,7 @@ QUANTITIES = {
     "int_g": "(i(vgop) - i(vgon))/2",
     "int_in": "(-i(vgip) + i(vgin))/2",
     "int_out": "(-i(vyop) + i(vyon))/2",
+    "int_rev": "(-i(vyip) + i(vyin))/2",
     "gin_g": "(i(vgiop) - i(vgion))/2",
     "gin_out": "(-i(vgoop) + i(vgoon))/2",
     "out_in": "(-i(vop) + i(von))/2",
@@ -264,7 +265,7 @@ def core_decks(header, netlist, vdd):
     return {
         "fixed": sweep_deck(header, netlist, vdd, node, "integrator, input and output stages", FIXED_BLOCKS, 2,
                             [f"  let level = {vdd}*(k = 1)", "  alter vatt dc = $&level"],
-                            {"int_g": 1, "int_in": 1, "int_out": 1, "gin_g": 1, "gin_out": 1,
+                            {"int_g": 1, "int_in": 1, "int_out": 1, "int_rev": 1, "gin_g": 1, "gin_out": 1,
                              "out_in": 1, "out_gain": 1, "att": 2}),
         "pad": sweep_deck(header, netlist, vdd, node, "Q pad at every code", PAD, Q_CODES, pad_lines, {"pad": Q_CODES}),
         "tuning": sweep_deck(header, netlist, vdd, node, "bank, varactor and DAC", TUNING, TAPS,
@@ -276,7 +277,7 @@ def core_decks(header, netlist, vdd):
 def parse_core(text):
     """Complex admittances by block and code from the core deck's log, one value per frequency."""
     width = 2 * len(FREQUENCIES)
-    expected = {"pad": Q_CODES, "bank": len(BANK_CODES), "var": TAPS, "int_g": 1, "int_in": 1, "int_out": 1,
+    expected = {"pad": Q_CODES, "bank": len(BANK_CODES), "var": TAPS, "int_g": 1, "int_in": 1, "int_out": 1, "int_rev": 1,
                 "gin_g": 1, "gin_out": 1, "out_in": 1, "out_gain": 1, "att": 2, "dac_z": 1}
     table = {}
     for tag, count in expected.items():
@@ -584,14 +585,19 @@ def build_tables(core, detector, store, offset_mv):
     """Table entries, name to list of values, from the characterisation results."""
     fixed_a = [sum(values) for values in zip(core["int_in"][0], core["int_out"][0], core["gin_out"][0], core["out_in"][0])]
     fixed_b = [sum(values) for values in zip(core["int_in"][0], core["int_out"][0])]
+    # Around the loop each integrator's input also takes y12 times the other node's voltage, the
+    # current that its output swing sends back into its input. With both integrators alike the
+    # loop's characteristic is YA YB + (g + y12)^2 = 0, so the loop's transconductance is g + y12:
+    # a capacitance from input to output adds lag and raises Q.
+    loop_g = [g + reverse for g, reverse in zip(core["int_g"][0], core["int_rev"][0])]
     vtune = core["vtune"]
     if any(later >= earlier for earlier, later in zip(vtune, vtune[1:])):
         raise ValueError("the DAC's taps are not monotonic")
     through, tapped = core["att"]
     tables = {
         "freq_hz": list(FREQUENCIES),
-        "g_s": magnitude_row(core["int_g"][0]),
-        "g_lag_rad": [-math.atan2(value.imag, value.real) for value in core["int_g"][0]],
+        "g_s": magnitude_row(loop_g),
+        "g_lag_rad": [-math.atan2(value.imag, value.real) for value in loop_g],
         "gin_s": magnitude_row(core["gin_g"][0]),
         "fixed_c_a_f": capacitance_row(fixed_a),
         "fixed_g_a_s": conductance_row(fixed_a),

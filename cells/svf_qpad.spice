@@ -25,19 +25,24 @@ xslsp psen gp slp vss sg13_lv_nmos w=1.667u l=0.26u ng=1
 xslsn psen gn sln vss sg13_lv_nmos w=1.667u l=0.26u ng=1
 
 * HIGH-Q PAIR
-xmhp kp gp shp vss sg13_lv_nmos w=58.3u l=0.26u ng=39
-xmhn kn gn shn vss sg13_lv_nmos w=58.3u l=0.26u ng=39
-xahp0 d0p gp shp vss sg13_lv_nmos w=1.495u l=0.26u ng=1
-xahn0 d0n gn shn vss sg13_lv_nmos w=1.495u l=0.26u ng=1
-xahp1 d1p gp shp vss sg13_lv_nmos w=2.99u l=0.26u ng=2
-xahn1 d1n gn shn vss sg13_lv_nmos w=2.99u l=0.26u ng=2
+* The steered devices take 2.65% (qs0) and 5.25% (qs1) of the side's 62.79 um where the low-Q
+* pair's take 1/42 and 2/42: from tap 5 on each tap is 3% further from the last, and these
+* shares spread that ratio over the tap's four codes (steps of 5.2 to 6.6% in Q at ff_cold,
+* 300 MHz, taps 6 to 15, where they had been 4.7 to 8.3%; qrange, extracted core).
+xmhp kp gp shp vss sg13_lv_nmos w=57.83u l=0.26u ng=39
+xmhn kn gn shn vss sg13_lv_nmos w=57.83u l=0.26u ng=39
+xahp0 d0p gp shp vss sg13_lv_nmos w=1.664u l=0.26u ng=1
+xahn0 d0n gn shn vss sg13_lv_nmos w=1.664u l=0.26u ng=1
+xahp1 d1p gp shp vss sg13_lv_nmos w=3.296u l=0.26u ng=2
+xahn1 d1n gn shn vss sg13_lv_nmos w=3.296u l=0.26u ng=2
 xshsp psen gp shp vss sg13_lv_nmos w=1.495u l=0.26u ng=1
 xshsn psen gn shn vss sg13_lv_nmos w=1.495u l=0.26u ng=1
 
 * DRAIN STEERING
-* Three of a side's 42 fingers reach the cascodes through switches, one finger on qs0 and two
-* on qs1. A steered finger delivers its current to the other side, so the side's signal scales
-* by (42 - 2s)/42 at every tap while each side's DC stays put. The switches sit in the drain
+* In the low-Q pair three of a side's 42 fingers reach the cascodes through switches, one
+* finger on qs0 and two on qs1; the high-Q pair's steered devices are a little wider (above).
+* A steered device delivers its current to the other side, so the low-Q side's signal scales
+* by (42 - 2s)/42 while each side's DC stays put. The switches sit in the drain
 * path, where they need no headroom at mid-rail.
 xw0pa kp qsb0 d0p vss sg13_lv_nmos w=2.3u l=0.13u
 xw0pb kn qs0 d0p vss sg13_lv_nmos w=2.3u l=0.13u

@@ -317,3 +317,10 @@ Later findings
      - Node A's flat loss made to grow as f squared; input-stage cascodes and vcp given room;
        high-Q taps spread.
      - `q_high_hot_low`; `stability` at ff_cold.
+   * - L3
+     - The model's loop Q error grew at tt, ss_cold and ff_cold after the high-Q taps were
+       spread.
+     - medium
+     - High-Q steering widened to even the Q law; the model adds the integrators' reverse
+       admittance.
+     - `loop_q_err`; `qrange`; model tests.

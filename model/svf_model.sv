@@ -27,8 +27,8 @@ module svf_model (
 
   // TABLES
   real freq_hz [FREQS];
-  real g_s [FREQS];                      // integrator, per side
-  real g_lag_rad [FREQS];
+  real g_s [FREQS];                      // integrator, per side: size of g + y12, around the loop
+  real g_lag_rad [FREQS];                // and its excess phase
   real gin_s [FREQS];
   real fixed_c_a_f [FREQS], fixed_g_a_s [FREQS];
   real fixed_c_b_f [FREQS], fixed_g_b_s [FREQS];
@@ -233,7 +233,7 @@ module svf_model (
 
   // FILTER
   // f0 = g / (2 pi sqrt(CA CB)) with node A carrying the pad, input and output stages, and
-  // 1/Q = (GA/CA + GB/CB)/w0 - 2 lag, where lag is each integrator's excess phase. The table
+  // 1/Q = (GA/CA + GB/CB)/w0 - 2 lag, where lag is the excess phase of g + y12. The table
   // values are read at f0, found in a few passes from 300 MHz.
   real core_f0, core_q, core_c_a;        // results of core()
 

@@ -15,7 +15,7 @@ module svf_ctrl #(
   // Each level is 3 dB lower, so that node A stays near 100 mV at the centre tone along the
   // pad's Q law: level k starts where Q passes 1.7 * 2^((k - 0.5)/2) (qrange, tt, extracted core).
   parameter logic [89:0] LEVEL_EDGES = {6'd0, 6'd0, 6'd0, 6'd0, 6'd0, 6'd0,
-                                        6'd58, 6'd50, 6'd43, 6'd36, 6'd30, 6'd23, 6'd16, 6'd9, 6'd2}
+                                        6'd58, 6'd50, 6'd43, 6'd36, 6'd29, 6'd23, 6'd16, 6'd9, 6'd2}
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -19,7 +19,7 @@ DECISION_WAIT_NS = 8000    # warm-up, code settle, three windows and the strobe,
 TONE_SETTLE, CODE_SETTLE = 10, 8
 
 # First Q code of each tone level, as in the controller
-LEVEL_EDGES = [2, 9, 16, 23, 30, 36, 43, 50, 58]
+LEVEL_EDGES = [2, 9, 16, 23, 29, 36, 43, 50, 58]
 
 TARGET_HZ, TARGET_Q = 300e6, 10.0
 SCAN_QCODE = 24            # Q code of the frequency decisions near the target

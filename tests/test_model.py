@@ -122,6 +122,30 @@ class ModelAtFixedCodes(unittest.TestCase):
             model.run_model(self.binary, [f"+table={table}", f"+codes={codes}"], "model")
 
 
+class LoopTransconductance(unittest.TestCase):
+    """The table's g and lag are those of g + y12, the integrator's reverse admittance included."""
+
+    def tables(self, feedback_f):
+        count = len(model.FREQUENCIES)
+        flat = lambda value: [[value] * count]  # noqa: E731
+        core = {"int_g": flat(1.7e-3 + 0j), "int_in": flat(0j), "int_out": flat(0j), "gin_g": flat(1e-3 + 0j),
+                "int_rev": [[-2j * math.pi * f * feedback_f for f in model.FREQUENCIES]],
+                "gin_out": flat(0j), "out_in": flat(0j), "out_gain": flat(0.13 + 0j), "att": [[1 + 0j] * count, [0.7 + 0j] * count],
+                "bank": flat(0j), "var": flat(0j), "pad": flat(0j), "dac_z": flat(1e3 - 1e3j),
+                "vtune": [1.2 - 0.03 * code for code in range(model.TAPS)]}
+        detector = {"det_quiescent_v": 0.75, "det_gain_v_per_v2": 400.0, "det_max_v": 1.1, "det_tau_ns": 15.0}
+        store = {"store_tau_ns": 2.0, "pedestal1_mv": 0.0, "pedestal2_mv": 0.0, "droop_rate_mv_per_us": 0.0}
+        return model.build_tables(core, detector, store, 0.0)
+
+    def test_feedback_capacitance_adds_lag(self):
+        # 10 fF from input to output: lag atan(w Cf / g) = 0.01109 rad at 300 MHz
+        at = model.FREQUENCIES.index(300e6)
+        tables = self.tables(10e-15)
+        self.assertAlmostEqual(tables["g_lag_rad"][at], math.atan(2 * math.pi * 300e6 * 10e-15 / 1.7e-3), delta=1e-5)
+        self.assertAlmostEqual(tables["g_s"][at] / 1.7e-3, 1.0, delta=1e-3)
+        self.assertEqual(self.tables(0.0)["g_lag_rad"][at], 0.0)
+
+
 class Parsing(unittest.TestCase):
     def test_rows(self):
         text = "pad 0 1 2\nnoise\npad 1 3 4e-3\n"

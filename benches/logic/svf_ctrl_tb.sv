@@ -157,7 +157,7 @@ module svf_ctrl_tb;
 
   // Tone level of a Q code, as the run sets it
   function automatic logic [3:0] level_of(input logic [5:0] code);
-    logic [5:0] edges [9] = '{6'd2, 6'd9, 6'd16, 6'd23, 6'd30, 6'd36, 6'd43, 6'd50, 6'd58};
+    logic [5:0] edges [9] = '{6'd2, 6'd9, 6'd16, 6'd23, 6'd29, 6'd36, 6'd43, 6'd50, 6'd58};
     level_of = 4'd0;
     foreach (edges[k]) if (code >= edges[k]) level_of = 4'(k + 1);
   endfunction

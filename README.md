@@ -154,7 +154,10 @@ stages and node B does not, so the model computes
     f0 = g / (2 pi sqrt(CA CB))       1/Q = (GA/CA + GB/CB) / (2 pi f0) - 2 lag
 
 with CA and CB the sum of the fixed loads, the bank at its code, the varactor at the present
-vtune and (on A) the pad at its code, and lag the integrators' excess phase. A tone reaches
+vtune and (on A) the pad at its code, and g and lag the size and excess phase of g + y12, the
+integrator's transconductance with its reverse admittance: around the loop each integrator's
+input takes y12 times the other node's voltage, so the loop's characteristic is
+YA YB + (g + y12)^2 = 0. A tone reaches
 det_att's input as gin |H(f)| times the output stage's gain, through the attenuator when
 att_en is high. vdet = vq + K a^2 is clipped and settles through two equal poles, the store
 halves track it and take their pedestals when they stop sampling, half 1 droops, share averages
@@ -173,7 +176,7 @@ the top of the range among them). `model/tables/` holds the tables of each corne
 | Table entry | Source block and bench deck | Unit |
 |---|---|---|
 | freq_hz | characterisation frequencies (every row below with six values has one at each) | Hz |
-| g_s, g_lag_rad | svf_int, outputs held | S, rad |
+| g_s, g_lag_rad | svf_int: g with outputs held plus y12 with inputs held | S, rad |
 | gin_s | svf_gin through 100 Ohm differential | S |
 | fixed_c_a_f, fixed_g_a_s | svf_int input and output, svf_gin output, svf_out input | F, S |
 | fixed_c_b_f, fixed_g_b_s | svf_int input and output | F, S |

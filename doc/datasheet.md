@@ -62,7 +62,7 @@ with Q codes 0 and 63 also settled on the schematic core, outside CI.
 | IDLE_LIMIT | 32 | 32 | Cycles without an sclk edge that end a serial frame |
 | Q_START | 0 | 0 | First Q code |
 | MAX_RESTEPS | 4 | 4 | Bank steps that one vtap search may take |
-| LEVEL_EDGES | 2, 9, 16, 23, 30, 36, 43, 50, 58 | same | First Q code of each 3 dB tone level, on the pad's Q law at tt |
+| LEVEL_EDGES | 2, 9, 16, 23, 29, 36, 43, 50, 58 | same | First Q code of each 3 dB tone level, on the pad's Q law at tt |
 
 The bench column gives the values that the system bench builds with (Makefile).
 

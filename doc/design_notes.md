@@ -717,3 +717,68 @@ solution (node A within 9 uV, scratch deck on the extracted core). qrange at tt 
   340.02 ns (ff_cold, with an earlier pad of this fix). A rerun of that corner's deck gave the
   same failure. A stop condition now ends the run at 345 ns, past its last window, on a normal
   timepoint; the same deck then gave the same decay figures and no error.
+
+## Loop Q error after the tap spread
+
+- **The loop's Q error on the model grew after the high-Q taps were spread.** With the
+  worst-sample comparator offset the model bench read 10.746% at tt, 11.337% at ss_cold
+  (5.046% before the spread) and 17.543% at ff_cold (`.ci/run` of 8f8557a), and at ss_hot it
+  printed no figure: 450 MHz is out of range there, and the bench printed nothing when a loop
+  ended out of range.
+
+  Showing it: the model bench now reads a loop that ends out of range at the codes where it
+  stopped (the testbench prints the centre and Q there with out_of_range), so every corner
+  has a figure. At ss_hot (signoff sim, 6 samples) that gave 63.3% (450 MHz, Q code left at
+  0) and, at 300 MHz, Q 10, 48.1% on sample 3, whose Q search ran to code 63.
+
+  Cause, in two parts:
+  1. The Q law was uneven. From tap 5 each high-Q tap is 3% further from the last, but the
+     steering of qs0 and qs1 took 1/42 and 2/42 of the pair as before, so the whole extra
+     ratio fell on each tap's first code: 8.0 to 8.3% at ff_cold and 6.5 to 7.7% at tt, where
+     the other codes stepped 4.5 to 5.5% (qrange, extracted core, signoff sim).
+  2. The model's Q law was low. Against qrange on the extracted core at the same bank and
+     vtap, the model read 9.69 against 11.78 at tt, Q code 36 (18% low), and 23.65 against
+     40.92 at code 63 (42% low; ss_hot 14.80 against 21.97). The difference was about 0.018
+     in 1/Q at every code from 16 up (0.012 at code 0): the model held each integrator's output at a DC
+     node, so it left out y12, the current that the output's swing sends back into the
+     input. Around the loop that current acts as (g + y12)^2 in place of g^2, and a
+     capacitance from input to output adds lag, and an equivalent 8 fF a side gives the 0.018.
+     Because the model read Q low, its loop ended 3 to 4 codes above the transistors' code for
+     the same Q, at tt and ff_cold near the tone-level edge at code 36, where the tone is
+     3 dB lower and the comparator's offset moves the result twice as far.
+
+  Attempts (model bench, 6 samples, worst sample; signoff sim at tt, ss_cold and ff_cold):
+  1. High-Q steering widened to even the law (below): largest Q step 6.59% at ff_cold
+     (8.25%), 6.03% at tt (7.69%), q_high_hot_low 20.62 (20.47); but on the model's old Q law
+     the loop Q error read 12.408% at tt, 7.471% at ss_cold and 18.246% at ff_cold. Two other
+     shares of the two steered devices were tried on the way (2.575 and 5.325%, 2.725 and
+     5.175% of the side): the first left the qs1 code's step at 6.2 to 6.6%, the second the
+     third code's step at up to 6.8% at ff_cold (qrange).
+  2. The model takes y12 (below): its Q now follows qrange within 4.3% at every code and
+     corner (0 to 1.7% at tt), model_fpeak 0.087 to 0.405%, and the loop reads 12.516% at tt (450 MHz, Q 5),
+     4.113% at ss_cold, 12.461% at ff_cold (300 MHz, Q 10), and at ss_hot 10.823% at 300 MHz,
+     Q 10 (60.985% with 450 MHz out of range).
+  3. Tone-level edges moved by -1, +1 and +2 codes on the same sample tables (Icarus, model):
+     no final code moved except two 450 MHz runs at ff_cold with +2; the final codes now lie
+     away from the edges, and the edges are not what is left.
+
+  What is left: every worst figure is on sample 3, with the largest positive offset
+  (+1.51 mV) and the lowest detector gain of its corner (318 V/V^2 at tt against 393 to 530;
+  248 at ff_cold against 297 to 418). A Q decision moves about one code for each 1 mV of
+  offset. On sample 3 at tt the step from code 19 to 20 at 450 MHz is 7.8% (5.0% on the
+  nominal sample), where the low-Q pair hands over to the high-Q pair, and an offset of
+  1.5 mV or more moves the result onto code 20 (1.25 mV does not). At ff_cold sample 3 ends
+  on code 32 even with no offset (+5.8%) and on code 33 (+12.5%) from 1.0 mV. Mending that
+  needs a larger decision signal or a smaller offset, not the Q law.
+
+  Fix, kept:
+  - svf_qpad: the high-Q pair's steered devices take 2.65% (qs0) and 5.25% (qs1) of a side's
+    62.79 um (were 1/42 and 2/42), the main device 57.83 um, so that a tap's extra 3% is
+    spread over its four codes; the low-Q pair is as it was, and code 63 is the same
+    share as in attempt 1 (q_high at ff_cold 60.43, dm_decay 0.45 at bank 0, code 63,
+    ff_cold, 0.39 before).
+  - The controller's tone-level edges follow the new law at tt: 2, 9, 16, 23, 29, 36, 43,
+    50, 58 (level 5 from code 29, was 30).
+  - The model bench measures the integrator's reverse admittance (inputs held, output
+    driven) and writes g and lag of g + y12; the model tables and tester vectors were made
+    again.
