@@ -100,6 +100,9 @@ rq12 qt12 0 1
 rq13 qt13 0 1
 rq14 qt14 0 1
 
+* TIME, FOR THE KICK TRANSIENT'S STOP (a B source sets no breakpoint)
+btnow tnow 0 v=time
+
 .control
 let vsup = @vvdd[dc]
 let pm_min_deg = 180
@@ -220,15 +223,16 @@ end
 * A 20 mV, 2 ns step on integrator 1's sensed CM and a 1 ns, 20 uA current pulse across
 * node A, at bank 0 and Q code 63, where the damping is least and the frequency highest.
 * The CM swing of both nodes 270 ns on must be under half of its first swing, and the
-* differential ring at node A must be smaller late than early, or the run is void. A stop
-* condition ends the run at 345 ns, past the last window, before ngspice's last step onto
-* tstop: that step, of 5e-23 s, failed with "timestep too small" at one corner or another
-* (340, 340.02 and 350 ns alike) as the circuit changed.
+* differential ring at node A must be smaller late than early, or the run is void. The run
+* stops at the first timepoint past 345 ns, after the last window, on tnow, which carries the
+* time and sets no breakpoint: a step onto a breakpoint near the end (tstop at 340, 340.02 and
+* 350 ns, or a stop on time at 345 ns) failed with "timestep too small" at one corner or
+* another as the circuit changed.
 alter vb dc = 0
 alter vq0 dc = 0
 alter vq15 dc = $&vsup
 alter vqs dc = $&vsup
-stop when time > 345n
+stop when v(tnow) > 345e-9
 tran 0.04n 350n 0 0.04n
 let m_cma = (v(ap) + v(an))/2
 let m_cmb = (v(bp) + v(bn))/2
