@@ -77,10 +77,13 @@ does not extract the kit's varicap.
 The figures below were simulated on the extracted `svf_int` and `svf_bank` (Magic's
 capacitance extraction, parallel fingers merged) with every other block a hand-written
 schematic and its estimated wire load. They come from `signoff run signoff/dansvf.toml` in
-the `.ci/run` of commit 8f8557a in a clean clone with an empty HOME (2026-12-21), which ended
-SIGNOFF OPEN and took 46 min 18 s. signoff marks the analog figures "schematic" in its table,
-since most blocks have no layout. The loop errors come from the real-number model with tables
-from that run's block simulations, and the controller's rows from Icarus and the stock flow.
+the `.ci/run` of commit 83b21ae in a clean clone with an empty HOME (2026-12-22), which took
+52 min 9 s and ended SIGNOFF FAIL because the stability bench's kick transient failed on its
+stop at ss_cold and left the phase-margin row without a figure there; that row's figures come
+from `signoff sim` of the stability bench at each corner at 9bb77a6, which mends the stop.
+signoff marks the analog figures "schematic" in its table, since most blocks have no layout.
+The loop errors come from the real-number model with tables from that run's block
+simulations, and the controller's rows from Icarus and the stock flow.
 Every corner runs on the kit copy (below). "Worst" is the worst corner.
 
 | Row | Limit | Worst figure (corner) | Other corners | Status |
@@ -88,34 +91,32 @@ Every corner runs on the kit copy (below). "Worst" is the worst corner.
 | Centre frequency, low end | at most 150 MHz | 132.0 MHz (ff_cold) | tt 108.3, ss_hot 84.8, ss_cold 100.2 | met |
 | Centre frequency, high end | at least 450 MHz | 406.1 MHz (ss_hot) | tt 495.9, ss_cold 488.4, ff_cold 574.7 | open: missed at ss_hot |
 | Bank overlap | at least 0% | 1.76% (ss_hot) | tt 2.96, ss_cold 1.83, ff_cold 4.45 | met |
-| Q at code 0, 300 MHz | at most 2 | 1.874 (tt) | ss_hot 1.859, ss_cold 1.873, ff_cold 1.865 | met |
-| Highest stable Q, 300 MHz | at least 20 | 21.8 (ss_hot) | tt 40.3, ss_cold 34.0, ff_cold 59.0 | met |
-| Highest stable Q, 300 MHz, 1.08 V, 105 C, tt and ff transistors (project row) | at least 20 | 20.47 (ff_hot_low) | tt_hot_low 21.72 | met |
-| Input noise, 300 MHz, Q 10 | at most 200 uV | 107.8 uV (ss_hot) | tt 86.6, ss_cold 78.4, ff_cold 74.9 | met |
-| Input P1dB, 300 MHz, Q 10 | at least 25 mV | 31.4 mV (ff_cold) | tt 39.9, ss_hot 51.9, ss_cold 52.3 | met |
-| Supply-tone rejection | at least 30 dB | 15.6 dB (tt, sample 1 of 10) | samples 15.6 to 39.6, 8 under 30 | open: missed |
+| Q at code 0, 300 MHz | at most 2 | 1.875 (tt) | ss_hot 1.859, ss_cold 1.873, ff_cold 1.865 | met |
+| Highest stable Q, 300 MHz | at least 20 | 22.0 (ss_hot) | tt 40.9, ss_cold 34.5, ff_cold 60.4 | met |
+| Highest stable Q, 300 MHz, 1.08 V, 105 C, tt and ff transistors (project row) | at least 20 | 20.62 (ff_hot_low) | tt_hot_low 21.88 | met |
+| Input noise, 300 MHz, Q 10 | at most 200 uV | 107.7 uV (ss_hot) | tt 89.0, ss_cold 78.1, ff_cold 73.9 | met |
+| Input P1dB, 300 MHz, Q 10 | at least 25 mV | 30.4 mV (ff_cold) | tt 42.5, ss_hot 51.9, ss_cold 51.3 | met |
+| Supply-tone rejection | at least 30 dB | 15.6 dB (tt, sample 1 of 10) | samples 15.6 to 36.8, 8 under 30 | open: missed |
 | Supply current, tt, detector off | at most 16 mA | 6.10 mA (tt) | | met |
-| Phase margin of every feedback amplifier | at least 45 deg | 58.9 deg (ff_cold) | tt 66.2, ss_hot 63.4, ss_cold 64.7 | met |
+| Phase margin of every feedback amplifier | at least 45 deg | 58.9 deg (ff_cold) | tt 66.2, ss_hot 63.4, ss_cold 64.7 (stability bench at the stop fix, signoff sim) | met |
 | Start-up: node common-mode swing, 1 and 10 us ramps | at most 50 mV | 1.63 mV (ss_cold, 1 us) | 0.02 to 0.24 elsewhere | met |
 | Start-up: node common mode from vdd/2, 1 and 10 us ramps | at most 100 mV | 30.6 mV (ff_cold, 1 us) | 12.3 to 30.3 elsewhere | met |
 | Release from opposite rails: common-mode swing | at most 50 mV | 3.80 mV (ss_hot) | 0.14 to 3.73 elsewhere | met |
 | Release from opposite rails: common mode from vdd/2 | at most 100 mV | 30.6 mV (ff_cold) | 10.2 to 30.0 elsewhere | met |
-| Whole circuit: 450 MHz, Q 5, f0 error | at most 1.5% | no figure (ss_hot: out of range) | tt 0.769, ss_cold 0.814, ff_cold 0.530 | open: missed at ss_hot |
-| Whole circuit: 450 MHz, Q 5, Q error | at most 10% | no figure (ss_hot: out of range) | tt 6.788, ss_cold 3.017, ff_cold 2.711 | open: missed at ss_hot |
-| Whole circuit: 300 MHz, Q 10, f0 error | at most 1.5% | 0.173% (tt) | | met |
-| Whole circuit: 300 MHz, Q 10, Q error | at most 10% | 0.650% (tt) | | met |
-| Loop f0 error on the model, 6 samples | at most 1.5% | 12.398% (ss_hot, 450 MHz out of range) | tt 1.076, ss_cold 0.972, ff_cold 0.746 | open: missed at ss_hot |
-| Loop Q error on the model, 6 samples | at most 10% | 63.346% (ss_hot, 450 MHz out of range, Q code 0); 48.077% at ss_hot, 300 MHz, Q 10 (sample 3) | ff_cold 17.543, ss_cold 11.337, tt 10.746 (each sample 3) | open: missed at every corner |
-| Model peak against the extracted filter | at most 3% | 0.392% (ff_cold) | tt 0.210, ss_hot 0.159, ss_cold 0.125 | met |
+| Whole circuit: 450 MHz, Q 5, f0 error | at most 1.5% | no figure (ss_hot: out of range) | tt 0.763, ss_cold 0.805, ff_cold 0.525 | open: missed at ss_hot |
+| Whole circuit: 450 MHz, Q 5, Q error | at most 10% | no figure (ss_hot: out of range) | tt 6.772, ss_cold 3.002, ff_cold 2.695 | open: missed at ss_hot |
+| Whole circuit: 300 MHz, Q 10, f0 error | at most 1.5% | 0.165% (tt) | | met |
+| Whole circuit: 300 MHz, Q 10, Q error | at most 10% | 1.308% (tt) | | met |
+| Loop f0 error on the model, 6 samples | at most 1.5% | 12.378% (ss_hot, 450 MHz out of range) | tt 1.153, ss_cold 0.598, ff_cold 1.013 | open: missed at ss_hot |
+| Loop Q error on the model, 6 samples | at most 10% | 60.985% (ss_hot, 450 MHz out of range, Q code 0); 10.823% at ss_hot, 300 MHz, Q 10 (sample 3) | tt 12.516 (450 MHz, Q 5), ff_cold 12.461 (300 MHz, Q 10), each sample 3; ss_cold 4.113 | open: missed at tt, ss_hot and ff_cold |
+| Model peak against the extracted filter | at most 3% | 0.405% (ff_cold) | tt 0.244, ss_hot 0.129, ss_cold 0.087 | met |
 | Controller bench failures | 0 | 1 of 24 cases (ss_hot tables, 450 MHz out of range) | | open: missed |
 | Controller outputs unknown after reset | 0 | 0 | | met |
-| Setup slack, slow corner, 5% derate | at least 0 ns | 7.397 ns | | met |
-| Hold slack, fast corner, 5% derate | at least 0 ns | 0.093 ns | | met |
+| Setup slack, slow corner, 5% derate | at least 0 ns | 7.108 ns | | met |
+| Hold slack, fast corner, 5% derate | at least 0 ns | 0.120 ns | | met |
 | Routing violations | 0 | 0 | | met |
-| Dynamic range (stretch) | at least 44 dB | 49.4 dB (ff_cold) | tt 50.3, ss_hot 50.6, ss_cold 53.5 | met |
-| Stable Q of 40 (stretch) | at least 40 | 21.8 (ss_hot) | tt 40.3, ss_cold 34.0, ff_cold 59.0 | printed, missed at ss_hot and ss_cold |
-
-The two loop rows' ss_hot figures come from `signoff sim signoff/dansvf.toml model --corner ss_hot --samples 6` at the commit where the model bench began to read a loop that ends out of range at the codes where it stopped; before, it printed no figure there.
+| Dynamic range (stretch) | at least 44 dB | 49.3 dB (ff_cold) | tt 50.6, ss_hot 50.6, ss_cold 53.3 | met |
+| Stable Q of 40 (stretch) | at least 40 | 22.0 (ss_hot) | tt 40.9, ss_cold 34.5, ff_cold 60.4 | printed, missed at ss_hot and ss_cold |
 
 The drawn cells' own rows, from the same CI run:
 
@@ -130,17 +131,17 @@ signoff/dansvf_hot_low.toml` in the same `.ci/run` (SIGNOFF PASS).
 Every open item, with its reason, is in `signoff/pending`, which CI prints.
 
 Drawing the core moved the range most. The bank's wiring and switch strips doubled its off
-capacitance, so the top of the range at ss_hot fell to 405 MHz and 450 MHz, Q 5 is out of
-reach there, in the whole circuit and on the model alike. At tt and ff_cold the whole circuit
-tunes itself to 450 MHz within 0.76% in f0 and 2.5% in Q, and to 300 MHz, Q 10 within 0.48%
-and 4.5% at tt. At ss_cold it stopped one varactor tap short of 450 MHz (1.905%), because the
-last tap decision there rests on a few mV while a tap moves f0 by about 1% at the top of the
-range. On the model the loop misses 10% of Q on the mismatch sample with the largest
-comparator offset, because the Q decisions rest on a vdet difference of a few mV (design
-notes, Model). Before the integrator's common-mode clamp the ss_cold run (1.471%) and the
-model's Q at tt (9.609%) were met by those small margins. The clamp lowered g by 0.45%, which
-moved where the codes fall (design notes, Start-up). Each whole-circuit run took 623 to
-2140 s on one thread, with five running beside the other benches on 8 cores. `doc/tuning.png`
+capacitance, so the top of the range at ss_hot fell to 406 MHz and 450 MHz, Q 5 is out of
+reach there, in the whole circuit and on the model alike; a loop that ends out of range is
+judged at the codes where it stopped, so the model's loop rows read 12.4% and 61% there. At
+tt, ss_cold and ff_cold the whole circuit tunes itself to 450 MHz, Q 5 within 0.81% in f0 and
+6.8% in Q, and to 300 MHz, Q 10 within 0.17% and 1.3% at tt. On the model the loop keeps Q
+within 4.6% on every sample but one at tt, ss_cold and ff_cold; on sample 3, with the largest
+positive comparator offset (+1.51 mV) and the lowest detector gain, it ends one or two codes
+high, 12.5% at tt (450 MHz, Q 5) and 12.5% at ff_cold (300 MHz, Q 10), because a Q decision
+moves about one code for each mV of offset (design notes, Loop Q error after the tap spread).
+Each whole-circuit run took 765 to 2457 s on one thread, with five running beside the other
+benches on 8 cores. `doc/tuning.png`
 shows the run at 450 MHz and Q 5 at tt on the extracted core (system bench at 03adff4,
 before the strobe window was lengthened).
 

@@ -102,7 +102,7 @@ up to 1 us (50 cycles) to settle on a new tone. A request that is not answered w
 HOP_LIMIT (200 cycles) abandons its decision, and the run ends with oor. The store holds the
 lower edge through both hops of a Q decision. With 1 us hops its droop moves the compared
 mean by 0.47 to 0.64 mV (det_store block bench, every corner, schematic), and the controller
-on the model tunes 300 MHz at Q 10 within 0.32% of f0 and 3.0% of Q at tt with 1 us hops
+on the model tunes 300 MHz at Q 10 within 0.19% of f0 and 1.5% of Q at tt with 1 us hops
 (logic bench, case hop_1us).
 
 ## Test mode
@@ -194,8 +194,10 @@ bit low. The tester vectors (`tests/cases/tester_vectors.txt`, from
 ## Performance
 
 The results table and the curves below come from simulation of the extracted svf_int and
-svf_bank with every other block a schematic. The table is from the `.ci/run` of commit 8f8557a
-(`signoff run`, 2026-12-21); the loop rows come from the real-number model with that run's
+svf_bank with every other block a schematic. The table is from the `.ci/run` of commit 83b21ae
+(`signoff run`, 2026-12-22), except the phase-margin row, from `signoff sim` of the stability
+bench at each corner at 9bb77a6 (that CI run lost its ss_cold figure to the kick transient's
+stop, which 9bb77a6 mends); the loop rows come from the real-number model with that run's
 block tables, and the controller's rows from Icarus and the stock OpenROAD flow. The row at
 1.08 V and 105 C with tt and ff transistors comes from the same run's `signoff run
 signoff/dansvf_hot_low.toml`.
@@ -205,42 +207,40 @@ signoff/dansvf_hot_low.toml`.
 | Centre frequency, low end | at most 150 MHz | 132.0 MHz (ff_cold) | tt 108.3, ss_hot 84.8, ss_cold 100.2 | met |
 | Centre frequency, high end | at least 450 MHz | 406.1 MHz (ss_hot) | tt 495.9, ss_cold 488.4, ff_cold 574.7 | open: missed at ss_hot |
 | Bank overlap | at least 0% | 1.76% (ss_hot) | tt 2.96, ss_cold 1.83, ff_cold 4.45 | met |
-| Q at code 0, 300 MHz | at most 2 | 1.874 (tt) | ss_hot 1.859, ss_cold 1.873, ff_cold 1.865 | met |
-| Highest stable Q, 300 MHz | at least 20 | 21.8 (ss_hot) | tt 40.3, ss_cold 34.0, ff_cold 59.0 | met |
-| Highest stable Q, 300 MHz, 1.08 V, 105 C, tt and ff transistors (project row) | at least 20 | 20.47 (ff_hot_low) | tt_hot_low 21.72 | met |
-| Input noise, 300 MHz, Q 10 | at most 200 uV | 107.8 uV (ss_hot) | tt 86.6, ss_cold 78.4, ff_cold 74.9 | met |
-| Input P1dB, 300 MHz, Q 10 | at least 25 mV | 31.4 mV (ff_cold) | tt 39.9, ss_hot 51.9, ss_cold 52.3 | met |
-| Supply-tone rejection | at least 30 dB | 15.6 dB (tt, sample 1 of 10) | samples 15.6 to 39.6, 8 under 30 | open: missed |
+| Q at code 0, 300 MHz | at most 2 | 1.875 (tt) | ss_hot 1.859, ss_cold 1.873, ff_cold 1.865 | met |
+| Highest stable Q, 300 MHz | at least 20 | 22.0 (ss_hot) | tt 40.9, ss_cold 34.5, ff_cold 60.4 | met |
+| Highest stable Q, 300 MHz, 1.08 V, 105 C, tt and ff transistors (project row) | at least 20 | 20.62 (ff_hot_low) | tt_hot_low 21.88 | met |
+| Input noise, 300 MHz, Q 10 | at most 200 uV | 107.7 uV (ss_hot) | tt 89.0, ss_cold 78.1, ff_cold 73.9 | met |
+| Input P1dB, 300 MHz, Q 10 | at least 25 mV | 30.4 mV (ff_cold) | tt 42.5, ss_hot 51.9, ss_cold 51.3 | met |
+| Supply-tone rejection | at least 30 dB | 15.6 dB (tt, sample 1 of 10) | samples 15.6 to 36.8, 8 under 30 | open: missed |
 | Supply current, tt, detector off | at most 16 mA | 6.10 mA (tt) | | met |
-| Phase margin of every feedback amplifier | at least 45 deg | 58.9 deg (ff_cold) | tt 66.2, ss_hot 63.4, ss_cold 64.7 | met |
+| Phase margin of every feedback amplifier | at least 45 deg | 58.9 deg (ff_cold) | tt 66.2, ss_hot 63.4, ss_cold 64.7 (stability bench at the stop fix, signoff sim) | met |
 | Start-up: node common-mode swing, 1 and 10 us ramps | at most 50 mV | 1.63 mV (ss_cold, 1 us) | 0.02 to 0.24 elsewhere | met |
 | Start-up: node common mode from vdd/2, 1 and 10 us ramps | at most 100 mV | 30.6 mV (ff_cold, 1 us) | 12.3 to 30.3 elsewhere | met |
 | Release from opposite rails: common-mode swing | at most 50 mV | 3.80 mV (ss_hot) | 0.14 to 3.73 elsewhere | met |
 | Release from opposite rails: common mode from vdd/2 | at most 100 mV | 30.6 mV (ff_cold) | 10.2 to 30.0 elsewhere | met |
-| Whole circuit: 450 MHz, Q 5, f0 error | at most 1.5% | no figure (ss_hot: out of range) | tt 0.769, ss_cold 0.814, ff_cold 0.530 | open: missed at ss_hot |
-| Whole circuit: 450 MHz, Q 5, Q error | at most 10% | no figure (ss_hot: out of range) | tt 6.788, ss_cold 3.017, ff_cold 2.711 | open: missed at ss_hot |
-| Whole circuit: 300 MHz, Q 10, f0 error | at most 1.5% | 0.173% (tt) | | met |
-| Whole circuit: 300 MHz, Q 10, Q error | at most 10% | 0.650% (tt) | | met |
-| Loop f0 error on the model, 6 samples | at most 1.5% | 12.398% (ss_hot, 450 MHz out of range) | tt 1.076, ss_cold 0.972, ff_cold 0.746 | open: missed at ss_hot |
-| Loop Q error on the model, 6 samples | at most 10% | 63.346% (ss_hot, 450 MHz out of range, Q code 0); 48.077% at ss_hot, 300 MHz, Q 10 (sample 3) | ff_cold 17.543, ss_cold 11.337, tt 10.746 (each sample 3) | open: missed at every corner |
-| Model peak against the extracted filter | at most 3% | 0.392% (ff_cold) | tt 0.210, ss_hot 0.159, ss_cold 0.125 | met |
+| Whole circuit: 450 MHz, Q 5, f0 error | at most 1.5% | no figure (ss_hot: out of range) | tt 0.763, ss_cold 0.805, ff_cold 0.525 | open: missed at ss_hot |
+| Whole circuit: 450 MHz, Q 5, Q error | at most 10% | no figure (ss_hot: out of range) | tt 6.772, ss_cold 3.002, ff_cold 2.695 | open: missed at ss_hot |
+| Whole circuit: 300 MHz, Q 10, f0 error | at most 1.5% | 0.165% (tt) | | met |
+| Whole circuit: 300 MHz, Q 10, Q error | at most 10% | 1.308% (tt) | | met |
+| Loop f0 error on the model, 6 samples | at most 1.5% | 12.378% (ss_hot, 450 MHz out of range) | tt 1.153, ss_cold 0.598, ff_cold 1.013 | open: missed at ss_hot |
+| Loop Q error on the model, 6 samples | at most 10% | 60.985% (ss_hot, 450 MHz out of range, Q code 0); 10.823% at ss_hot, 300 MHz, Q 10 (sample 3) | tt 12.516 (450 MHz, Q 5), ff_cold 12.461 (300 MHz, Q 10), each sample 3; ss_cold 4.113 | open: missed at tt, ss_hot and ff_cold |
+| Model peak against the extracted filter | at most 3% | 0.405% (ff_cold) | tt 0.244, ss_hot 0.129, ss_cold 0.087 | met |
 | Controller bench failures | 0 | 1 of 24 cases (ss_hot tables, 450 MHz out of range) | | open: missed |
 | Controller outputs unknown after reset | 0 | 0 | | met |
-| Setup slack, slow corner, 5% derate | at least 0 ns | 7.397 ns | | met |
-| Hold slack, fast corner, 5% derate | at least 0 ns | 0.093 ns | | met |
+| Setup slack, slow corner, 5% derate | at least 0 ns | 7.108 ns | | met |
+| Hold slack, fast corner, 5% derate | at least 0 ns | 0.120 ns | | met |
 | Routing violations | 0 | 0 | | met |
-| Dynamic range (stretch) | at least 44 dB | 49.4 dB (ff_cold) | tt 50.3, ss_hot 50.6, ss_cold 53.5 | met |
-| Stable Q of 40 (stretch) | at least 40 | 21.8 (ss_hot) | tt 40.3, ss_cold 34.0, ff_cold 59.0 | printed, missed at ss_hot and ss_cold |
-
-The two loop rows' ss_hot figures come from `signoff sim signoff/dansvf.toml model --corner ss_hot --samples 6` at the commit where the model bench began to read a loop that ends out of range at the codes where it stopped; before, it printed no figure there.
+| Dynamic range (stretch) | at least 44 dB | 49.3 dB (ff_cold) | tt 50.6, ss_hot 50.6, ss_cold 53.3 | met |
+| Stable Q of 40 (stretch) | at least 40 | 22.0 (ss_hot) | tt 40.9, ss_cold 34.5, ff_cold 60.4 | printed, missed at ss_hot and ss_cold |
 
 | Curve | Picture | Run |
 |---|---|---|
-| Centre frequency against bank code, both varactor ends, every corner | `fc_code.png` | range bench, CI run of 8f8557a |
-| Q at 300 MHz against Q code, every corner | `q_code.png` | qrange bench, CI run of 8f8557a |
-| Gain at 300 MHz, Q 10, against input level, every corner | `gain_level.png` | p1db bench, CI run of 8f8557a |
-| Response at 150, 300 and 450 MHz, Q 10, tt | `response.png` | response bench (`benches/datasheet.toml`) at 8f8557a |
-| Input noise density at the same codes, tt | `noise_density.png` | response bench at 8f8557a |
+| Centre frequency against bank code, both varactor ends, every corner | `fc_code.png` | range bench, CI run of 83b21ae |
+| Q at 300 MHz against Q code, every corner | `q_code.png` | qrange bench, CI run of 83b21ae |
+| Gain at 300 MHz, Q 10, against input level, every corner | `gain_level.png` | p1db bench, CI run of 83b21ae |
+| Response at 150, 300 and 450 MHz, Q 10, tt | `response.png` | response bench (`benches/datasheet.toml`) at 9bb77a6 |
+| Input noise density at the same codes, tt | `noise_density.png` | response bench at 9bb77a6 |
 | Tuning run, 450 MHz, Q 5, tt, with the controller acting | `tuning.png` | system bench at 03adff4 |
 | Layout of svf_int and svf_bank | `svf_int.png`, `svf_bank.png` | `make layout` |
 

@@ -782,3 +782,20 @@ solution (node A within 9 uV, scratch deck on the extracted core). qrange at tt 
   - The model bench measures the integrator's reverse admittance (inputs held, output
     driven) and writes g and lag of g + y12; the model tables and tester vectors were made
     again.
+
+  Figures (`.ci/run` of 83b21ae, extracted core): model loop Q error 12.516% at tt (450 MHz,
+  Q 5, sample 3), 4.113% at ss_cold, 12.461% at ff_cold (300 MHz, Q 10, sample 3), every
+  other sample within 4.6%; at ss_hot 60.985% (450 MHz out of range) and 10.823% at 300 MHz,
+  Q 10; model_fpeak 0.087 to 0.405%. q_low 1.859 to 1.875, q_high 21.97 at ss_hot to 60.43 at
+  ff_cold, q_high_hot_low 20.62 (ff_hot_low) and 21.88 (tt_hot_low). The whole circuit at
+  450 MHz, Q 5: tt 0.763/6.772%, ss_cold 0.805/3.002%, ff_cold 0.525/2.695% (f0/Q); at
+  300 MHz, Q 10, tt 0.165/1.308%. Noise 107.7 uV at ss_hot, P1dB 30.4 mV at ff_cold (31.4
+  before).
+- **The stability bench's kick transient failed on its stop.** In the `.ci/run` of 83b21ae
+  the stop on time at 345 ns, the fix above for the same failure at tstop, failed at ss_cold
+  the same way: the step onto that time, 5e-23 s, gave "timestep too small" and voided
+  cmfb_pm there; the same deck failed again when rerun. A stop on time sets a breakpoint as
+  tstop does. The run now stops on v(tnow), a B source equal to time, which sets no
+  breakpoint, at the first timepoint past 345 ns; the same deck then gave the same figures,
+  and signoff sim of the bench read 66.2, 63.4, 64.7 and 58.9 deg at tt, ss_hot, ss_cold and
+  ff_cold (dm_decay 0.45 at ff_cold).
