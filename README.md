@@ -77,10 +77,10 @@ does not extract the kit's varicap.
 The figures below were simulated on the extracted `svf_int` and `svf_bank` (Magic's
 capacitance extraction, parallel fingers merged) with every other block a hand-written
 schematic and its estimated wire load. They come from `signoff run signoff/dansvf.toml` in
-the `.ci/run` of commit 83b21ae in a clean clone with an empty HOME (2026-12-22), which took
-52 min 9 s and ended SIGNOFF FAIL because the stability bench's kick transient failed on its
-stop at ss_cold and left the phase-margin row without a figure there; that row's figures come
-from `signoff sim` of the stability bench at each corner at 9bb77a6, which mends the stop.
+the `.ci/run` of commit f8ff1d9 in a clean clone with an empty HOME (2026-12-22), which ended
+SIGNOFF OPEN and took 43 min 45 s; its figures equal those of the `.ci/run` of 83b21ae, the
+design commit, except the phase margin, which that run lost at ss_cold to the stability
+bench's stop (mended at 9bb77a6).
 signoff marks the analog figures "schematic" in its table, since most blocks have no layout.
 The loop errors come from the real-number model with tables from that run's block
 simulations, and the controller's rows from Icarus and the stock flow.
@@ -98,7 +98,7 @@ Every corner runs on the kit copy (below). "Worst" is the worst corner.
 | Input P1dB, 300 MHz, Q 10 | at least 25 mV | 30.4 mV (ff_cold) | tt 42.5, ss_hot 51.9, ss_cold 51.3 | met |
 | Supply-tone rejection | at least 30 dB | 15.6 dB (tt, sample 1 of 10) | samples 15.6 to 36.8, 8 under 30 | open: missed |
 | Supply current, tt, detector off | at most 16 mA | 6.10 mA (tt) | | met |
-| Phase margin of every feedback amplifier | at least 45 deg | 58.9 deg (ff_cold) | tt 66.2, ss_hot 63.4, ss_cold 64.7 (stability bench at the stop fix, signoff sim) | met |
+| Phase margin of every feedback amplifier | at least 45 deg | 58.9 deg (ff_cold) | tt 66.2, ss_hot 63.4, ss_cold 64.7 | met |
 | Start-up: node common-mode swing, 1 and 10 us ramps | at most 50 mV | 1.63 mV (ss_cold, 1 us) | 0.02 to 0.24 elsewhere | met |
 | Start-up: node common mode from vdd/2, 1 and 10 us ramps | at most 100 mV | 30.6 mV (ff_cold, 1 us) | 12.3 to 30.3 elsewhere | met |
 | Release from opposite rails: common-mode swing | at most 50 mV | 3.80 mV (ss_hot) | 0.14 to 3.73 elsewhere | met |
@@ -140,7 +140,7 @@ within 4.6% on every sample but one at tt, ss_cold and ff_cold; on sample 3, wit
 positive comparator offset (+1.51 mV) and the lowest detector gain, it ends one or two codes
 high, 12.5% at tt (450 MHz, Q 5) and 12.5% at ff_cold (300 MHz, Q 10), because a Q decision
 moves about one code for each mV of offset (design notes, Loop Q error after the tap spread).
-Each whole-circuit run took 765 to 2457 s on one thread, with five running beside the other
+Each whole-circuit run took 729 to 2097 s on one thread, with five running beside the other
 benches on 8 cores. `doc/tuning.png`
 shows the run at 450 MHz and Q 5 at tt on the extracted core (system bench at 03adff4,
 before the strobe window was lengthened).

@@ -194,10 +194,9 @@ bit low. The tester vectors (`tests/cases/tester_vectors.txt`, from
 ## Performance
 
 The results table and the curves below come from simulation of the extracted svf_int and
-svf_bank with every other block a schematic. The table is from the `.ci/run` of commit 83b21ae
-(`signoff run`, 2026-12-22), except the phase-margin row, from `signoff sim` of the stability
-bench at each corner at 9bb77a6 (that CI run lost its ss_cold figure to the kick transient's
-stop, which 9bb77a6 mends); the loop rows come from the real-number model with that run's
+svf_bank with every other block a schematic. The table is from the `.ci/run` of commit f8ff1d9
+(`signoff run`, 2026-12-22), whose figures equal those of the `.ci/run` of 83b21ae except the
+phase margin, which that run lost at ss_cold to the stability bench's stop; the loop rows come from the real-number model with that run's
 block tables, and the controller's rows from Icarus and the stock OpenROAD flow. The row at
 1.08 V and 105 C with tt and ff transistors comes from the same run's `signoff run
 signoff/dansvf_hot_low.toml`.
@@ -214,7 +213,7 @@ signoff/dansvf_hot_low.toml`.
 | Input P1dB, 300 MHz, Q 10 | at least 25 mV | 30.4 mV (ff_cold) | tt 42.5, ss_hot 51.9, ss_cold 51.3 | met |
 | Supply-tone rejection | at least 30 dB | 15.6 dB (tt, sample 1 of 10) | samples 15.6 to 36.8, 8 under 30 | open: missed |
 | Supply current, tt, detector off | at most 16 mA | 6.10 mA (tt) | | met |
-| Phase margin of every feedback amplifier | at least 45 deg | 58.9 deg (ff_cold) | tt 66.2, ss_hot 63.4, ss_cold 64.7 (stability bench at the stop fix, signoff sim) | met |
+| Phase margin of every feedback amplifier | at least 45 deg | 58.9 deg (ff_cold) | tt 66.2, ss_hot 63.4, ss_cold 64.7 | met |
 | Start-up: node common-mode swing, 1 and 10 us ramps | at most 50 mV | 1.63 mV (ss_cold, 1 us) | 0.02 to 0.24 elsewhere | met |
 | Start-up: node common mode from vdd/2, 1 and 10 us ramps | at most 100 mV | 30.6 mV (ff_cold, 1 us) | 12.3 to 30.3 elsewhere | met |
 | Release from opposite rails: common-mode swing | at most 50 mV | 3.80 mV (ss_hot) | 0.14 to 3.73 elsewhere | met |

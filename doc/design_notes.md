@@ -798,4 +798,4 @@ solution (node A within 9 uV, scratch deck on the extracted core). qrange at tt 
   tstop does. The run now stops on v(tnow), a B source equal to time, which sets no
   breakpoint, at the first timepoint past 345 ns; the same deck then gave the same figures,
   and signoff sim of the bench read 66.2, 63.4, 64.7 and 58.9 deg at tt, ss_hot, ss_cold and
-  ff_cold (dm_decay 0.45 at ff_cold).
+  ff_cold (dm_decay 0.45 at ff_cold), as did the `.ci/run` of f8ff1d9.
