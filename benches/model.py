@@ -33,10 +33,14 @@ PEAK_POINTS = 40
 
 # DETECTOR LEVELS
 # Amplitudes, peak differential at det_att's input, of the squarer's transient: a step from
-# rest to the first level gives the settling, the last one the clipping.
+# rest to the first level gives the settling, the last one the clipping, and K is fitted
+# through the others. The loop decides between about 7 and 14 mV (the attenuated centre and
+# the edges near the target), and the squarer compresses above that: at 25 mV its gain is 4%
+# (ff_cold) to 40% (ss_hot) under its gain at 5 mV (det_sq block bench, schematic), so a fit
+# through 25 mV understated the decision signal.
 # The tone is 150 MHz, so that the transient can take 250 ps steps. The gain K read there came
 # within 5% of a 300 MHz tone at the first level (this deck, ss_cold, nominal, schematic).
-DETECTOR_LEVELS_MV = (14.0, 25.0, 80.0)
+DETECTOR_LEVELS_MV = (14.0, 7.0, 80.0)
 DETECTOR_SEGMENTS_S = (250e-9, 160e-9, 160e-9)
 DETECTOR_START_S = 20e-9
 DETECTOR_STEP_S = 250e-12

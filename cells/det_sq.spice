@@ -43,8 +43,8 @@ xpt2m pt2n nbias vss vss sg13_lv_nmos w=16u l=0.5u ng=8   ; 8 units, 400 uA
 * load to give the same ratio as the resistors, so that the divider stays flat over both bands.
 xr1p pap g3p vss rppd w=0.5u l=60u
 xr1n pan g3n vss rppd w=0.5u l=60u
-xc1p pap g3p cap_cmim w=9.3u l=9.3u
-xc1n pan g3n cap_cmim w=9.3u l=9.3u
+xc1p pap g3p cap_cmim w=13.2u l=13.2u
+xc1n pan g3n cap_cmim w=13.2u l=13.2u
 xr2p g3p lsb vss rppd w=0.5u l=180u
 xr2n g3n lsb vss rppd w=0.5u l=180u
 xlsw lsb det_en vss vss sg13_lv_nmos w=2u l=0.13u
@@ -55,20 +55,24 @@ xlsw lsb det_en vss vss sg13_lv_nmos w=2u l=0.13u
 * Short devices in weak inversion keep the pole at the quad's sources well above 500 MHz. The
 * first squarer, 10/0.5 um devices at 25 uA, lost about 0.33 dB from 405 to 495 MHz on its own
 * (det_flat against the preamp's AC response, tt, schematic).
-xla xa g3p gtail vss sg13_lv_nmos w=8u l=0.13u
-xlb xb g3n gtail vss sg13_lv_nmos w=8u l=0.13u
-xua sq pap xa vss sg13_lv_nmos w=8u l=0.13u
-xub rdiode pan xa vss sg13_lv_nmos w=8u l=0.13u
-xuc rdiode pap xb vss sg13_lv_nmos w=8u l=0.13u
-xud sq pan xb vss sg13_lv_nmos w=8u l=0.13u
-xsts gtail det_en sten vss sg13_lv_nmos w=4u l=0.13u
-xstm sten nbias vss vss sg13_lv_nmos w=2u l=0.5u   ; 50 uA
+* Its tail is 100 uA and every device twice the width, at the same density, so that K is about
+* twice what 50 uA gave: with 50 uA a Q code moved the compared levels about 1 mV, as much
+* as the comparator's worst-sample offset (model bench, six samples a corner).
+xla xa g3p gtail vss sg13_lv_nmos w=16u l=0.13u ng=2
+xlb xb g3n gtail vss sg13_lv_nmos w=16u l=0.13u ng=2
+xua sq pap xa vss sg13_lv_nmos w=16u l=0.13u ng=2
+xub rdiode pan xa vss sg13_lv_nmos w=16u l=0.13u ng=2
+xuc rdiode pap xb vss sg13_lv_nmos w=16u l=0.13u ng=2
+xud sq pan xb vss sg13_lv_nmos w=16u l=0.13u ng=2
+xsts gtail det_en sten vss sg13_lv_nmos w=8u l=0.13u ng=2
+xstm sten nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=2   ; 2 units, 100 uA
 
-* REST-CURRENT MIRROR, 3 TO 4
-* Four thirds of the rest current into the summing node put quiescent vdet under the
-* reference, so that the whole swing lies between the comparator's floor and vdd.
-xmd rdiode rdiode vdd vdd sg13_lv_pmos w=30u l=1u ng=3
-xmo sq rdiode vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+* REST-CURRENT MIRROR, 15 TO 19
+* About a quarter more than the rest current into the summing node puts quiescent vdet under
+* the reference, so that the whole swing lies between the comparator's floor and vdd. The
+* ratio is set so that quiescent vdet sits where it did at 50 uA (747 mV at tt).
+xmd rdiode rdiode vdd vdd sg13_lv_pmos w=60u l=1u ng=6
+xmo sq rdiode vdd vdd sg13_lv_pmos w=76u l=1u ng=8
 xmoff rdiode det_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * REFERENCE
@@ -92,7 +96,7 @@ xrz zero vdet vss rppd w=1u l=1.5u
 
 * RIPPLE POLE
 xrp sq sum vss rppd w=1u l=9u
-xcp sq vss cap_cmim w=35u l=35u
+xcp sq vss cap_cmim w=36u l=36u   ; 2f ripple 0.29% at ff_cold with the 100 uA squarer (0.30% with 35 um)
 
 * LOWPASS
 * Multiple feedback around the amplifier, so that the squarer's DC current flows through xrf

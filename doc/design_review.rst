@@ -110,7 +110,7 @@ Second review
        are left to the comparator offset.
      - high
      - The first detector clipped, so the controller asserted att_en for both edges of every
-       frequency decision. The second detector leaves 0.32 to 0.42 V of headroom at 14 mV in at
+       frequency decision. The detector leaves 0.25 to 0.35 V of headroom at 14 mV in at
        every corner (det_sq block bench), and with attenuated edges the first decision at
        ff_cold
        rested on a 2.6 mV difference that the comparator read the wrong way, so frequency
@@ -324,3 +324,8 @@ Later findings
      - High-Q steering widened to even the Q law; the model adds the integrators' reverse
        admittance.
      - `loop_q_err`; `qrange`; model tests.
+   * - L4
+     - The worst-sample comparator offset still moved the model's Q decision about one code.
+     - medium
+     - det_sq's squarer at 100 uA, twice K; the model fits K where the loop decides.
+     - `loop_q_err`, `loop_q_err_300_ff_cold`; model tests.

@@ -207,6 +207,18 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(fit["det_tau_ns"], 10.0, places=6)
         self.assertAlmostEqual(fit["det_law_error_pct"], 0.0, places=6)
 
+    def test_detector_levels_in_the_benchs_order(self):
+        # The bench steps to its largest fitted level first (for the settling) and fits K
+        # through a smaller one after it; a law that compresses above 14 mV must not move K.
+        amplitudes = [1e-3 * level for level in model.DETECTOR_LEVELS_MV]
+        self.assertGreater(amplitudes[0], amplitudes[1])
+        self.assertLessEqual(max(amplitudes[:-1]), 0.014)
+        levels = [0.7 + 900 * a * a for a in amplitudes[:-1]] + [1.15]
+        fit = model.fit_detector(0.7, levels, amplitudes, 92.3)
+        self.assertAlmostEqual(fit["det_gain_v_per_v2"], 900.0, places=6)
+        with self.assertRaises(ValueError):
+            model.fit_detector(0.7, levels, list(reversed(amplitudes)), 92.3)
+
     def test_detector_falling_or_unclipped_fails(self):
         with self.assertRaises(ValueError):
             model.fit_detector(0.7, [0.69, 0.8, 1.1], [0.01, 0.02, 0.08], 100)

@@ -799,3 +799,62 @@ solution (node A within 9 uV, scratch deck on the extracted core). qrange at tt 
   breakpoint, at the first timepoint past 345 ns; the same deck then gave the same figures,
   and signoff sim of the bench read 66.2, 63.4, 64.7 and 58.9 deg at tt, ss_hot, ss_cold and
   ff_cold (dm_decay 0.45 at ff_cold), as did the `.ci/run` of f8ff1d9.
+
+## Loop Q error: the decision signal
+
+- **The worst-sample comparator offset moved the Q decision about one code.** After the even
+  Q law and the reverse admittance in the model, the loop's Q error on the model still read
+  12.516% at tt (450 MHz, Q 5), 12.461% at ff_cold and 10.823% at ss_hot (300 MHz, Q 10), all
+  on sample 3 (`.ci/run` of f8ff1d9). The case at ff_cold, 300 MHz, Q 10 now has a row of its
+  own in `signoff/dansvf.toml`, loop_q_err_300_ff_cold, which read 12.461% on sample 3 at
+  1feddc8 (model bench, signoff sim, 6 samples).
+
+  Cause: too little vdet for one Q code. A trace of the 300 MHz loop on the ss_hot sample 3
+  tables (Icarus, model) read the attenuated centre 16 to 20 mV above quiescent vdet, and the
+  difference to the mean edge moved 0.8 to 1.2 mV from code to code near the crossing,
+  against an offset of +1.46 mV. Scaling the tables showed what would mend it: with K twice
+  that of the tables the worst sample read at most 5.8% at every corner, with the offset halved 7.7%
+  at tt and still 10.8% at ss_hot, because the pedestal and the droop stay; no loop came
+  within 119 mV of the clipping level (model, loop on the six sample tables of each corner).
+  A larger decision signal was therefore taken, not a smaller offset: halving the StrongARM's
+  offset needs four times its input pair's area, and the pair's gate tunnelling, which
+  already droops the store by 0.75 to 2.29 mV over 2 us, would grow with it.
+
+  Why not more transimpedance or more preamp gain: quiescent vdet already spreads 0.41 to
+  0.99 V over the samples, and that spread is the feedback resistor times a small
+  difference of two large currents, so a larger resistor doubles it. More gain ahead of the
+  squarer puts the quad further into its tanh: on the tanh law, with the quad's signal at
+  the compared level near 0.55 of 2nVt, the incremental gain grows 1.6 times where K at
+  small signal doubles.
+
+  Fix, kept:
+  - det_sq's Gilbert squarer runs at 100 uA (was 50) with every device of the quad, its tail
+    switch and its tail mirror twice as wide, at the same density, so that gtail and the
+    quad's operating point stay where they were. The level-shift caps are twice the area, as
+    the lower pair's gate load is. The rest-current mirror is 60 to 76 um (was 30 to 40),
+    which puts quiescent vdet where it was (747 mV at tt, 749 before), and the ripple-pole cap
+    is 36 um (was 35).
+  - The model bench fits K through 7 and 14 mV, where the loop decides, and no longer through
+    25 mV. At 25 mV the squarer's gain is 4% (ff_cold) to 40% (ss_hot) under its gain at
+    5 mV, and a fit through 25 mV gave the model a K 0.6 times the transistors' at the
+    compared levels (627 against 1030 V/V^2 at ss_hot, nominal sample). The fit's largest departure from
+    the 7 and 14 mV points is 0.02 to 5.24%.
+
+  Figures (det_sq block benches, schematic, four corners): rise at 14 mV 122 to 204 mV (66 to
+  109 before), quiescent vdet 526 to 847 mV, headroom to vdd at 25 mV 30 to 100 mV (154 to 261
+  before: above about 20 mV vdet now clips on the worst samples), settling to 0.1% 81 to
+  151 ns (ss_hot; plan 150 ns, listed), ripple 0.15 to 0.29%, gain change from 405 to
+  495 MHz -0.125 dB at ss_hot (-0.055 before; about 0.14% of f0 at 450 MHz, Q 5) and within
+  0.05 dB elsewhere, transimpedance loop margin 58.8 deg at ff_cold, warm-up 83 to 173 ns,
+  1.07 mA with the detector on at tt (1.04 before). Over 10 samples a corner (det_sq_mismatch)
+  quiescent vdet runs 409 to 968 mV and every level step up to 25 mV raises vdet by at least
+  2.2 mV. Mismatch samples are drawn per device, so sample 3 is not the same draw as before.
+
+  Loop on the model (model bench, signoff sim, 6 samples a corner): Q error tt 4.484% (450 MHz,
+  sample 3), ss_cold 3.568%, ff_cold 5.766% (300 MHz, sample 3; the new row), ss_hot 2.939% at
+  300 MHz, Q 10; 450 MHz at ss_hot is still out of range (60.985%, fc_high). f0 error tt
+  1.153%, ss_cold 0.598%, ff_cold 0.719%. The controller bench's cases end as before but for
+  the tables, with 1 of 24 missed (ss_hot, 450 MHz out of range). The whole circuit (system
+  bench, signoff sim, extracted core) ends at the same codes as before: 450 MHz, Q 5, tt
+  0.763/6.772%, ss_cold 0.805/3.002%, ff_cold 0.525/2.695% (f0/Q); 300 MHz, Q 10, tt
+  0.165/1.308%, ss_cold 0.994/1.084%, ff_cold 0.373/5.330%.
