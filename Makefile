@@ -25,7 +25,7 @@ all: build/ctrl/svf_ctrl_cosim.vvp $(KIT_STAMP) pex
 $(KIT_STAMP): kit/copy_kit.sh kit/svaricap_tlevc.patch
 	kit/copy_kit.sh $(KIT_INSTALLED) $(KIT_COPY)
 
-# Settle counts of the system bench (cycles of 20 ns). det_sq comes within 1 mV 83 to 173 ns after
+# Settle counts of the system bench (cycles of 20 ns). det_sq comes within 1 mV 88 to 178 ns after
 # det_en and settles to 0.1% 81 to 151 ns after a tone change with the store as its load (det_warm and
 # det_sq block benches, every corner, schematic), so the warm-up is 400 ns and every tone window
 # 160 ns. Windows of 100 ns tuned at tt, but at ss_cold the store was still 4.4 mV short of the lower

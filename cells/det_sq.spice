@@ -91,6 +91,12 @@ xol2 stage1 mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
 xos vdet stage1 vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8   ; 200 uA, four times the load side
 xols vdet det_en oln vss sg13_lv_nmos w=8u l=0.13u
 xolm oln nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=4
+* Off, stage1 and vdet are pulled to vdd, so that the output device is off and no current
+* flows through the feedback and the quad. With both left floating the filter's operating
+* point failed to converge with the detector off (p1db bench, ss_cold, a Q code of its tuning
+* search: stage1 read nan); vdet pulled to vss drew 22 uA through the quad.
+xoffp stage1 det_en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xoffv vdet det_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xcc stage1 zero cap_cmim w=11u l=11u
 xrz zero vdet vss rppd w=1u l=1.5u
 

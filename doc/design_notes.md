@@ -845,16 +845,26 @@ solution (node A within 9 uV, scratch deck on the extracted core). qrange at tt 
   before: above about 20 mV vdet now clips on the worst samples), settling to 0.1% 81 to
   151 ns (ss_hot; plan 150 ns, listed), ripple 0.15 to 0.29%, gain change from 405 to
   495 MHz -0.125 dB at ss_hot (-0.055 before; about 0.14% of f0 at 450 MHz, Q 5) and within
-  0.05 dB elsewhere, transimpedance loop margin 58.8 deg at ff_cold, warm-up 83 to 173 ns,
+  0.05 dB elsewhere, transimpedance loop margin 58.8 deg at ff_cold, warm-up 88 to 178 ns,
   1.07 mA with the detector on at tt (1.04 before). Over 10 samples a corner (det_sq_mismatch)
   quiescent vdet runs 409 to 968 mV and every level step up to 25 mV raises vdet by at least
-  2.2 mV. Mismatch samples are drawn per device, so sample 3 is not the same draw as before.
+  2.2 mV. The resized devices keep their draws but not their spread, so some samples moved
+  (ss_hot sample 6: quiescent vdet 577 mV before, 700 mV now).
 
   Loop on the model (model bench, signoff sim, 6 samples a corner): Q error tt 4.484% (450 MHz,
   sample 3), ss_cold 3.568%, ff_cold 5.766% (300 MHz, sample 3; the new row), ss_hot 2.939% at
   300 MHz, Q 10; 450 MHz at ss_hot is still out of range (60.985%, fc_high). f0 error tt
-  1.153%, ss_cold 0.598%, ff_cold 0.719%. The controller bench's cases end as before but for
-  the tables, with 1 of 24 missed (ss_hot, 450 MHz out of range). The whole circuit (system
-  bench, signoff sim, extracted core) ends at the same codes as before: 450 MHz, Q 5, tt
+  1.153%, ss_cold 0.598%, ff_cold 0.719%. The controller bench misses 1 of 24 cases, as before
+  (ss_hot, 450 MHz out of range). The whole circuit (system bench, signoff sim, extracted
+  core) gives the same figures as before: 450 MHz, Q 5, tt
   0.763/6.772%, ss_cold 0.805/3.002%, ff_cold 0.525/2.695% (f0/Q); 300 MHz, Q 10, tt
   0.165/1.308%, ss_cold 0.994/1.084%, ff_cold 0.373/5.330%.
+- **With the detector off, the filter's operating point failed at ss_cold.** In the first
+  `.ci/run` of the 100 uA squarer (f5b525e) the p1db and dr benches at ss_cold failed at
+  one Q code of their tuning search: gmin stepping, source stepping and the transient
+  operating point all failed, and the node dump read nan at det_sq's stage1. With det_en low
+  the transimpedance amplifier's stage1 and vdet had no DC path; it had converged with the
+  50 uA squarer. Fix: two 1 um PMOS pull stage1 and vdet to vdd while det_en is low. Pulling vdet
+  to vss instead drew 22 uA through the feedback resistor and the quad. The failing run's deck with
+  this det_sq then converged and read 51.3 mV at ss_cold, as before the squarer change; det_sq draws 0.015 uA
+  off at tt and warms up in 88 to 178 ns.
