@@ -77,10 +77,8 @@ does not extract the kit's varicap.
 The figures below were simulated on the extracted `svf_int` and `svf_bank` (Magic's
 capacitance extraction, parallel fingers merged) with every other block a hand-written
 schematic and its estimated wire load. They come from `signoff run signoff/dansvf.toml` in
-the `.ci/run` of commit f8ff1d9 in a clean clone with an empty HOME (2026-12-22), which ended
-SIGNOFF OPEN and took 43 min 45 s; its figures equal those of the `.ci/run` of 83b21ae, the
-design commit, except the phase margin, which that run lost at ss_cold to the stability
-bench's stop (mended at 9bb77a6).
+the `.ci/run` of commit e200197 in a clean clone with an empty HOME (2026-12-22), which ended
+SIGNOFF OPEN and took 20 min 10 s.
 signoff marks the analog figures "schematic" in its table, since most blocks have no layout.
 The loop errors come from the real-number model with tables from that run's block
 simulations, and the controller's rows from Icarus and the stock flow.
@@ -98,7 +96,7 @@ Every corner runs on the kit copy (below). "Worst" is the worst corner.
 | Input P1dB, 300 MHz, Q 10 | at least 25 mV | 30.4 mV (ff_cold) | tt 42.5, ss_hot 51.9, ss_cold 51.3 | met |
 | Supply-tone rejection | at least 30 dB | 15.6 dB (tt, sample 1 of 10) | samples 15.6 to 36.8, 8 under 30 | open: missed |
 | Supply current, tt, detector off | at most 16 mA | 6.10 mA (tt) | | met |
-| Phase margin of every feedback amplifier | at least 45 deg | 58.9 deg (ff_cold) | tt 66.2, ss_hot 63.4, ss_cold 64.7 | met |
+| Phase margin of every feedback amplifier | at least 45 deg | 58.8 deg (ff_cold) | tt 66.1, ss_hot 63.4, ss_cold 64.6 | met |
 | Start-up: node common-mode swing, 1 and 10 us ramps | at most 50 mV | 1.63 mV (ss_cold, 1 us) | 0.02 to 0.24 elsewhere | met |
 | Start-up: node common mode from vdd/2, 1 and 10 us ramps | at most 100 mV | 30.6 mV (ff_cold, 1 us) | 12.3 to 30.3 elsewhere | met |
 | Release from opposite rails: common-mode swing | at most 50 mV | 3.80 mV (ss_hot) | 0.14 to 3.73 elsewhere | met |
@@ -107,8 +105,9 @@ Every corner runs on the kit copy (below). "Worst" is the worst corner.
 | Whole circuit: 450 MHz, Q 5, Q error | at most 10% | no figure (ss_hot: out of range) | tt 6.772, ss_cold 3.002, ff_cold 2.695 | open: missed at ss_hot |
 | Whole circuit: 300 MHz, Q 10, f0 error | at most 1.5% | 0.165% (tt) | | met |
 | Whole circuit: 300 MHz, Q 10, Q error | at most 10% | 1.308% (tt) | | met |
-| Loop f0 error on the model, 6 samples | at most 1.5% | 12.378% (ss_hot, 450 MHz out of range) | tt 1.153, ss_cold 0.598, ff_cold 1.013 | open: missed at ss_hot |
-| Loop Q error on the model, 6 samples | at most 10% | 60.985% (ss_hot, 450 MHz out of range, Q code 0); 10.823% at ss_hot, 300 MHz, Q 10 (sample 3) | tt 12.516 (450 MHz, Q 5), ff_cold 12.461 (300 MHz, Q 10), each sample 3; ss_cold 4.113 | open: missed at tt, ss_hot and ff_cold |
+| Loop f0 error on the model, 6 samples | at most 1.5% | 12.378% (ss_hot, 450 MHz out of range) | tt 1.153, ss_cold 0.598, ff_cold 0.719 | open: missed at ss_hot |
+| Loop Q error on the model, 6 samples | at most 10% | 60.985% (ss_hot, 450 MHz out of range, Q code 0); 2.939% at ss_hot, 300 MHz, Q 10 | tt 4.484 (450 MHz, Q 5, sample 3), ss_cold 3.568, ff_cold 5.766 (300 MHz, Q 10, sample 3) | open: missed at ss_hot, 450 MHz |
+| Loop Q error on the model, 300 MHz, Q 10, ff_cold, 6 samples (project row) | -10 to 10% | 5.766% (sample 3) | | met |
 | Model peak against the extracted filter | at most 3% | 0.405% (ff_cold) | tt 0.244, ss_hot 0.129, ss_cold 0.087 | met |
 | Controller bench failures | 0 | 1 of 24 cases (ss_hot tables, 450 MHz out of range) | | open: missed |
 | Controller outputs unknown after reset | 0 | 0 | | met |
@@ -135,12 +134,13 @@ capacitance, so the top of the range at ss_hot fell to 406 MHz and 450 MHz, Q 5 
 reach there, in the whole circuit and on the model alike; a loop that ends out of range is
 judged at the codes where it stopped, so the model's loop rows read 12.4% and 61% there. At
 tt, ss_cold and ff_cold the whole circuit tunes itself to 450 MHz, Q 5 within 0.81% in f0 and
-6.8% in Q, and to 300 MHz, Q 10 within 0.17% and 1.3% at tt. On the model the loop keeps Q
-within 4.6% on every sample but one at tt, ss_cold and ff_cold; on sample 3, with the largest
-positive comparator offset (+1.51 mV) and the lowest detector gain, it ends one or two codes
-high, 12.5% at tt (450 MHz, Q 5) and 12.5% at ff_cold (300 MHz, Q 10), because a Q decision
-moves about one code for each mV of offset (design notes, Loop Q error after the tap spread).
-Each whole-circuit run took 729 to 2097 s on one thread, with five running beside the other
+6.8% in Q, and to 300 MHz, Q 10 within 0.17% and 1.3% at tt. On the model, with each mismatch
+sample's own comparator offset, the loop keeps Q within 5.8% and f0 within 1.2% at tt,
+ss_cold and ff_cold and at 300 MHz, Q 10 at ss_hot; the worst is sample 3, with the largest
+positive offset (+1.65 mV at tt). The squarer's 100 uA tail gives a Q code about twice the
+vdet difference that 50 uA gave, so that offset moves the decision by less than one code
+(design notes, Loop Q error: the decision signal).
+Each whole-circuit run took 299 to 886 s on one thread, with five running beside the other
 benches on 8 cores. `doc/tuning.png`
 shows the run at 450 MHz and Q 5 at tt on the extracted core (system bench at 03adff4,
 before the strobe window was lengthened).

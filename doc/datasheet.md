@@ -194,9 +194,8 @@ bit low. The tester vectors (`tests/cases/tester_vectors.txt`, from
 ## Performance
 
 The results table and the curves below come from simulation of the extracted svf_int and
-svf_bank with every other block a schematic. The table is from the `.ci/run` of commit f8ff1d9
-(`signoff run`, 2026-12-22), whose figures equal those of the `.ci/run` of 83b21ae except the
-phase margin, which that run lost at ss_cold to the stability bench's stop; the loop rows come from the real-number model with that run's
+svf_bank with every other block a schematic. The table is from the `.ci/run` of commit e200197
+(`signoff run`, 2026-12-22); the loop rows come from the real-number model with that run's
 block tables, and the controller's rows from Icarus and the stock OpenROAD flow. The row at
 1.08 V and 105 C with tt and ff transistors comes from the same run's `signoff run
 signoff/dansvf_hot_low.toml`.
@@ -213,7 +212,7 @@ signoff/dansvf_hot_low.toml`.
 | Input P1dB, 300 MHz, Q 10 | at least 25 mV | 30.4 mV (ff_cold) | tt 42.5, ss_hot 51.9, ss_cold 51.3 | met |
 | Supply-tone rejection | at least 30 dB | 15.6 dB (tt, sample 1 of 10) | samples 15.6 to 36.8, 8 under 30 | open: missed |
 | Supply current, tt, detector off | at most 16 mA | 6.10 mA (tt) | | met |
-| Phase margin of every feedback amplifier | at least 45 deg | 58.9 deg (ff_cold) | tt 66.2, ss_hot 63.4, ss_cold 64.7 | met |
+| Phase margin of every feedback amplifier | at least 45 deg | 58.8 deg (ff_cold) | tt 66.1, ss_hot 63.4, ss_cold 64.6 | met |
 | Start-up: node common-mode swing, 1 and 10 us ramps | at most 50 mV | 1.63 mV (ss_cold, 1 us) | 0.02 to 0.24 elsewhere | met |
 | Start-up: node common mode from vdd/2, 1 and 10 us ramps | at most 100 mV | 30.6 mV (ff_cold, 1 us) | 12.3 to 30.3 elsewhere | met |
 | Release from opposite rails: common-mode swing | at most 50 mV | 3.80 mV (ss_hot) | 0.14 to 3.73 elsewhere | met |
@@ -222,8 +221,9 @@ signoff/dansvf_hot_low.toml`.
 | Whole circuit: 450 MHz, Q 5, Q error | at most 10% | no figure (ss_hot: out of range) | tt 6.772, ss_cold 3.002, ff_cold 2.695 | open: missed at ss_hot |
 | Whole circuit: 300 MHz, Q 10, f0 error | at most 1.5% | 0.165% (tt) | | met |
 | Whole circuit: 300 MHz, Q 10, Q error | at most 10% | 1.308% (tt) | | met |
-| Loop f0 error on the model, 6 samples | at most 1.5% | 12.378% (ss_hot, 450 MHz out of range) | tt 1.153, ss_cold 0.598, ff_cold 1.013 | open: missed at ss_hot |
-| Loop Q error on the model, 6 samples | at most 10% | 60.985% (ss_hot, 450 MHz out of range, Q code 0); 10.823% at ss_hot, 300 MHz, Q 10 (sample 3) | tt 12.516 (450 MHz, Q 5), ff_cold 12.461 (300 MHz, Q 10), each sample 3; ss_cold 4.113 | open: missed at tt, ss_hot and ff_cold |
+| Loop f0 error on the model, 6 samples | at most 1.5% | 12.378% (ss_hot, 450 MHz out of range) | tt 1.153, ss_cold 0.598, ff_cold 0.719 | open: missed at ss_hot |
+| Loop Q error on the model, 6 samples | at most 10% | 60.985% (ss_hot, 450 MHz out of range, Q code 0); 2.939% at ss_hot, 300 MHz, Q 10 | tt 4.484 (450 MHz, Q 5, sample 3), ss_cold 3.568, ff_cold 5.766 (300 MHz, Q 10, sample 3) | open: missed at ss_hot, 450 MHz |
+| Loop Q error on the model, 300 MHz, Q 10, ff_cold, 6 samples (project row) | -10 to 10% | 5.766% (sample 3) | | met |
 | Model peak against the extracted filter | at most 3% | 0.405% (ff_cold) | tt 0.244, ss_hot 0.129, ss_cold 0.087 | met |
 | Controller bench failures | 0 | 1 of 24 cases (ss_hot tables, 450 MHz out of range) | | open: missed |
 | Controller outputs unknown after reset | 0 | 0 | | met |

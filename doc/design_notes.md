@@ -853,7 +853,9 @@ solution (node A within 9 uV, scratch deck on the extracted core). qrange at tt 
 
   Loop on the model (model bench, signoff sim, 6 samples a corner): Q error tt 4.484% (450 MHz,
   sample 3), ss_cold 3.568%, ff_cold 5.766% (300 MHz, sample 3; the new row), ss_hot 2.939% at
-  300 MHz, Q 10; 450 MHz at ss_hot is still out of range (60.985%, fc_high). f0 error tt
+  300 MHz, Q 10; 450 MHz at ss_hot is still out of range (60.985%, fc_high). Traces of the
+  sample 3 loops (Icarus, model: ss_hot and ff_cold at 300 MHz, tt at 450 MHz) read 1.7 to
+  3.5 mV a code near the crossing, against +1.54 to +1.67 mV of offset. f0 error tt
   1.153%, ss_cold 0.598%, ff_cold 0.719%. The controller bench misses 1 of 24 cases, as before
   (ss_hot, 450 MHz out of range). The whole circuit (system bench, signoff sim, extracted
   core) gives the same figures as before: 450 MHz, Q 5, tt
