@@ -55,9 +55,9 @@ xlsw lsb det_en vss vss sg13_lv_nmos w=2u l=0.13u
 * Short devices in weak inversion keep the pole at the quad's sources well above 500 MHz. The
 * first squarer, 10/0.5 um devices at 25 uA, lost about 0.33 dB from 405 to 495 MHz on its own
 * (det_flat against the preamp's AC response, tt, schematic).
-* Its tail is 100 uA and every device twice the width, at the same density, so that K is about
-* twice what 50 uA gave: with 50 uA a Q code moved the compared levels about 1 mV, as much
-* as the comparator's worst-sample offset (model bench, six samples a corner).
+* The tail is 100 uA, each device at the density that 50 uA had, so that near the target one Q
+* code moves the compared levels 1.7 to 3.5 mV, above the comparator's worst-sample offset
+* (model, sample 3 at tt, ss_hot and ff_cold).
 xla xa g3p gtail vss sg13_lv_nmos w=16u l=0.13u ng=2
 xlb xb g3n gtail vss sg13_lv_nmos w=16u l=0.13u ng=2
 xua sq pap xa vss sg13_lv_nmos w=16u l=0.13u ng=2
@@ -69,8 +69,8 @@ xstm sten nbias vss vss sg13_lv_nmos w=4u l=0.5u ng=2   ; 2 units, 100 uA
 
 * REST-CURRENT MIRROR, 15 TO 19
 * About a quarter more than the rest current into the summing node puts quiescent vdet under
-* the reference, so that the whole swing lies between the comparator's floor and vdd. The
-* ratio is set so that quiescent vdet sits where it did at 50 uA (747 mV at tt).
+* the reference, so that the whole swing lies between the comparator's floor and vdd
+* (747 mV quiescent at tt).
 xmd rdiode rdiode vdd vdd sg13_lv_pmos w=60u l=1u ng=6
 xmo sq rdiode vdd vdd sg13_lv_pmos w=76u l=1u ng=8
 xmoff rdiode det_en vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -91,10 +91,8 @@ xol2 stage1 mirror vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
 xos vdet stage1 vdd vdd sg13_lv_pmos w=64u l=0.5u ng=8   ; 200 uA, four times the load side
 xols vdet det_en oln vss sg13_lv_nmos w=8u l=0.13u
 xolm oln nbias vss vss sg13_lv_nmos w=8u l=0.5u ng=4
-* Off, stage1 and vdet are pulled to vdd, so that the output device is off and no current
-* flows through the feedback and the quad. With both left floating the filter's operating
-* point failed to converge with the detector off (p1db bench, ss_cold, a Q code of its tuning
-* search: stage1 read nan); vdet pulled to vss drew 22 uA through the quad.
+* Off, stage1 and vdet are pulled to vdd: the output device is off, no current flows through
+* the feedback and the quad, and the filter's operating point has no floating node.
 xoffp stage1 det_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xoffv vdet det_en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xcc stage1 zero cap_cmim w=11u l=11u
@@ -102,7 +100,7 @@ xrz zero vdet vss rppd w=1u l=1.5u
 
 * RIPPLE POLE
 xrp sq sum vss rppd w=1u l=9u
-xcp sq vss cap_cmim w=36u l=36u   ; 2f ripple 0.29% at ff_cold with the 100 uA squarer (0.30% with 35 um)
+xcp sq vss cap_cmim w=36u l=36u   ; 2f ripple 0.29% or less (ff_cold)
 
 * LOWPASS
 * Multiple feedback around the amplifier, so that the squarer's DC current flows through xrf
