@@ -858,7 +858,8 @@ solution (node A within 9 uV, scratch deck on the extracted core). qrange at tt 
   3.5 mV a code near the crossing, against +1.54 to +1.67 mV of offset. f0 error tt
   1.153%, ss_cold 0.598%, ff_cold 0.719%. The controller bench misses 1 of 24 cases, as before
   (ss_hot, 450 MHz out of range). The whole circuit (system bench, signoff sim, extracted
-  core) gives the same figures as before: 450 MHz, Q 5, tt
+  core, with the 35 um ripple cap and before the off pull-ups below; the `.ci/run` of e200197
+  read the same at tt, ss_cold and ff_cold) gives the same figures as before: 450 MHz, Q 5, tt
   0.763/6.772%, ss_cold 0.805/3.002%, ff_cold 0.525/2.695% (f0/Q); 300 MHz, Q 10, tt
   0.165/1.308%, ss_cold 0.994/1.084%, ff_cold 0.373/5.330%.
 - **With the detector off, the filter's operating point failed at ss_cold.** In the first
