@@ -209,7 +209,7 @@ class Figures(unittest.TestCase):
 
     def test_detector_levels_in_the_benchs_order(self):
         # The bench steps to its largest fitted level first (for the settling) and fits K
-        # through a smaller one after it; a law that compresses above 14 mV must not move K.
+        # through a smaller one after it, every fitted level at or under 14 mV.
         amplitudes = [1e-3 * level for level in model.DETECTOR_LEVELS_MV]
         self.assertGreater(amplitudes[0], amplitudes[1])
         self.assertLessEqual(max(amplitudes[:-1]), 0.014)
